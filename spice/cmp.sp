@@ -1,0 +1,81 @@
+* cmp -- StrongARM comparator with an NMOS differential-difference input, SR latch and RDY
+*
+* Q = 1 when (INP - INN) > (THP - THN). CK high evaluates, CK low resets (all internal nodes to VDD).
+* Left branch (XL -> OL) carries INP and THN, right branch (XR -> OR) carries INN and THP, all four input
+* devices on one source node S: OL falls first when INP + THN > INN + THP.
+* When the low-side input of each branch is nearly off (outer taps at ss_cold) the comparison becomes
+* INP against THP, so a common-mode difference delta between signal and taps moves the threshold by up
+* to 2*delta (review finding R9; measured by benches/cmp_cm.sp).
+*
+* After the StrongARM: OL/OR each drive one small inverter only (equal loads on both regeneration nodes),
+* SP = NOT OL, SN = NOT OR. NOR SR latch holds Q/QB through reset.
+* RDY = SP*Q + SN*QB: it rises once the StrongARM has decided AND the latch agrees with the decision, so
+* (PA AND RDY AND Q) in the MDAC can never see the previous cycle's Q for a gate delay; it falls as soon
+* as reset clears SP/SN. In reset RDY = 0; if both SP and SN rise (metastable) Q = QB = 0 and RDY = 0.
+*
+* Sizing: power budget 0.2 mW for 19 comparators at 20 MS/s = 10.5 uW each, i.e. about 160 fF switched
+* to 1.8 V a cycle; the StrongARM nodes are kept at a few fF each.
+* Every PMOS is L = 0.2: at ff 85 C 1.89 V an off pfet_01v8 leaks 47 nA/um at L = 0.15 but 0.12 nA/um at
+* L = 0.2 (runs/h3/scratch/leak.sp); the comparators hold CK high (evaluate) through power-down, so their
+* reset PMOS are off and leak then.
+* Junction areas: ad = as = W*0.29, pd = ps = 2*(W+0.29) (one finger).
+
+.subckt cmp VDD VSS INP INN THP THN CK Q QB RDY
+
+* ---- tail: CK switch. W = 2: about 60 uA peak at the start of evaluation at ss_cold (nfet L=0.15,
+* ss_cold table: ID/W 30 uA/um at gm/ID 10), drains XL/XR in about 0.2 ns
+XMT   S   CK  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- differential-difference input, four equal devices. W/L = 2/0.3: area 0.6 um2 for about 6 mV
+* sigma(Vt) each (flash budget 3 sigma + 40 mV <= 100 mV); L = 0.3 for the lower threshold
+* (0.74 V at ss_cold against 0.82 V at L = 0.15) since the taps reach down to 0.55 V.
+* Integration phase near VGS 0.9 V at ss_cold: gm/ID about 15 (nfet L=0.3, ss_cold table: ID/W 7 uA/um).
+XM1   XL  INP S   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2   XL  THN S   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3   XR  INN S   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4   XR  THP S   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- cross-coupled latch: W = 1 NMOS / 1 PMOS, minimum-length NMOS for the regeneration time
+* constant (C about 6 fF, gm about 0.3 mS at the crossing -> 20 ps at tt)
+XM5   OL  OR  XL  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6   OR  OL  XR  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7   OL  OR  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8   OR  OL  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- reset to VDD while CK is low: minimum width, 12 ns of reset leaves ample time (RC < 50 ps)
+XM9   OL  CK  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM10  OR  CK  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM11  XL  CK  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM12  XR  CK  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- output inverters: the only load of OL/OR (about 1.5 fF each), minimum size
+XM13  SP  OL  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM14  SP  OL  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM15  SN  OR  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM16  SN  OR  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ---- NOR SR latch: QB = NOR(SP, Q), Q = NOR(SN, QB). Series PMOS 1.68 um to drive Q/QB loads
+* (DAC switch logic of the MDAC and the decoder's input flop, about 5-10 fF) in about 0.2 ns
+XM17  QB  SP  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM18  QB  Q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM19  NQB SP  VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XM20  QB  Q   NQB VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XM21  Q   SN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM22  Q   QB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM23  NQ  SN  VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XM24  Q   QB  NQ  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* ---- RDY = NOT AOI22(SP,Q ; SN,QB): minimum devices (RDYB drives one inverter), series pairs doubled
+XM25  RB  SP  N1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM26  N1  Q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM27  RB  SN  N2  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM28  N2  QB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM29  N3  SP  VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XM30  N3  Q   VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XM31  RB  SN  N3  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XM32  RB  QB  N3  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* RDY drives the DAC gating of one half unit per side (about 5-10 fF)
+XM33  RDY RB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM34  RDY RB  VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+.ends cmp
