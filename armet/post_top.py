@@ -1,0 +1,222 @@
+"""Post script of the whole-converter benches: decisions at the clock edges -> armet_dec (Icarus) -> figures.
+
+Reads top.dat (ngspice wrdata: time, v(clk), v(pds), i(vdd), reference pin voltages and currents, the 19
+decision outputs) from $SIGNOFF_DIR, finds CLK's edges, takes t1, t3, t5 and PD at each rising edge and
+t2, t4 at the following falling edge (the capture edges of armet_dec), replays them into
+rtl/armet_dec.sv under Icarus, and prints the bench's figures as `name = number`.
+
+  top_tt, top_sine: sndr_db, sfdr_db (armet/spectrum.py on DOUT), power_mw (VDD and references, the mean
+                    over the record)
+  top_wake:         i_pd_ua, wake_ns, valid_ns, valid_bad, code_err_lsb
+
+Every failure (missing file, short record, no edges, Icarus error) exits non-zero.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from armet import spectrum
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORDS = {"top_tt": (100, 49), "top_sine": (32, 15)}
+WARMUP = 6          # periods before the first recorded sample
+LATENCY = 4         # DOUT after rising edge k carries the sample of period k - 4
+LSB_V = 0.8 / 128   # 6.25 mV
+WAKE_VDC = 0.27     # top_wake's input, differential volts
+WAKE_CODE = 128 + WAKE_VDC / LSB_V
+BITS = ["t1_0", "t1_1", "t1_2", "t1_3", "t1_4", "t1_5", "t2_0", "t2_1", "t3_0", "t3_1", "t4_0", "t4_1",
+        "t5_0", "t5_1", "t5_2", "t5_3", "t5_4", "t5_5", "t5_6"]
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def read_wrdata(path: Path) -> dict:
+    if not path.is_file():
+        raise PostError(f"{path} is missing: the transient did not write its record")
+    with path.open() as f:
+        names = f.readline().split()
+        try:
+            data = np.loadtxt(f)
+        except ValueError as e:
+            raise PostError(f"{path}: unreadable data: {e}") from e
+    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 10:
+        raise PostError(f"{path}: expected {len(names)} columns and many rows, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path}: non-finite values in the record")
+    return {n.lower(): data[:, k] for k, n in enumerate(names)}
+
+
+def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.ndarray:
+    above = v > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    idx = idx[above[idx + 1] == rising]
+    # linear interpolation inside the step
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def level_at(t: np.ndarray, v: np.ndarray, when: np.ndarray, threshold: float) -> np.ndarray:
+    return (np.interp(when, t, v) > threshold).astype(int)
+
+
+def words(rec: dict, vdd: float):
+    t, clk = rec["time"], rec["v(clk)"]
+    rise = crossings(t, clk, vdd / 2, True)
+    fall = crossings(t, clk, vdd / 2, False)
+    # the clock starts high: a rise near t = 0 may be missing; rising edge k is at k / fs
+    if len(rise) < 4 or len(fall) < 4:
+        raise PostError("too few clock edges in the record")
+    period = float(np.median(np.diff(rise)))
+    if rise[0] > period / 2:
+        rise = np.concatenate([[0.0], rise])
+    # each rising edge pairs with the falling edge after it
+    pairs = []
+    for k, tr in enumerate(rise):
+        later = fall[fall > tr]
+        if len(later) == 0 or later[0] - tr > period:
+            break
+        pairs.append((tr, later[0]))
+    if len(pairs) < 8:
+        raise PostError("too few whole clock periods in the record")
+    tr = np.array([p[0] for p in pairs])
+    tf = np.array([p[1] for p in pairs])
+    b = {}
+    for name in BITS:
+        key = f"v({name})"
+        if key not in rec:
+            raise PostError(f"record has no {key}")
+        when = tr if name[1] in "135" else tf
+        b[name] = level_at(t, rec[key], when, vdd / 2)
+    pd = level_at(t, rec["v(pds)"], tr, vdd / 2)
+    lines = []
+    for k in range(len(pairs)):
+        w1 = "".join(str(b[f"t1_{j}"][k]) for j in reversed(range(6)))
+        w2 = "".join(str(b[f"t2_{j}"][k]) for j in reversed(range(2)))
+        w3 = "".join(str(b[f"t3_{j}"][k]) for j in reversed(range(2)))
+        w4 = "".join(str(b[f"t4_{j}"][k]) for j in reversed(range(2)))
+        w5 = "".join(str(b[f"t5_{j}"][k]) for j in reversed(range(7)))
+        lines.append(f"{w1} {w2} {w3} {w4} {w5} {pd[k]}")
+    return tr, lines, period
+
+
+def replay(lines: list, work: Path) -> tuple[np.ndarray, np.ndarray]:
+    """Run rtl/armet_dec.sv on the captured words; return DOUT and VALID after each rising edge."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    src = [pdk / "primitives.v", pdk / "sky130_fd_sc_hd.v", ROOT / "rtl" / "armet_dec.sv",
+           ROOT / "rtl" / "tb" / "armet_dec_replay.sv"]
+    for s in src:
+        if not s.is_file():
+            raise PostError(f"replay source missing: {s}")
+    (work / "words.txt").write_text("\n".join(lines) + "\n")
+    vvp = work / "replay.vvp"
+    cmd = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-o", str(vvp)] + [str(s) for s in src]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise PostError("iverilog failed: " + r.stderr[-2000:])
+    r = subprocess.run(["vvp", "-n", str(vvp), f"+in={work / 'words.txt'}", f"+out={work / 'dout.txt'}"],
+                       capture_output=True, text=True)
+    if r.returncode != 0 or "FATAL" in r.stdout + r.stderr:
+        raise PostError("replay failed: " + (r.stdout + r.stderr)[-2000:])
+    out = np.loadtxt(work / "dout.txt", dtype=int, ndmin=2)
+    if out.shape != (len(lines), 2):
+        raise PostError(f"replay gave {out.shape[0]} lines for {len(lines)} periods")
+    return out[:, 0], out[:, 1]
+
+
+def mean_power(rec: dict, vdd: float, t0: float, t1: float) -> float:
+    t = rec["time"]
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 10:
+        raise PostError("power window holds too few points")
+    p = (-vdd * rec["i(vdd)"] + rec["v(xtb.vrefp)"] * rec["i(v.xtb.xrefp.vmp)"]
+         + rec["v(xtb.vrefn)"] * rec["i(v.xtb.xrefn.vmp)"])
+    return float(np.trapezoid(p[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+
+def sine_figures(bench: str, rec: dict, vdd: float, work: Path) -> list:
+    n, m = RECORDS[bench]
+    tr, lines, period = words(rec, vdd)
+    dout, valid = replay(lines, work)
+    first = WARMUP + LATENCY
+    if len(dout) < first + n:
+        raise PostError(f"record has {len(dout)} periods; {first + n} are needed")
+    codes = dout[first:first + n]
+    f = spectrum.measure(codes, n, m)
+    p = mean_power(rec, vdd, WARMUP * period, (WARMUP + n) * period)
+    (work / "codes.txt").write_text("\n".join(str(c) for c in codes) + "\n")
+    return [("sndr_db", f.sndr_db), ("sfdr_db", f.sfdr_db), ("power_mw", p * 1e3)], \
+        f"note: {bench}: ENOB {f.enob:.2f}, HD3 {f.hd3_dbc:.1f} dBc, carrier {f.amplitude:.1f} codes; " \
+        f"VALID high on {int(valid[first:first + n].sum())} of the {n} recorded samples (the record starts " \
+        f"from the operating point, inside the logic's post-reset wake count)"
+
+
+def wake_figures(rec: dict, vdd: float, work: Path) -> list:
+    tr, lines, period = words(rec, vdd)
+    dout, valid = replay(lines, work)
+    t = rec["time"]
+    rel = crossings(t, rec["v(pds)"], vdd / 2, False)
+    if len(rel) != 1:
+        raise PostError(f"expected one PD release, found {len(rel)}")
+    t_rel = float(rel[0])
+    # idle current: the last 6 periods before release, after the latches have been set
+    sel = (t > t_rel - 6 * period) & (t < t_rel - 2e-9)
+    if sel.sum() < 10:
+        raise PostError("no power-down window before the release")
+    i_pd = float(-np.trapezoid(rec["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    after = tr > t_rel
+    if after.sum() < 16:
+        raise PostError("too few periods after the release")
+    settled = float(np.median(dout[-8:]))
+    ok = np.abs(dout - settled) <= 1
+    bad_after = np.nonzero(after & ~ok)[0]
+    j = bad_after[-1] + 1 if len(bad_after) else np.nonzero(after)[0][0]
+    if j >= len(dout) - 4:
+        raise PostError("DOUT does not settle within the record")
+    wake_ns = (tr[j] - t_rel) * 1e9
+    vidx = np.nonzero(valid & after)[0]
+    figs = [("i_pd_ua", i_pd * 1e6), ("wake_ns", wake_ns),
+            ("valid_bad", float(np.sum(valid.astype(bool) & ~ok))),
+            ("code_err_lsb", abs(settled - WAKE_CODE))]
+    note = f"note: top_wake: settled code {settled:.0f} (ideal {WAKE_CODE:.1f})"
+    if len(vidx):
+        figs.append(("valid_ns", (tr[vidx[0]] - t_rel) * 1e9))
+    else:
+        note += "; VALID never rose within the record"
+    (work / "codes.txt").write_text("\n".join(f"{a} {b}" for a, b in zip(dout, valid)) + "\n")
+    return figs, note
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("top_tt", "top_sine", "top_wake"):
+        print("usage: python3 -m armet.post_top top_tt|top_sine|top_wake", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("post_top: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 2
+    try:
+        rec = read_wrdata(work / "top.dat")
+        if bench == "top_wake":
+            figs, note = wake_figures(rec, vdd, work)
+        else:
+            figs, note = sine_figures(bench, rec, vdd, work)
+    except (PostError, spectrum.RecordError) as e:
+        print(f"post_top: {bench}: {e}", file=sys.stderr)
+        return 1
+    for name, v in figs:
+        print(f"{name} = {v:.6g}")
+    print(note)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+ARMET wake-up from power-down on transistors: PD steady state with the clock running, then PD release, DC input
+* The analog macro on transistors starts in power-down (PD high from its operating point, the clock
+* running), stays there for 10 periods so that its latches are set and its idle current is taken from
+* the transient, then PD falls (1 ns edge through 1 kohm) at t = 500 ns. The input is a DC level of
+* +0.27 V differential (about code 171): every stage then carries a residue, so an OTA or CMFB that
+* is not yet working shows in the code. The post script armet/post_top.py replays the decisions into
+* rtl/armet_dec.sv and prints i_pd_ua (VDD current in PD; the bench bias current flows from ground and
+* is excluded), wake_ns (PD release until DOUT stays within 1 LSB of its settled code), valid_ns and
+* valid_bad (VALID samples more than 1 LSB from settled).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/bootsw.sp
+.include ../spice/bias.sp
+.include ../spice/ota1.sp
+.include ../spice/ota2.sp
+.include ../spice/ota3.sp
+.include ../spice/mdac1.sp
+.include ../spice/mdac2.sp
+.include ../spice/mdac3.sp
+.include ../spice/cmp.sp
+.include ../spice/ladder.sp
+.include ../spice/clkgen.sp
+.include ../spice/armet.sp
+.include lib/armet_bench.sp
+.param vdd=1.8
+.param fs=20e6 trel=500n periods=62
+* DC input: +0.27 V differential about 0.9 V
+.param vdc=0.27
+VDD vdd 0 {vdd}
+VPD pds 0 pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
+VINP inps 0 {0.9+vdc/2}
+VINN inns 0 {0.9-vdc/2}
+RINP inps vinp 50
+RINN inns vinn 50
+XTB vdd vinp vinn pds clk vcm
++ t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t2_0 t2_1 t3_0 t3_1 t4_0 t4_1 t5_0 t5_1 t5_2 t5_3 t5_4 t5_5 t5_6
++ armet_tb fs={fs}
+.options interp
+.tran 0.25n {periods/fs}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(pds) i(vdd) v(xtb.vrefp) v(xtb.vrefn) i(v.xtb.xrefp.vmp) i(v.xtb.xrefn.vmp)
++ v(t1_0) v(t1_1) v(t1_2) v(t1_3) v(t1_4) v(t1_5) v(t2_0) v(t2_1) v(t3_0) v(t3_1) v(t4_0) v(t4_1)
++ v(t5_0) v(t5_1) v(t5_2) v(t5_3) v(t5_4) v(t5_5) v(t5_6)
+run
+wrdata top.dat v(clk) v(pds) i(vdd) v(xtb.vrefp) v(xtb.vrefn) i(v.xtb.xrefp.vmp) i(v.xtb.xrefn.vmp)
++ v(t1_0) v(t1_1) v(t1_2) v(t1_3) v(t1_4) v(t1_5) v(t2_0) v(t2_1) v(t3_0) v(t3_1) v(t4_0) v(t4_1)
++ v(t5_0) v(t5_1) v(t5_2) v(t5_3) v(t5_4) v(t5_5) v(t5_6)
+.endc
+.end

@@ -1,0 +1,83 @@
+* armet: the analog macro of ARMET, an 8-bit 20 MS/s pipelined ADC (2.5-bit S1, three 1.5-bit stages,
+* 3-bit flash). Levels (architecture.md): VREFP 1.3 V, VREFN 0.5 V, VCM 0.9 V, full scale 1.6 Vpp diff.
+* S1 and S3 sample in P1 and amplify in P2; S2 and S4 the reverse; each stage's comparators strobe on the
+* fall of its sampling phase's early clock (CK = PSEB); the flash strobes at the end of P1 (CK = P1EB),
+* the end of S4's amplify phase. Decision words: T1_0..5 (S1, thresholds -0.5..+0.5 V), T2_0..1, T3_0..1,
+* T4_0..1 (-0.2, +0.2 V), T5_0..6 (flash, -0.6..+0.6 V); the logic armet_dec aligns and adds them.
+* The comparators' RDY outputs gate each stage's DAC switches (R3).
+* Wire loads at this level are estimates (plain capacitors), commented where they stand.
+.subckt armet VDD VSS VINP VINN VREFP VREFN IBIAS CLK PD VCM
++ T1_0 T1_1 T1_2 T1_3 T1_4 T1_5 T2_0 T2_1 T3_0 T3_1 T4_0 T4_1
++ T5_0 T5_1 T5_2 T5_3 T5_4 T5_5 T5_6
+
+* ---- clocks, bias, references
+XCLK VDD VSS CLK PD PDB P1 P1B P1E P1EB P2 P2B P2E P2EB clkgen
+XBIAS VDD VSS IBIAS PDB IB1 IB2 IB3 IB4 VCMI bias
+XLAD VREFP VREFN PDB VSS TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14
++ TAP15 VCM ladder
+
+* ---- stage 1: mdac1 (gain 4) and six comparators on the input
+XS1 VDD VSS VINP VINN S1P S1N T1_0 T1_1 T1_2 T1_3 T1_4 T1_5 R1_0 R1_1 R1_2 R1_3 R1_4 R1_5
++ VREFP VREFN VCMI VCM IB1 P1 P1B P1E P1EB P2 P2B PDB mdac1
+XC1_0 VDD VSS VINP VINN TAP3 TAP13 P1EB T1_0 T1B_0 R1_0 cmp
+XC1_1 VDD VSS VINP VINN TAP5 TAP11 P1EB T1_1 T1B_1 R1_1 cmp
+XC1_2 VDD VSS VINP VINN TAP7 TAP9 P1EB T1_2 T1B_2 R1_2 cmp
+XC1_3 VDD VSS VINP VINN TAP9 TAP7 P1EB T1_3 T1B_3 R1_3 cmp
+XC1_4 VDD VSS VINP VINN TAP11 TAP5 P1EB T1_4 T1B_4 R1_4 cmp
+XC1_5 VDD VSS VINP VINN TAP13 TAP3 P1EB T1_5 T1B_5 R1_5 cmp
+
+* ---- stage 2: mdac2 (gain 2), samples S1's residue in P2
+XS2 VDD VSS S1P S1N S2P S2N T2_0 T2_1 R2_0 R2_1 VREFP VREFN VCMI VCM IB2 P2 P2B P2E P2EB P1 P1B PDB mdac2
+XC2_0 VDD VSS S1P S1N TAP6 TAP10 P2EB T2_0 T2B_0 R2_0 cmp
+XC2_1 VDD VSS S1P S1N TAP10 TAP6 P2EB T2_1 T2B_1 R2_1 cmp
+
+* ---- stage 3: mdac3, samples in P1
+XS3 VDD VSS S2P S2N S3P S3N T3_0 T3_1 R3_0 R3_1 VREFP VREFN VCMI VCM IB3 P1 P1B P1E P1EB P2 P2B PDB mdac3
+XC3_0 VDD VSS S2P S2N TAP6 TAP10 P1EB T3_0 T3B_0 R3_0 cmp
+XC3_1 VDD VSS S2P S2N TAP10 TAP6 P1EB T3_1 T3B_1 R3_1 cmp
+
+* ---- stage 4: mdac3, samples in P2
+XS4 VDD VSS S3P S3N S4P S4N T4_0 T4_1 R4_0 R4_1 VREFP VREFN VCMI VCM IB4 P2 P2B P2E P2EB P1 P1B PDB mdac3
+XC4_0 VDD VSS S3P S3N TAP6 TAP10 P2EB T4_0 T4B_0 R4_0 cmp
+XC4_1 VDD VSS S3P S3N TAP10 TAP6 P2EB T4_1 T4B_1 R4_1 cmp
+
+* ---- 3-bit flash on S4's residue, strobed at the end of P1 (S4's amplify phase)
+XF0 VDD VSS S4P S4N TAP2 TAP14 P1EB T5_0 T5B_0 RF_0 cmp
+XF1 VDD VSS S4P S4N TAP4 TAP12 P1EB T5_1 T5B_1 RF_1 cmp
+XF2 VDD VSS S4P S4N TAP6 TAP10 P1EB T5_2 T5B_2 RF_2 cmp
+XF3 VDD VSS S4P S4N TAP8 TAP8 P1EB T5_3 T5B_3 RF_3 cmp
+XF4 VDD VSS S4P S4N TAP10 TAP6 P1EB T5_4 T5B_4 RF_4 cmp
+XF5 VDD VSS S4P S4N TAP12 TAP4 P1EB T5_5 T5B_5 RF_5 cmp
+XF6 VDD VSS S4P S4N TAP14 TAP2 P1EB T5_6 T5B_6 RF_6 cmp
+
+* ---- wire loads between blocks (estimates: metal2/3 at about 0.2 fF/um over the floorplan's runs)
+* input pins to S1's samplers and six comparators: ~150 um
+CWINP VINP VSS 30f
+CWINN VINN VSS 30f
+* stage outputs to the next stage and its comparators: ~100 um each
+CWS1P S1P VSS 20f
+CWS1N S1N VSS 20f
+CWS2P S2P VSS 15f
+CWS2N S2N VSS 15f
+CWS3P S3P VSS 15f
+CWS3N S3N VSS 15f
+CWS4P S4P VSS 20f
+CWS4N S4N VSS 20f
+* tap lines run along the comparator column: ~200 um each, shielded
+CWT2 TAP2 VSS 40f
+CWT3 TAP3 VSS 40f
+CWT4 TAP4 VSS 40f
+CWT5 TAP5 VSS 40f
+CWT6 TAP6 VSS 40f
+CWT7 TAP7 VSS 40f
+CWT8 TAP8 VSS 40f
+CWT9 TAP9 VSS 40f
+CWT10 TAP10 VSS 40f
+CWT11 TAP11 VSS 40f
+CWT12 TAP12 VSS 40f
+CWT13 TAP13 VSS 40f
+CWT14 TAP14 VSS 40f
+* VCM and VCMI run to all four stages: ~400 um
+CWVCM VCM VSS 80f
+CWVCMI VCMI VSS 80f
+.ends armet

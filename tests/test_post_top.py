@@ -1,0 +1,135 @@
+"""The whole-converter post script on synthetic records: ideal stages timed as the macro's phases.
+
+Each stage decides as the plan's phase table says (S1 at the fall of CLK after sampling, S2 at the next
+rise, S3 the fall after, S4 the rise after, the flash at the fall after that) and holds its word for one
+period; the post script must find the edges, replay the words into rtl/armet_dec.sv and give the ideal
+converter's figures. Needs iverilog (the project's build installs it).
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from armet import post_top, spectrum
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+FS = 20e6
+T = 1 / FS
+VREF = 0.8
+
+
+
+def ideal_stage(v, thresholds, gain):
+    bits = [1 if v > th else 0 for th in thresholds]
+    res = gain * v - sum(2 * b - 1 for b in bits) * VREF / 2
+    return bits, res
+
+
+def synth_record(path: Path, vin_of_t, periods: int, pd_release=None, shift_t2=False):
+    dt = 0.25e-9
+    t = np.arange(0, periods * T, dt)
+    ph = (t % T)
+    clk = np.where(ph < T / 2, VDD, 0.0)
+    bits = {n: np.zeros_like(t) for n in post_top.BITS}
+    s1 = [-0.5, -0.3, -0.1, 0.1, 0.3, 0.5]
+    s2 = [-0.2, 0.2]
+    fl = [-0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6]
+    for k in range(periods):
+        ts = (k + 0.5) * T                      # S1's sampling instant
+        b1, r1 = ideal_stage(vin_of_t(ts), s1, 4)
+        b2, r2 = ideal_stage(r1, s2, 2)
+        b3, r3 = ideal_stage(r2, s2, 2)
+        b4, r4 = ideal_stage(r3, s2, 2)
+        b5 = [1 if r4 > th else 0 for th in fl]
+        for name, word, tdec in (("t1", b1, ts), ("t2", b2, ts + 0.5 * T), ("t3", b3, ts + T),
+                                 ("t4", b4, ts + 1.5 * T), ("t5", b5, ts + 2 * T)):
+            if shift_t2 and name == "t2":
+                tdec += 0.5 * T
+            sel = (t >= tdec + 1e-9) & (t < tdec + T + 1e-9)
+            for j, b in enumerate(word):
+                bits[f"{name}_{j}"][sel] = b * VDD
+    pds = np.zeros_like(t) if pd_release is None else np.where(t < pd_release, VDD, 0.0)
+    cols = [("time", t), ("v(clk)", clk), ("v(pds)", pds), ("i(vdd)", np.full_like(t, -1e-3)),
+            ("v(xtb.vrefp)", np.full_like(t, 1.3)), ("v(xtb.vrefn)", np.full_like(t, 0.5)),
+            ("i(v.xtb.xrefp.vmp)", np.full_like(t, 50e-6)), ("i(v.xtb.xrefn.vmp)", np.full_like(t, -50e-6))]
+    cols += [(f"v({n})", bits[n]) for n in post_top.BITS]
+    with path.open("w") as f:
+        f.write(" ".join(c[0] for c in cols) + "\n")
+        np.savetxt(f, np.column_stack([c[1] for c in cols]), fmt="%.6e")
+
+
+def run_post(tmp_path: Path, bench: str):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
+    r = subprocess.run([sys.executable, "-m", "armet.post_top", bench], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    figs = {}
+    for line in r.stdout.splitlines():
+        if " = " in line and not line.startswith("note"):
+            k, v = line.split(" = ")
+            figs[k] = float(v)
+    return r.returncode, figs, r.stdout + r.stderr
+
+
+def sine(n, m, dbfs=-0.5):
+    a = VREF * 10 ** (dbfs / 20)
+    fin = m / n * FS
+    return lambda ts: a * np.sin(2 * np.pi * fin * ts + 0.4)
+
+
+def test_ideal_pipeline_gives_ideal_sndr(tmp_path):
+    synth_record(tmp_path / "top.dat", sine(32, 15), 42)
+    rc, figs, log = run_post(tmp_path, "top_sine")
+    assert rc == 0, log
+    ref = spectrum.measure(spectrum.ideal_codes(32, 15), 32, 15).sndr_db
+    assert figs["sndr_db"] > 45 and abs(figs["sndr_db"] - ref) < 4, log
+    # VDD 1 mA at 1.8 V plus 50 uA through 0.8 V of ladder: 1.84 mW
+    assert figs["power_mw"] == pytest.approx(1.8 + 0.05 * 1.3 - 0.05 * 0.5, rel=1e-3)
+
+
+def test_half_amplitude_is_seen(tmp_path):
+    synth_record(tmp_path / "top.dat", sine(32, 15, dbfs=-6.52), 42)
+    rc, figs, log = run_post(tmp_path, "top_sine")
+    assert rc == 0, log
+    full = spectrum.measure(spectrum.ideal_codes(32, 15), 32, 15).sndr_db
+    assert figs["sndr_db"] < full - 3
+
+
+def test_word_captured_on_the_wrong_edge_breaks_the_record(tmp_path):
+    """S2's word arriving half a period late (a swapped edge) must cost the record its SNDR."""
+    synth_record(tmp_path / "top.dat", sine(32, 15), 42, shift_t2=True)
+    rc, figs, log = run_post(tmp_path, "top_sine")
+    assert rc == 0, log
+    assert figs["sndr_db"] < 35
+
+
+def test_wake_on_ideal_stages(tmp_path):
+    synth_record(tmp_path / "top.dat", lambda ts: 0.27, 62, pd_release=500e-9)
+    rc, figs, log = run_post(tmp_path, "top_wake")
+    assert rc == 0, log
+    assert figs["code_err_lsb"] <= 1
+    assert figs["valid_bad"] == 0
+    # VALID waits for the 40-period count after the two-flop synchroniser
+    assert 40 * T * 1e9 <= figs["valid_ns"] <= 48 * T * 1e9
+    assert figs["wake_ns"] < figs["valid_ns"]
+    assert figs["i_pd_ua"] == pytest.approx(1000, rel=1e-3)
+
+
+@pytest.mark.parametrize("content", [None, "time v(clk)\n", "time v(clk)\n1 2\nx y\n"])
+def test_missing_or_garbled_record_fails(tmp_path, content):
+    if content is not None:
+        (tmp_path / "top.dat").write_text(content)
+    rc, figs, log = run_post(tmp_path, "top_tt")
+    assert rc != 0 and not figs
+
+
+def test_vdd_must_be_given(tmp_path):
+    synth_record(tmp_path / "top.dat", sine(32, 15), 42)
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_VDD"}
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    r = subprocess.run([sys.executable, "-m", "armet.post_top", "top_sine"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0
