@@ -1,0 +1,51 @@
+# ARMET: build, main job and tests.
+#   make top    the main job: the whole converter on transistors at typical (top_tt), prints SNDR and
+#               writes build/top_tt_spectrum.png
+#   make test   what CI runs: build, pytest, `signoff run` on every configuration in signoff/, pending list
+SHELL := /bin/bash
+PY ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
+
+.PHONY: all build gmid budget rtl top test pytest signoff pending clean
+
+all: build
+
+build: gmid budget rtl
+
+gmid: build/gmid/summary.txt
+build/gmid/summary.txt: armet/gmid.py armet/kit.py
+	$(PY) -m armet.gmid --out build/gmid > /dev/null
+	@echo "gm/ID tables in build/gmid"
+
+budget: build/budget.txt
+build/budget.txt: armet/budget.py armet/budget.toml
+	@mkdir -p build
+	$(PY) -m armet.budget armet/budget.toml | tee $@
+
+rtl: build/rtl/replay.vvp
+build/rtl/replay.vvp: rtl/armet_dec.sv rtl/tb/armet_dec_replay.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=#0 -o $@ $(HD)/primitives.v $(HD)/sky130_fd_sc_hd.v \
+	  rtl/armet_dec.sv rtl/tb/armet_dec_replay.sv 2> build/rtl/iverilog.log || { cat build/rtl/iverilog.log; exit 1; }
+
+top: build
+	signoff sim signoff/armet.toml top_tt --corner tt
+	$(PY) -m armet.plot_spectrum build/signoff/armet.sim.top_tt/spec/top_tt/tt/codes.txt build/top_tt_spectrum.png
+
+pytest:
+	$(PY) -m pytest -q tests
+
+signoff: build
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
+
+test: build pytest signoff pending
+
+clean:
+	rm -rf build
