@@ -8,6 +8,7 @@ cmp_cm: comparator threshold against input common mode (review R9), decision tim
 *   t_dec_ns      CK rise (50 %) to RDY rise (50 %) at 1 mV overdrive either side, worst, 20 MHz clock
 *   power_uw      VDD power of the comparator at 20 MHz with the decision toggling each cycle at 1 mV
 *                 overdrive (the CK gate load is the clock driver's, not counted here)
+*   pd_leak_na    VDD current with CK held high after a decision (the power-down state), THP-THN = 0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/cmp.sp
 .param vdd=1.8
@@ -47,7 +48,19 @@ CRDY rdy 0 6f
 .control
 set num_threads=1
 option reltol=1e-4
+* every vector the loops update is made here, in the constants plot: a vector made after a tran
+* belongs to that run's plot and is gone after the next tran
 let res = vector(6)
+let sv = vector(4)
+let ev = vector(2)
+let tv = vector(4)
+let tdmax = 0
+let pmax = 0
+let tdok = 1
+let pw = 0
+let plk = 0
+let tdw = 0
+let thr = 0
 let ix = 0
 let terr = 0
 let tshift = 0
@@ -83,24 +96,19 @@ foreach th 0.6 0
   end
 end
 * res: [0.6: matched, +50, -50] [0: matched, +50, -50]
-let sv = vector(4)
 let sv[0] = abs(res[1] - res[0])
 let sv[1] = abs(res[2] - res[0])
 let sv[2] = abs(res[4] - res[3])
 let sv[3] = abs(res[5] - res[3])
-let tshift = 1000 * max(sv)
-let ev = vector(2)
+let tshift = 1000 * vecmax(sv)
 let ev[0] = abs(res[0] - 0.6)
 let ev[1] = abs(res[3])
-let terr = 1000 * max(ev)
+let terr = 1000 * vecmax(ev)
 echo "thr_shift_mv = $&tshift"
 echo "thr_err_mv = $&terr"
 
 * ---- clocked run at 20 MHz, matched common mode, 1 mV overdrive alternating each cycle
 alter @vci[dc] = 0.9
-let tdmax = 0
-let pmax = 0
-let tdok = 1
 let ix = 0
 foreach th 0.6 0
   alter @vtdp[dc] = $th / 2
@@ -111,7 +119,7 @@ foreach th 0.6 0
   * -2 mV differential in the odd cycles: input changes while CK is low (t = 55 ns, 155 ns, ...)
   alter @vdpp[pulse] = [ 0 -0.001 55n 0.2n 0.2n 49.6n 100n ]
   alter @vdpn[pulse] = [ 0 0.001 55n 0.2n 0.2n 49.6n 100n ]
-  tran 10p 260n
+  tran 10p 280n
   let t1 = -1
   let t2 = -1
   let t3 = -1
@@ -120,15 +128,14 @@ foreach th 0.6 0
   meas tran t2 trig v(ck) val=0.9 rise=3 targ v(rdy) val=0.9 rise=3
   meas tran t3 trig v(ck) val=0.9 rise=4 targ v(rdy) val=0.9 rise=4
   meas tran t4 trig v(ck) val=0.9 rise=5 targ v(rdy) val=0.9 rise=5
-  let tv = vector(4)
   let tv[0] = t1
   let tv[1] = t2
   let tv[2] = t3
   let tv[3] = t4
-  if min(tv) < 0
+  if vecmin(tv) < 0
     let tdok = 0
   end
-  let tdw = max(tv)
+  let tdw = vecmax(tv)
   if tdw > tdmax
     let tdmax = tdw
   end
@@ -139,6 +146,10 @@ foreach th 0.6 0
   if pw > pmax
     let pmax = pw
   end
+  * CK high as in power-down (the strobes PSEB/P1EB are high while every phase is low), decided
+  let pl = -1
+  meas tran pl avg i(vdd) from=265n to=279n
+  let plk = -pl
   let ix = ix + 3
 end
 if tdok > 0
@@ -147,6 +158,8 @@ if tdok > 0
 end
 let puw = pmax * 1e6
 echo "power_uw = $&puw"
+let pln = plk * 1e9
+echo "pd_leak_na = $&pln"
 .endc
 
 .end

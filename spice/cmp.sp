@@ -19,6 +19,10 @@
 * L = 0.2 (runs/h3/scratch/leak.sp); the comparators hold CK high (evaluate) through power-down, so their
 * reset PMOS are off and leak then.
 * Junction areas: ad = as = W*0.29, pd = ps = 2*(W+0.29) (one finger).
+* Schematic figures (benches/cmp_cm.sp, runs/h3): decision at 1 mV overdrive 0.98 ns tt, 1.45 ns ss_cold,
+* 0.76 ns ff_hot; 4.3 uW at 20 MHz tt (5.0 ff_hot); CK-high (power-down) leakage 1.2 nA at ff_hot;
+* threshold shift 103 mV for a 50 mV common-mode difference at THP-THN = 0.6 V, every corner (2.05x).
+* A tail of W = 4 was slower at ss_cold (1.51 ns against 1.45 ns): the larger source node.
 
 .subckt cmp VDD VSS INP INN THP THN CK Q QB RDY
 
