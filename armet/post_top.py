@@ -22,7 +22,7 @@ from armet import spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = {"top_tt": (100, 49), "top_sine": (32, 15)}
-WARMUP = 6          # periods before the first recorded sample
+WARMUP = 16         # periods before the first recorded sample: 4 in PD, 12 after its release
 LATENCY = 4         # DOUT after rising edge k carries the sample of period k - 4
 LSB_V = 0.8 / 128   # 6.25 mV
 WAKE_VDC = 0.27     # top_wake's input, differential volts
@@ -152,7 +152,7 @@ def sine_figures(bench: str, rec: dict, vdd: float, work: Path) -> list:
     return [("sndr_db", f.sndr_db), ("sfdr_db", f.sfdr_db), ("power_mw", p * 1e3)], \
         f"note: {bench}: ENOB {f.enob:.2f}, HD3 {f.hd3_dbc:.1f} dBc, carrier {f.amplitude:.1f} codes; " \
         f"VALID high on {int(valid[first:first + n].sum())} of the {n} recorded samples (the record starts " \
-        f"from the operating point, inside the logic's post-reset wake count)"
+        f"12 periods after PD release, inside the logic's 40-period wake count)"
 
 
 def wake_figures(rec: dict, vdd: float, work: Path) -> list:

@@ -887,6 +887,8 @@ let hd3_dbc = 10*log10((re3*re3 + im3*im3)/(re1*re1 + im1*im1))
 let amp_v = 2*sqrt(re1*re1 + im1*im1)/100
 echo "amp_v = $&amp_v"
 echo "hd3_dbc = $&hd3_dbc"
+let hd3_below_db = -hd3_dbc
+echo "hd3_below_db = $&hd3_below_db"
 echo "track_spread_ns = $&track_spread_ns"
 .endc
 .end

@@ -81,7 +81,7 @@ def sine(n, m, dbfs=-0.5):
 
 
 def test_ideal_pipeline_gives_ideal_sndr(tmp_path):
-    synth_record(tmp_path / "top.dat", sine(32, 15), 42)
+    synth_record(tmp_path / "top.dat", sine(32, 15), 52)
     rc, figs, log = run_post(tmp_path, "top_sine")
     assert rc == 0, log
     ref = spectrum.measure(spectrum.ideal_codes(32, 15), 32, 15).sndr_db
@@ -91,7 +91,7 @@ def test_ideal_pipeline_gives_ideal_sndr(tmp_path):
 
 
 def test_half_amplitude_is_seen(tmp_path):
-    synth_record(tmp_path / "top.dat", sine(32, 15, dbfs=-6.52), 42)
+    synth_record(tmp_path / "top.dat", sine(32, 15, dbfs=-6.52), 52)
     rc, figs, log = run_post(tmp_path, "top_sine")
     assert rc == 0, log
     full = spectrum.measure(spectrum.ideal_codes(32, 15), 32, 15).sndr_db
@@ -100,7 +100,7 @@ def test_half_amplitude_is_seen(tmp_path):
 
 def test_word_captured_on_the_wrong_edge_breaks_the_record(tmp_path):
     """S2's word arriving half a period late (a swapped edge) must cost the record its SNDR."""
-    synth_record(tmp_path / "top.dat", sine(32, 15), 42, shift_t2=True)
+    synth_record(tmp_path / "top.dat", sine(32, 15), 52, shift_t2=True)
     rc, figs, log = run_post(tmp_path, "top_sine")
     assert rc == 0, log
     assert figs["sndr_db"] < 35
@@ -127,7 +127,7 @@ def test_missing_or_garbled_record_fails(tmp_path, content):
 
 
 def test_vdd_must_be_given(tmp_path):
-    synth_record(tmp_path / "top.dat", sine(32, 15), 42)
+    synth_record(tmp_path / "top.dat", sine(32, 15), 52)
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_VDD"}
     env["SIGNOFF_DIR"] = str(tmp_path)
     r = subprocess.run([sys.executable, "-m", "armet.post_top", "top_sine"], cwd=ROOT, env=env,

@@ -21,13 +21,57 @@ plain ngspice decks in a designer's own run folder, as named.
   PMOS threshold by design: 0.23 / 0.46 / 0.69 V at ss_cold / tt / ff_hot (bias_start). Run: bias_start.
 - **ota1 GBW 347 MHz at ss_cold** (limit of the plan 350 MHz) with a 265 fF Miller capacitor; 230 fF gives
   420 MHz with PM 88 deg. Run: ota1_loop ss_cold.
-- **CMFB wake preset held the bootstrap generators off.** cmfb_start (plain ngspice, ss_cold). The first
-  preset held CK1 and CK2 high; a generator held high from a cold start never charges its boot capacitor,
-  so the CMFB switch gates sat near 0.55 V and the outputs went to VDD during the preset. Without the
-  preset, the SC refresh alone brought the output common mode within 10 mV by about 1.25 us.
-- **Output common mode 17 mV (tt) and 22 mV (ss_cold) above VCM.** ota1_loop operating point: mirror error
-  between devices at different drain voltages (tail near 0.3 V, reference diode near 1.1 V); over R9's
-  20 mV at a comparator input.
+- **CMFB wake preset held the bootstrap generators off.** cmfb_start (plain ngspice, ss_cold): cm_settle_ns
+  1980 (never settled), cm_err_mv 22, with and without the preset. The first preset held CK1 and CK2 high
+  (PRE ORed into the generator clocks); a generator held high from a cold start never charges its boot
+  capacitor, so the CMFB switch gates sat near 0.55 V. Fix: the generators run on the raw phases (they
+  recharge whenever their phase is low, in PD too), and while PRE is high an extra capacitor joins each
+  refresh capacitor on its low-voltage side, so a refresh leaves 0.18 of the error instead of 2/3. The
+  output common mode is within 10 mV 399 / 449 / 399 ns after PD release (tt / ss_cold / ff_hot, plain,
+  cmfb_start). A clamp preset was rejected on analysis, without a run: in PD there are no reference levels,
+  and after release the outputs' current imbalance would be pulled from VCM's 4 kohm.
+- **Output common mode 17 mV (tt) and 22 mV (ss_cold) above VCM.** ota1_loop operating point. Cause: the
+  tail at VSD 0.28 V carries about 84 % of its nominal ratio while the CM diode (node X) was sized to the
+  nominal ratio. Fix: the X diode sized to the tail's real current; within 3.4 mV at every corner
+  (ota1/2/3_loop vop_v, von_v).
+- **52.6 uA per OTA in power-down.** Plain transient at ff_hot (runs/h1/w/pd_ota.sp). With the phases low in
+  PD, the CMFB control VC kept its working level and MPI conducted into the X pull-down. Fix: a PMOS (L =
+  0.2) pulls VC to VDD in PD: 275 nA for the four OTAs, 28.7 nA for the bias.
+- **PRE ended in the middle of a charge transfer.** cmfb_start tt: the output CM jumped from 0.891 to
+  0.945 V, cm_settle_ns 649. Fix: PRE passed by an inverter clocked by CK1.
+- **PRE left floating at DC in the loop benches.** ota1_loop tt: cm_pm_deg 34.6. PRE is dynamic; the loop
+  and noise benches set it low through 1 Mohm.
+- **A VBP decoupling capacitor slowed the wake.** cmfb_start ss_cold: VBP 0.738 V (final 0.48 V) 100 ns after
+  release with 0.5 pF, 0.497 V without. Removed.
+
+## Switches and MDACs
+
+- **Bootstrap generators leaked 117 nA each in power-down.** Plain transient at ff_hot, CK low: the off
+  MPON (Vgs = 0, L = 0.15). About 28 generators: 3.3 uA against the 2 uA budget. Fix: every PMOS in bootsw
+  and in the MDAC gating logic at L = 0.2: 0.13 nA each (runs/h2/pd_0.15.sp against pd_0.2.sp).
+- **mdac1_step read 0.484 LSB at tt.** The residue was taken at P2E's 0.9 V crossing and caught a kick of
+  8-14 mV at S1's output from S2's comparators, which strobe on the same edge. Fix in the bench: the
+  residue is taken 0.3 ns before that edge, and the kick is printed apart (kick_mv 8.7 at tt, 5.7 at
+  ss_cold). The kick itself is open: part of it can reach S2's sample before its top plate opens (up to
+  about 0.35 LSB input-referred); strobing a few hundred ps after PSE falls, or an input stage that
+  isolates the kick, would remove it.
+- **mdac1_step at ss_cold printed D = 0 and residue about 0 for every sample.** A 1.7 V timing threshold
+  lay inside the ripple of the 1.71 V-high P2E, so edge counts slipped. Fix: the 0.9 V crossing less
+  0.3 ns.
+
+## Comparator, ladder and clocks
+
+- **PDB stayed at 1.8 V in PD.** clkgen_phases tt, first run: four inverters from PD. Fix: two.
+- **Non-overlap 1.36 ns at tt.** Extra delay inverters in the cross-coupled feedback; the NORs now take the
+  loaded P1/P2: 0.70-1.16 ns over the corners.
+- **Early fall 0.23 ns at ff_hot** with L = 0.35 delay inverters; L = 0.45 gives 0.34 ns.
+- **Bars 0.23 ns (tt) and 0.39 ns (ss_cold) off their phases:** weak final PMOS; 8/28 drivers: 0.09-0.13 ns.
+- **Ladder wake 111.6 ns at tt** with 0.5 pF a tap and 2 pF on VCM; 0.34 pF and 1 pF: 66.5 ns.
+- **pfet_01v8 leaks 47 nA/um at L = 0.15 at ff_hot** but 0.12 nA/um at L = 0.2 (runs/h3/scratch/leak.sp):
+  every PMOS in cmp and clkgen is L = 0.2.
+- **R9 threshold shift 2.05x, not 2x.** cmp_cm at every corner: at the 0.6 V setting the 0.6 V-gate device
+  is off at all corners, so the comparator compares INP against THP alone; 20 mV of common-mode error
+  costs 41 mV of the flash's 100 mV.
 
 ## Whole converter
 
