@@ -26,7 +26,28 @@ Every locked row of signoff/armet.limits.toml. "Source" says whether a figure co
 bench and corner that made it (`signoff sim signoff/armet.toml BENCH --corner C`, folders
 build/signoff/armet.sim.BENCH/). Rows not met or not built stand in signoff/pending with their reason.
 
-RESULTS_TABLE
+| row | limit | figure | run | source |
+|---|---|---|---|---|
+| function_tt: SNDR, whole converter, 100-sample sine at 9.8 MHz, typical | >= 43 dB | TT_SNDR dB (SFDR TT_SFDR dB) | top_tt tt | schematic |
+| function: SNDR, whole converter, 32-sample sine at 9.375 MHz, every corner | >= 43 dB | 47.5 dB at tt (SFDR 55.1), 49.9 dB at ss_cold (SFDR 54.8), 48.3 dB at ff_hot (SFDR 51.6) | top_sine tt (signoff sim, first deck: from the operating point); ss_cold, ff_hot (plain runs of the present deck with the corner's header) | schematic |
+| power: active power at 20 MS/s, VDD and references, typical | <= 12 mW | TT_POWER mW | top_tt tt | schematic |
+| wake: PD release until DOUT within 1 LSB of settled | <= 2000 ns | 499.8 ns at tt, ss_cold and ff_hot | top_wake tt (signoff sim); ss_cold, ff_hot (plain) | schematic |
+| wake_stretch (stretch) | <= 500 ns | 499.8 ns at every corner | top_wake | schematic |
+| pd_current: VDD current in PD, clock running | <= 10 uA | 0.021 / 0.014 / 0.339 uA at tt / ss_cold / ff_hot (analog macro; the logic's share is pending) | top_wake | schematic |
+| residue_error: stage-1 residue at the end of amplify, input-referred | <= 0.5 LSB | 0.228 LSB, worst of 8 fixed-seed mismatch samples at tt (0.097-0.228); 0.198 at ss_cold without mismatch | mdac1_step tt (signoff sim, 8 samples); ss_cold (plain) | schematic; extracted pending |
+| noise: input-referred thermal noise at 85 C, .noise estimate | <= 400 uVrms | 324 / 306 / 346 uVrms at tt / ss_cold / ff_hot, all at 85 C | noise | schematic; extracted pending |
+| ota1_pm / ota1_cm_pm | >= 60 / >= 45 deg | 83.5 / 66.3 deg at tt; worst 80.6 / 63.4 (ff_hot) | ota1_loop tt, ss_cold, ff_hot | schematic |
+| ota2_pm / ota2_cm_pm | >= 60 / >= 45 deg | 79.8 / 67.8 deg at tt; worst 76.4 / 64.5 (ff_hot) | ota2_loop | schematic |
+| ota3_pm / ota3_cm_pm | >= 60 / >= 45 deg | 77.5 / 67.8 deg at tt; worst 74.6 / 64.5 (ff_hot) | ota3_loop | schematic |
+| bias_startup: supply ramp and PD release to every bias current within 2 % | <= 1000 ns | 142 / 145 / 139 ns (tt / ss_cold / ff_hot) | bias_start | schematic |
+| sndr: SNDR near Nyquist, worst corner, 32 mismatch draws | >= 43 dB | pending: the model is not built | - | model |
+| sndr_stretch (stretch) | >= 46 dB | pending: the model is not built | - | model |
+| sfdr: same condition | >= 50 dB | pending: the model is not built | - | model |
+| model_agreement: model against transistors, same 100-sample sine | <= 2 dB | pending: the model is not built | - | model |
+| dec_bench, dec_reset | 0 failures, 0 unknown outputs | pending: the logic's bench and reset test are not built | - | logic |
+| dec_route, dec_setup, dec_hold | 0 violations, slack >= 0 ns | pending: the logic's flow is not built | - | logic |
+
+TT_NOTE
 
 The figures' runs and what each measures are in docs/design-notes.md; the review findings with their
 runs are in docs/design-review.md; the budget (armet/budget.py) prints its lines with `make budget`.

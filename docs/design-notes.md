@@ -75,9 +75,26 @@ plain ngspice decks in a designer's own run folder, as named.
 
 ## Whole converter
 
-- **Simulation speed.** The whole converter (about 1,500 MOS devices) at tt, one thread, 8 cores loaded by
-  other runs: 300 ns in 3 min 21 s (about 10 min per simulated us); with the machine quiet, a 100 ns run
-  took 28 s of analysis (439 accepted time points, 5.2 Newton iterations each, 77 % of it in device
-  evaluation) after about 90 s of netlist set-up through the kit's `.lib` call: about 3.3 min per simulated
-  us against the plan's 3. KLU gave about 10 % (plain ngspice, /work/runs/me/speed*.sp, acct.sp).
-  Comparators are 44 % of the devices (19 of 35 MOS each).
+- **top_sine at ss_cold gave 35.3 dB** (top_sine ss_cold, first deck, which started from the DC operating
+  point with PD low). Cause: in a DC operating point the SC CMFB's control node has no defined level (its
+  capacitors are open), and from there the refresh alone needs 18-33 cycles; the first samples of the
+  record were taken with S1's output common mode still moving (about 500 ns at ss_cold, seen in
+  mdac1_step). Fix: the whole-converter benches start in power-down, release PD after 4 periods and
+  record from 12 periods after release, as the converter is used; the OTAs' wake refresh then settles
+  the common mode in about 450 ns. Same bench at ss_cold afterwards: 49.9 dB, SFDR 54.8 dB (plain run of
+  benches/top_sine.sp with the ss_cold header, /work/runs/me/ss). At ff_hot the first deck gave 27.4 dB
+  for the same reason (its record re-measured with the old 6-period warm-up).
+- **Simulation speed** (plan: <= 3 min per simulated us on one thread). The whole converter is about 1,500
+  MOS devices; comparators are 44 % of them (19 of 35 MOS each). Attempts, each a plain run of the 32-sample
+  deck over 400 ns at tt on a quiet machine (/work/runs/me/sp_a..d.sp, `.options acct`):
+  1. ngspice defaults (reltol 1e-3, abstol 1e-12, vntol 1e-6, trapezoidal): 138.6 s of analysis,
+     1,818 accepted time points, 5.2 Newton iterations each: 5.8 min/us.
+  2. KLU instead of the sparse solver: about 10 % faster on a 300 ns run (not kept: .noise needs the
+     sparse solver, and the gain is small).
+  3. abstol 1e-10, vntol 1e-5: 126.4 s, 5.3 min/us. Gear integration on top: 160.0 s, slower.
+  4. reltol 2e-3 on top of 3: 97.5 s, 4.1 min/us; not kept, as it doubles the error allowed on a residue
+     whose budget is a few mV.
+  Netlist set-up through the kit's `.lib` call adds about 75 s a run (signoff's header avoids most of it).
+  Whole records: top_sine at ss_cold, 2.6 us: 15.5 min wall (6.0 min/us, plain); top_sine at tt, 2.1 us,
+  and top_wake at tt, 3.1 us, with other runs sharing the machine: about 9 and 10.6 min/us. The budget of
+  3 min/us is not met; the figures stay recorded here and CI's time with them.
