@@ -21,25 +21,27 @@ limits are in ../shared/specification.md and signoff/armet.limits.toml; the plan
 
 ## Results
 
-Every locked row of signoff/armet.limits.toml. "Source" says whether a figure comes from the schematic
-(transistor netlists with estimated wire loads), the model or an extracted layout; "run" names the
-bench and corner that made it (`signoff sim signoff/armet.toml BENCH --corner C`, folders
-build/signoff/armet.sim.BENCH/). Rows not met or not built stand in signoff/pending with their reason.
+Every locked row of signoff/armet.limits.toml, with the run that made its figure and whether it comes from
+the schematic, the model or an extracted layout. Rows not met or not built stand in signoff/pending with their reason.
 
-| row | limit | figure | run | source |
+Unless a row says otherwise, every figure below is from CI's `signoff run signoff/armet.toml` (`make test`
+on a clean clone, 2026-12-20; folders build/signoff/armet/spec/BENCH/CORNER), worst over the three locked
+corners (tt; ss_cold = ss, 1.71 V, -40 C; ff_hot = ff, 1.89 V, 85 C), from the schematic.
+
+| row | limit | figure (worst, where) | bench | source |
 |---|---|---|---|---|
-| function_tt: SNDR, whole converter, 100-sample sine at 9.8 MHz, typical | >= 43 dB | TT_SNDR dB (SFDR TT_SFDR dB) | top_tt tt | schematic |
-| function: SNDR, whole converter, 32-sample sine at 9.375 MHz, every corner | >= 43 dB | 47.5 dB at tt (SFDR 55.1), 49.9 dB at ss_cold (SFDR 54.8), 48.3 dB at ff_hot (SFDR 51.6) | top_sine tt (signoff sim, first deck: from the operating point); ss_cold, ff_hot (plain runs of the present deck with the corner's header) | schematic |
-| power: active power at 20 MS/s, VDD and references, typical | <= 12 mW | TT_POWER mW | top_tt tt | schematic |
-| wake: PD release until DOUT within 1 LSB of settled | <= 2000 ns | 499.8 ns at tt, ss_cold and ff_hot | top_wake tt (signoff sim); ss_cold, ff_hot (plain) | schematic |
-| wake_stretch (stretch) | <= 500 ns | 499.8 ns at every corner | top_wake | schematic |
-| pd_current: VDD current in PD, clock running | <= 10 uA | 0.021 / 0.014 / 0.339 uA at tt / ss_cold / ff_hot (analog macro; the logic's share is pending) | top_wake | schematic |
-| residue_error: stage-1 residue at the end of amplify, input-referred | <= 0.5 LSB | 0.228 LSB, worst of 8 fixed-seed mismatch samples at tt (0.097-0.228); 0.198 at ss_cold without mismatch | mdac1_step tt (signoff sim, 8 samples); ss_cold (plain) | schematic; extracted pending |
-| noise: input-referred thermal noise at 85 C, .noise estimate | <= 400 uVrms | 324 / 306 / 346 uVrms at tt / ss_cold / ff_hot, all at 85 C | noise | schematic; extracted pending |
-| ota1_pm / ota1_cm_pm | >= 60 / >= 45 deg | 83.5 / 66.3 deg at tt; worst 80.6 / 63.4 (ff_hot) | ota1_loop tt, ss_cold, ff_hot | schematic |
-| ota2_pm / ota2_cm_pm | >= 60 / >= 45 deg | 79.8 / 67.8 deg at tt; worst 76.4 / 64.5 (ff_hot) | ota2_loop | schematic |
-| ota3_pm / ota3_cm_pm | >= 60 / >= 45 deg | 77.5 / 67.8 deg at tt; worst 74.6 / 64.5 (ff_hot) | ota3_loop | schematic |
-| bias_startup: supply ramp and PD release to every bias current within 2 % | <= 1000 ns | 142 / 145 / 139 ns (tt / ss_cold / ff_hot) | bias_start | schematic |
+| function_tt: SNDR, whole converter, 100-sample sine at 9.8 MHz, typical | >= 43 dB | 49.38 dB (SFDR 56.75 dB, ENOB 7.91) | top_tt, tt | schematic |
+| function: SNDR, whole converter, 32-sample sine at 9.375 MHz, every corner | >= 43 dB | 48.33 dB at ff_hot (48.65 tt, 49.88 ss_cold; SFDR 51.6 / 53.3 / 54.8) | top_sine | schematic |
+| power: active power at 20 MS/s, VDD and references, typical | <= 12 mW | 2.31 mW | top_tt, tt | schematic |
+| wake: PD release until DOUT within 1 LSB of settled, DC input | <= 2000 ns | 499.75 ns at every corner | top_wake | schematic |
+| wake_stretch (stretch) | <= 500 ns | 499.75 ns (met by one clock edge) | top_wake | schematic |
+| pd_current: VDD current in PD, clock running | <= 10 uA | 0.339 uA at ff_hot (analog macro; the logic's share is pending: pd_current_dec) | top_wake | schematic |
+| residue_error: stage-1 residue at the end of amplify, input-referred, offset-corrected | <= 0.5 LSB | 0.228 LSB, worst of 8 fixed-seed mismatch samples at tt | mdac1_step | schematic (extracted: pending, stage1_layout) |
+| noise: input-referred thermal noise at 85 C, .noise estimate | <= 400 uVrms | 346 uVrms at ff_hot (324 tt, 306 ss_cold) | noise | schematic (extracted: pending) |
+| ota1_pm / ota1_cm_pm | >= 60 / >= 45 deg | 80.6 / 63.4 deg at ff_hot | ota1_loop | schematic |
+| ota2_pm / ota2_cm_pm | >= 60 / >= 45 deg | 76.4 / 64.5 deg at ff_hot | ota2_loop | schematic |
+| ota3_pm / ota3_cm_pm | >= 60 / >= 45 deg | 74.6 / 64.5 deg at ff_hot | ota3_loop | schematic |
+| bias_startup: supply ramp and PD release to every bias current within 2 % | <= 1000 ns | 144.6 ns at ss_cold | bias_start | schematic |
 | sndr: SNDR near Nyquist, worst corner, 32 mismatch draws | >= 43 dB | pending: the model is not built | - | model |
 | sndr_stretch (stretch) | >= 46 dB | pending: the model is not built | - | model |
 | sfdr: same condition | >= 50 dB | pending: the model is not built | - | model |
@@ -47,7 +49,15 @@ build/signoff/armet.sim.BENCH/). Rows not met or not built stand in signoff/pend
 | dec_bench, dec_reset | 0 failures, 0 unknown outputs | pending: the logic's bench and reset test are not built | - | logic |
 | dec_route, dec_setup, dec_hold | 0 violations, slack >= 0 ns | pending: the logic's flow is not built | - | logic |
 
-TT_NOTE
+The project's own rows (signoff/armet.toml), from the same run: sampler_hd3 (R4) HD3 105.1 dB below the
+carrier at ss_cold (limit >= 60 dB); sampler_track (R4) 0.0062 ns tracking-delay spread (<= 0.1 ns);
+wake_valid (C1) 0 VALID samples off by more than 1 LSB; wake_code (C2) settled code within 0.2 LSB of the
+ideal 171.2 (<= 4 LSB).
+
+![top_tt spectrum](docs/top_tt_spectrum.png)
+
+docs/top_tt_spectrum.png is drawn by armet/plot_spectrum.py from the codes of CI's top_tt run;
+docs/gmid.png by `python3 -m armet.gmid --plot docs/gmid.png`.
 
 The figures' runs and what each measures are in docs/design-notes.md; the review findings with their
 runs are in docs/design-review.md; the budget (armet/budget.py) prints its lines with `make budget`.
@@ -61,11 +71,14 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 
 ## Two commands on a fresh machine
 
+    bash .ci/run  # the tests: installs what is missing (apt: ngspice, iverilog, make; pip: requirements.txt), then `make test`
     make top      # the main job: the whole converter on transistors at typical, prints SNDR, writes build/top_tt_spectrum.png
-    bash .ci/run  # the tests: installs what is missing, then `make test` (build, pytest, signoff run on every configuration, the pending list)
 
-`make test` is the test command that CI runs. Other targets: `make gmid` (gm/ID tables in build/gmid),
-`make budget`, `make rtl`, `make pytest`.
+Run the first one first on a fresh machine: it installs what the second needs. `make test` (build,
+pytest, `signoff run` on every configuration in signoff/, then the pending list) is the test command that
+CI runs through .ci/run. Other targets: `make gmid` (gm/ID tables in build/gmid), `make budget`,
+`make rtl`, `make pytest`. The whole `make test` took 63 minutes on this machine's 8 cores (the whole
+converter's benches dominate it: docs/design-notes.md, simulation speed).
 
 ## Layout of the project
 

@@ -98,3 +98,6 @@ plain ngspice decks in a designer's own run folder, as named.
   Whole records: top_sine at ss_cold, 2.6 us: 15.5 min wall (6.0 min/us, plain); top_sine at tt, 2.1 us,
   and top_wake at tt, 3.1 us, with other runs sharing the machine: about 9 and 10.6 min/us. The budget of
   3 min/us is not met; the figures stay recorded here and CI's time with them.
+  CI (`bash .ci/run` on a clean clone, 8 cores, 2026-12-20): 63 min wall, 293 CPU-min; top_tt (6 us) took
+  56.8 min wall, most of it beside seven other whole-converter runs: 9.5 min/us. The plan's aim of 30 min
+  for CI is missed by the same cause.

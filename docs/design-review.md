@@ -15,7 +15,7 @@ decks of benches/ run in a designer's own folder with the corner's models.
 | R2 | CMFB switches in the mid-rail dead band | cmfb_start: CMFB start-up from zero charge (PD steady state) at ss_cold, bootstrapped CMFB switches | output CM within 10 mV of final 449 ns after PD release, error -0.6 mV (plain, ss_cold); -1.9 mV and 449 ns with the sign-off corner header | benches/cmfb_start.sp, plain, ss_cold | yes |
 | R3 | "phase AND decided" could not be built | cmp gives RDY; DAC switches close on PA AND RDY AND Q/QB; mdac1_step has a sample 1 mV from a threshold | the sample 1 mV above the +0.3 V threshold gives a residue of -0.393 V: in range, no DAC reversal | mdac1_step tt | yes |
 | R4 | input switch could be a transmission gate | sampler_hd3: S1's bootstrapped sampling network at 9.8 MHz, -0.5 dBFS | HD3 112.0 dB below the carrier, tracking-delay spread 0.0038 ns at tt; 105.0 dB, 0.0062 ns at ss_cold and 124.0 dB, 0.0022 ns at ff_hot (plain, before the generators' PMOS went to L = 0.2) | benches/sampler_hd3.sp, plain | yes (own rows sampler_hd3, sampler_track) |
-| R5 | settling budgeted as one pole | ota1_loop PM and GBW at every corner; mdac1_step residue error | ota1 PM 83.5 / 88.0 / 80.6 deg, GBW 417 / 420 / 430 MHz (tt / ss_cold / ff_hot); residue error 0.228 LSB worst of 8 mismatch samples at tt, 0.198 LSB at ss_cold (nominal, plain) | ota1_loop tt/ss_cold/ff_hot, mdac1_step tt | yes at tt and ss_cold; ff_hot in CI's run |
+| R5 | settling budgeted as one pole | ota1_loop PM and GBW at every corner; mdac1_step residue error | ota1 PM 83.5 / 88.0 / 80.6 deg, GBW 417 / 420 / 430 MHz (tt / ss_cold / ff_hot); residue error 0.228 LSB worst of 8 mismatch samples at tt, 0.198 LSB at ss_cold (nominal, plain) | ota1_loop tt/ss_cold/ff_hot, mdac1_step tt | yes at tt (8 mismatch samples, also in CI) and ss_cold (nominal, plain); mdac1_step not run at ff_hot |
 | R6 | ota2/ota3 GBW ignored their own parasitics | ota2/ota3_loop GBW with their own input parasitics; budget lines of S2-S4 | ota2 GBW 248 / 249 / 257 MHz, ota3 213 / 212 / 222 MHz (tt / ss_cold / ff_hot); budget: S2 0.041, S3 0.021, S4 0.010 LSB input-referred | ota2_loop, ota3_loop; `python3 -m armet.budget` (tests/test_budget.py) | yes |
 | R7 | CMFB precharge in PD contradicted PD | top_wake from the PD steady state with the clock running; CMFB wake refresh boost in each OTA | from the PD steady state with the clock running: DOUT within 1 LSB of settled 499.8 ns after release at tt, ss_cold and ff_hot; the OTAs' output CM within 10 mV 399 / 449 / 399 ns after release (cmfb_start); from power-up: not run yet (wake_from_power_up pending) | top_wake tt (signoff sim), ss_cold and ff_hot (plain) | yes from PD; from power-up pending |
 | R8 | correction logic kept clocking in PD | armet_dec: PD sets its flag asynchronously, the kit's clock-gate cell stops its clock, VALID held low | covered here only by the replay tests (tests/test_post_top.py) and top_wake's valid_bad; the logic's own bench (PD entry and exit, held output) and the flow's power report are not built yet | tests/test_post_top.py | pending (dec_bench) |
