@@ -217,7 +217,7 @@ def evaluate(s1_half_ff: float, inp: dict) -> Budget:
     t_lin = t_avail * (1 - ota["slew_share"])
     lsb = cv["vfs_vpp"] / 2 ** cv["bits"]
     b = Budget()
-    cf_list, cl_list = [], []
+    cl_list = []
     for i in range(n):
         h = halves[i]
         cs, cf = h * st["cs_halves"][i], h * st["cf_halves"][i]
@@ -246,11 +246,10 @@ def evaluate(s1_half_ff: float, inp: dict) -> Budget:
         err_in = sig_g * cv["vfs_vpp"] / 2 / 2 ** sum(m[:i + 1])
         b.stages.append(Stage(h, cs, cf, cin, beta, cload, sig_c, sig_g, gbw_need / 1e6, current * 1e6,
                               err_in / lsb))
-        cf_list.append(cf * 1e-15 / 2)    # the formula's CF: one unit (C_total = 2^m CF)
         cl_list.append(cload * 1e-15)
     # eq. (9): sampling noise on C_total = 2^m CF and the amplifier's on its load
     cf_eq = [b.stages[i].cin_ff * 1e-15 / 2 ** m[i] for i in range(n)]
-    shares = noise_power(cv["temp_c"], m, cf_eq, cl_list, ota["noise_excess_f"], inp["ota"]["gamma"])
+    shares = noise_power(cv["temp_c"], m, cf_eq, cl_list, ota["noise_excess_f"], ota["gamma"])
     # the flash: its comparators' kT/C is below the last stage's, referred by the whole gain
     b.noise_uv = [math.sqrt(p) * 1e6 for p in shares]
     p_noise = sum(shares)
