@@ -22,6 +22,7 @@ from armet import spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = {"top_tt": (100, 49), "top_sine": (32, 15)}
+PD_PERIODS = 4      # periods the whole-converter decks hold PD high before releasing it
 WARMUP = 16         # periods before the first recorded sample: 4 in PD, 12 after its release
 LATENCY = 4         # DOUT after rising edge k carries the sample of period k - 4
 LSB_V = 0.8 / 128   # 6.25 mV
@@ -60,6 +61,11 @@ def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.nd
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def time_mean(y: np.ndarray, t: np.ndarray, sel: np.ndarray) -> float:
+    """Mean of y over the selected stretch of the record, weighted by time."""
+    return float(np.trapezoid(y[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+
 def level_at(t: np.ndarray, v: np.ndarray, when: np.ndarray, threshold: float) -> np.ndarray:
     return (np.interp(when, t, v) > threshold).astype(int)
 
@@ -68,7 +74,7 @@ def words(rec: dict, vdd: float):
     t, clk = rec["time"], rec["v(clk)"]
     rise = crossings(t, clk, vdd / 2, True)
     fall = crossings(t, clk, vdd / 2, False)
-    # the clock starts high: a rise near t = 0 may be missing; rising edge k is at k / fs
+    # rising edge k is at k / fs; the first one (at t = 0) is missing if the record starts high
     if len(rise) < 4 or len(fall) < 4:
         raise PostError("too few clock edges in the record")
     period = float(np.median(np.diff(rise)))
@@ -76,7 +82,7 @@ def words(rec: dict, vdd: float):
         rise = np.concatenate([[0.0], rise])
     # each rising edge pairs with the falling edge after it
     pairs = []
-    for k, tr in enumerate(rise):
+    for tr in rise:
         later = fall[fall > tr]
         if len(later) == 0 or later[0] - tr > period:
             break
@@ -93,14 +99,12 @@ def words(rec: dict, vdd: float):
         when = tr if name[1] in "135" else tf
         b[name] = level_at(t, rec[key], when, vdd / 2)
     pd = level_at(t, rec["v(pds)"], tr, vdd / 2)
-    lines = []
-    for k in range(len(pairs)):
-        w1 = "".join(str(b[f"t1_{j}"][k]) for j in reversed(range(6)))
-        w2 = "".join(str(b[f"t2_{j}"][k]) for j in reversed(range(2)))
-        w3 = "".join(str(b[f"t3_{j}"][k]) for j in reversed(range(2)))
-        w4 = "".join(str(b[f"t4_{j}"][k]) for j in reversed(range(2)))
-        w5 = "".join(str(b[f"t5_{j}"][k]) for j in reversed(range(7)))
-        lines.append(f"{w1} {w2} {w3} {w4} {w5} {pd[k]}")
+    widths = {1: 6, 2: 2, 3: 2, 4: 2, 5: 7}
+
+    def word(stage: int, k: int) -> str:   # most significant bit first, as the replay reads it
+        return "".join(str(b[f"t{stage}_{j}"][k]) for j in reversed(range(widths[stage])))
+
+    lines = [" ".join(word(s, k) for s in widths) + f" {pd[k]}" for k in range(len(pairs))]
     return tr, lines, period
 
 
@@ -135,7 +139,7 @@ def mean_power(rec: dict, vdd: float, t0: float, t1: float) -> float:
         raise PostError("power window holds too few points")
     p = (-vdd * rec["i(vdd)"] + rec["v(xtb.vrefp)"] * rec["i(v.xtb.xrefp.vmp)"]
          + rec["v(xtb.vrefn)"] * rec["i(v.xtb.xrefn.vmp)"])
-    return float(np.trapezoid(p[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    return time_mean(p, t, sel)
 
 
 def sine_figures(bench: str, rec: dict, vdd: float, work: Path) -> list:
@@ -152,7 +156,7 @@ def sine_figures(bench: str, rec: dict, vdd: float, work: Path) -> list:
     return [("sndr_db", f.sndr_db), ("sfdr_db", f.sfdr_db), ("power_mw", p * 1e3)], \
         f"note: {bench}: ENOB {f.enob:.2f}, HD3 {f.hd3_dbc:.1f} dBc, carrier {f.amplitude:.1f} codes; " \
         f"VALID high on {int(valid[first:first + n].sum())} of the {n} recorded samples (the record starts " \
-        f"12 periods after PD release, inside the logic's 40-period wake count)"
+        f"{WARMUP - PD_PERIODS} periods after PD release, inside the logic's 40-period wake count)"
 
 
 def wake_figures(rec: dict, vdd: float, work: Path) -> list:
@@ -167,7 +171,7 @@ def wake_figures(rec: dict, vdd: float, work: Path) -> list:
     sel = (t > t_rel - 6 * period) & (t < t_rel - 2e-9)
     if sel.sum() < 10:
         raise PostError("no power-down window before the release")
-    i_pd = float(-np.trapezoid(rec["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    i_pd = -time_mean(rec["i(vdd)"], t, sel)
     after = tr > t_rel
     if after.sum() < 16:
         raise PostError("too few periods after the release")
