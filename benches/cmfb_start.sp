@@ -1,4 +1,4 @@
-cmfb_start -- ota1 wake from the power-down steady state: SC CMFB with its wake refresh boost (design-review R2, R7)
+cmfb_start: ota1 wake from the power-down steady state: SC CMFB with its wake refresh boost (design-review R2, R7)
 * Start (uic): VDD up, PDB low, every phase low (as clkgen holds them in PD), every capacitor of the OTA,
 * bias and network discharged. PDB is released at trel through 1 kohm with a 1 ns edge; CK1/CK2 clock at
 * 20 MHz from the release on (bench sources, 0.5 ns edges, 50 ohm). The bias cell starts from the 20 uA
@@ -42,7 +42,7 @@ VC2 c2s 0 pulse(0 {vdd} {trel+26n} 0.5n 0.5n 23n 50n)
 RC1 c1s ck1 50
 RC2 c2s ck2 50
 
-XOTA vdd 0 inp inn op on vcm ib1 ck1 ck2 pdb ota1
+XOTA vdd 0 inp inn op on vcm ib1 ck1 ck2 pdb vc gop gon gcm pre ota1
 
 * S1 network
 XCFP inn op sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07

@@ -56,7 +56,8 @@ RIN sin vinn 50
 XCLK vdd 0 clk pd pdb p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
 XBIAS vdd 0 ibias pdb ib1 ib2 ib3 ib4 vcmi bias
 XLAD vrefp vrefn pdb 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vcm ladder
-XS1 vdd 0 vinp vinn s1p s1n t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 r1_0 r1_1 r1_2 r1_3 r1_4 r1_5 vrefp vrefn vcmi vcm ib1 p1 p1b p1e p1eb p2 p2b pdb mdac1
+XS1 vdd 0 vinp vinn s1p s1n t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 r1_0 r1_1 r1_2 r1_3 r1_4 r1_5 vrefp vrefn vcmi vcm ib1 p1 p1b p1e p2 p2b pdb
++ s1_tpp s1_tpn s1_gsp s1_gsn s1_gfp s1_gfn s1_vc s1_gop s1_gon s1_gcm s1_pre mdac1
 XC1_0 vdd 0 vinp vinn tap3 tap13 p1eb t1_0 t1b_0 r1_0 cmp
 XC1_1 vdd 0 vinp vinn tap5 tap11 p1eb t1_1 t1b_1 r1_1 cmp
 XC1_2 vdd 0 vinp vinn tap7 tap9 p1eb t1_2 t1b_2 r1_2 cmp
@@ -64,7 +65,8 @@ XC1_3 vdd 0 vinp vinn tap9 tap7 p1eb t1_3 t1b_3 r1_3 cmp
 XC1_4 vdd 0 vinp vinn tap11 tap5 p1eb t1_4 t1b_4 r1_4 cmp
 XC1_5 vdd 0 vinp vinn tap13 tap3 p1eb t1_5 t1b_5 r1_5 cmp
 * S2: the real next stage as S1's load
-XS2 vdd 0 s1p s1n s2p s2n t2_0 t2_1 r2_0 r2_1 vrefp vrefn vcmi vcm ib2 p2 p2b p2e p2eb p1 p1b pdb mdac2
+XS2 vdd 0 s1p s1n s2p s2n t2_0 t2_1 r2_0 r2_1 vrefp vrefn vcmi vcm ib2 p2 p2b p2e p1 p1b pdb
++ s2_tpp s2_tpn s2_gsp s2_gsn s2_gfp s2_gfn s2_vc s2_gop s2_gon s2_gcm s2_pre mdac2
 XC2_0 vdd 0 s1p s1n tap6 tap10 p2eb t2_0 t2b_0 r2_0 cmp
 XC2_1 vdd 0 s1p s1n tap10 tap6 p2eb t2_1 t2b_1 r2_1 cmp
 * unused bias outputs: the OTA IB pins of S3/S4 (a PMOS diode from VDD), stood in by 50 kohm

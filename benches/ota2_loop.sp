@@ -1,26 +1,5 @@
-ota2_loop -- stage-2 OTA in its amplify-phase feedback network with stage 3's sampling input as load: DM and CM loops
-* Amplify phase of S2 (CK2 = PA high, CK1 = PS low). Per side: Cf = 50 fF from the output back to the
-* opposite input through the closed flip-around switch; Cs = 50 fF (2 half units) with one bottom plate on
-* VREFP (PMOS switch) and one on VREFN (NMOS switch); the open top-plate reset and residue sampling switches
-* as off devices. Load: S3 sampling, its bootstrapped input switch closed into 4 half units (50 fF) with
-* the top plates on VCMI, two comparators (real cmp cells, in reset as in S3's sampling phase), 30 fF
-* wire estimate. Bias from the real bias cell and the 20 uA bench current (IB2).
-* Bootstrapped switches of the network (flip-around, S2 input) are closed NMOS devices with the gate
-* held at source + VDD by a bench source (the ideal constant-Vgs state of bootsw).
-*
-* DC: the OTA inputs (floating top plates) get their DC through 1e12 H bench inductors from a bench servo
-* that puts the outputs at vod_dc (+0.8 V differential: each output at 0.5 / 1.3 V, full swing); the CMFB
-* node VC (floating in the amplify phase) gets VBP + (output CM - VCM), the steady state of the SC CMFB,
-* through a 1e12 H bench inductor; the OTA's CK2 bootstrap gates get source + VDD through 1 Meg, its wake
-* boost's PRE (held low by a clocked inverter after the wake) gets 0 V through 1 Meg. All are
-* open above 1 kHz, where the analysis starts.
-* DM loop: Middlebrook double injection at the OTA outputs (run 1 voltage, run 2 current),
-*   T = (Tv*Ti - 1)/(Tv + Ti + 2). A = (OUTP-OUTN)/(INP-INN) from run 1 (the OTA with its real load).
-* CM loop: the only CM loop runs inside the OTA (outputs -> CC -> VC), so it is taken as forward gain
-*   (run 3: VC driven through 1 F, A_cm = -vout_cm/v_vc) times feedback factor (run 4: outputs driven,
-*   b_cm = v_vc/vout_cm): T_cm = A_cm*b_cm.
-* Prints pm_deg, cm_pm_deg, gain_db (|A| at 1 kHz), gbw_mhz (|A|*f at 10 MHz), loop_ugf_mhz, beta,
-* cm_ugf_mhz, loop gains at 1 kHz, vop_v, von_v, ota_power_mw (OTA supply, with its IB reference).
+ota2_loop: stage-2 OTA in its amplify-phase feedback network with stage 3's sampling input as load: DM and CM loops
+* Method and bench sources: doc/benches.md
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bootsw.sp
 .include ../spice/cmp.sp
@@ -32,6 +11,8 @@ ota2_loop -- stage-2 OTA in its amplify-phase feedback network with stage 3's sa
 VDD vdd 0 {vdd}
 * bench levels
 VCM vcm 0 0.9
+* the servo's target, read back by the operating-point check
+VVOD vodref 0 {vod_dc}
 VREFP vrefp 0 1.3
 VREFN vrefn 0 0.5
 VTAP6 tap6 0 0.8
@@ -54,7 +35,7 @@ VCK1 ck1 0 0
 VCK2 ck2 0 {vdd}
 * the OTA has its own supply source to measure its current
 VDDO vddo 0 {vdd}
-XOTA vddo 0 inp inn op on vcm ib2 ck1 ck2 pdb ota2
+XOTA vddo 0 inp inn op on vcm ib2 ck1 ck2 pdb vc gop gon gcm pre ota2
 
 * loop probes between the OTA outputs (op, on) and the network (np, nn)
 VIP np op dc 0 ac 0
@@ -127,18 +108,18 @@ BSN sn 0 V = v(vcmi) - 20*({vod_dc} - v(op) + v(on))
 LSP sp inp 1e12
 LSN sn inn 1e12
 BVC svc 0 V = v(ib2) + 0.5*(v(op) + v(on)) - v(vcm)
-LVC svc xota.vc 1e12
+LVC svc vc 1e12
 BGOP sgop 0 V = v(op) + {vdd}
 BGON sgon 0 V = v(on) + {vdd}
-RGOP sgop xota.gop 1meg
-RGON sgon xota.gon 1meg
+RGOP sgop gop 1meg
+RGON sgon gon 1meg
 * the wake boost's PRE is low after the wake and held there through CK2 by its CK1-clocked inverter (on
 * its gate capacitance): set low at DC here through 1 Meg
-RPRE xota.pre 0 1meg
+RPRE pre 0 1meg
 * ---- CM loop drives: 1e12 ohm (off) or 1 mohm (on) into 1 F
 VFVC fvc 0 dc 0 ac 0
 RFVC fvc fvc2 1e12
-CFVC fvc2 xota.vc 1
+CFVC fvc2 vc 1
 VFO fo 0 dc 0 ac 0
 RFOP fo fop 1e12
 CFOP fop op 1
@@ -146,13 +127,33 @@ RFON fo fon 1e12
 CFON fon on 1
 
 * starting guesses for the operating point (the servo loops above have gains of 1e4)
-.nodeset v(op)=1.3 v(on)=0.5 v(np)=1.3 v(nn)=0.5 v(inp)=0.4 v(inn)=0.4 v(xota.vc)=0.7 v(xota.x)=0.8 v(xota.v1p)=0.8 v(xota.v1n)=0.8
+.nodeset v(op)=1.3 v(on)=0.5 v(np)=1.3 v(nn)=0.5 v(inp)=0.4 v(inn)=0.4 v(vc)=0.7
 
-.save v(vddo) v(op) v(on) v(np) v(nn) v(inp) v(inn) v(xota.vc) vip#branch vin#branch vddo#branch
+.save v(vodref) v(vcm) v(vdd) v(gop) v(gon) v(pre) v(vddo) v(op) v(on) v(np) v(nn) v(inp) v(inn) v(vc) vip#branch vin#branch vddo#branch
 
 .control
 set num_threads=1
 op
+* Forced nodes: the servos must reach their targets and the set levels must hold, else the figures stay
+* unprinted and the rows fail
+let bad = 0
+if abs(v(op) - v(on) - v(vodref)) gt 0.01
+  let bad = bad + 1
+end
+if abs(0.5*(v(op) + v(on)) - v(vcm)) gt 0.03
+  let bad = bad + 1
+end
+if v(vc) lt 0.1 or v(vc) gt v(vdd) - 0.1
+  let bad = bad + 1
+end
+if v(gop) lt v(op) + 0.8*v(vdd) or v(gon) lt v(on) + 0.8*v(vdd)
+  let bad = bad + 1
+end
+if v(pre) gt 0.1
+  let bad = bad + 1
+end
+echo "forced_op_bad = $&bad"
+set opbad = "$&bad"
 * run 1: DM voltage injection
 alter vip acmag = 1
 alter vin acmag = -1
@@ -192,8 +193,8 @@ let adm = vo1/vi1
 let amag = mag(adm)
 let adb = db(adm)
 let bdm = mag(vi1/vn1)
-let acm = -0.5*(ac3.v(op) + ac3.v(on))/ac3.v(xota.vc)
-let bcm = ac4.v(xota.vc)/(0.5*(ac4.v(op) + ac4.v(on)))
+let acm = -0.5*(ac3.v(op) + ac3.v(on))/ac3.v(vc)
+let bcm = ac4.v(vc)/(0.5*(ac4.v(op) + ac4.v(on)))
 let tcm = acm*bcm
 let tcdb = db(tcm)
 let tcph = 180/pi*cph(tcm)
@@ -218,6 +219,7 @@ let ugfcm = fcm/1e6
 let vopv = op1.v(op)
 let vonv = op1.v(on)
 let pwr = -1e3*op1.v(vddo)*op1.vddo#branch
+if $opbad eq 0
 echo "pm_deg = $&pm"
 echo "cm_pm_deg = $&cmpm"
 echo "gain_db = $&a0"
@@ -230,5 +232,6 @@ echo "cm_loop_gain_db = $&tc0"
 echo "vop_v = $&vopv"
 echo "von_v = $&vonv"
 echo "ota_power_mw = $&pwr"
+end
 .endc
 .end

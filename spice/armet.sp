@@ -18,7 +18,8 @@ XLAD VREFP VREFN PDB VSS TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP1
 
 * ---- stage 1: mdac1 (gain 4) and six comparators on the input
 XS1 VDD VSS VINP VINN S1P S1N T1_0 T1_1 T1_2 T1_3 T1_4 T1_5 R1_0 R1_1 R1_2 R1_3 R1_4 R1_5
-+ VREFP VREFN VCMI VCM IB1 P1 P1B P1E P1EB P2 P2B PDB mdac1
++ VREFP VREFN VCMI VCM IB1 P1 P1B P1E P2 P2B PDB
++ S1_TPP S1_TPN S1_GSP S1_GSN S1_GFP S1_GFN S1_VC S1_GOP S1_GON S1_GCM S1_PRE mdac1
 XC1_0 VDD VSS VINP VINN TAP3 TAP13 P1EB T1_0 T1B_0 R1_0 cmp
 XC1_1 VDD VSS VINP VINN TAP5 TAP11 P1EB T1_1 T1B_1 R1_1 cmp
 XC1_2 VDD VSS VINP VINN TAP7 TAP9 P1EB T1_2 T1B_2 R1_2 cmp
@@ -27,17 +28,20 @@ XC1_4 VDD VSS VINP VINN TAP11 TAP5 P1EB T1_4 T1B_4 R1_4 cmp
 XC1_5 VDD VSS VINP VINN TAP13 TAP3 P1EB T1_5 T1B_5 R1_5 cmp
 
 * ---- stage 2: mdac2 (gain 2), samples S1's residue in P2
-XS2 VDD VSS S1P S1N S2P S2N T2_0 T2_1 R2_0 R2_1 VREFP VREFN VCMI VCM IB2 P2 P2B P2E P2EB P1 P1B PDB mdac2
+XS2 VDD VSS S1P S1N S2P S2N T2_0 T2_1 R2_0 R2_1 VREFP VREFN VCMI VCM IB2 P2 P2B P2E P1 P1B PDB
++ S2_TPP S2_TPN S2_GSP S2_GSN S2_GFP S2_GFN S2_VC S2_GOP S2_GON S2_GCM S2_PRE mdac2
 XC2_0 VDD VSS S1P S1N TAP6 TAP10 P2EB T2_0 T2B_0 R2_0 cmp
 XC2_1 VDD VSS S1P S1N TAP10 TAP6 P2EB T2_1 T2B_1 R2_1 cmp
 
 * ---- stage 3: mdac3, samples in P1
-XS3 VDD VSS S2P S2N S3P S3N T3_0 T3_1 R3_0 R3_1 VREFP VREFN VCMI VCM IB3 P1 P1B P1E P1EB P2 P2B PDB mdac3
+XS3 VDD VSS S2P S2N S3P S3N T3_0 T3_1 R3_0 R3_1 VREFP VREFN VCMI VCM IB3 P1 P1B P1E P2 P2B PDB
++ S3_TPP S3_TPN S3_GSP S3_GSN S3_GFP S3_GFN S3_VC S3_GOP S3_GON S3_GCM S3_PRE mdac3
 XC3_0 VDD VSS S2P S2N TAP6 TAP10 P1EB T3_0 T3B_0 R3_0 cmp
 XC3_1 VDD VSS S2P S2N TAP10 TAP6 P1EB T3_1 T3B_1 R3_1 cmp
 
 * ---- stage 4: mdac3, samples in P2
-XS4 VDD VSS S3P S3N S4P S4N T4_0 T4_1 R4_0 R4_1 VREFP VREFN VCMI VCM IB4 P2 P2B P2E P2EB P1 P1B PDB mdac3
+XS4 VDD VSS S3P S3N S4P S4N T4_0 T4_1 R4_0 R4_1 VREFP VREFN VCMI VCM IB4 P2 P2B P2E P1 P1B PDB
++ S4_TPP S4_TPN S4_GSP S4_GSN S4_GFP S4_GFN S4_VC S4_GOP S4_GON S4_GCM S4_PRE mdac3
 XC4_0 VDD VSS S3P S3N TAP6 TAP10 P2EB T4_0 T4B_0 R4_0 cmp
 XC4_1 VDD VSS S3P S3N TAP10 TAP6 P2EB T4_1 T4B_1 R4_1 cmp
 

@@ -1,25 +1,21 @@
-* mdac2: stage 2 (1.5 bit, gain 2) flip-around MDAC, bottom-plate sampled, half-unit thermometer DAC.
-* Per side: Cs = 2 half units, Cf = 2 half units of 25 fF (MIM, one instance each so that
-* they mismatch independently); differential residue VOUT = 2*VIN - sum_k(2*Tk-1)*Vref/2.
-* Sampling phase PS: every half unit's bottom plate on VINP/VINN through a bootstrapped NMOS
-* (generators XBSP/XBSN, CK = PS); top plates reset to VCMI by NMOS on PSE, which opens first.
-* Amplify phase PA: Cf bottom plates flip to VOUTP/VOUTN through bootstrapped NMOS (generators
-* XBFP/XBFN, input = the output they connect to); Cs half k goes to VREFP (P side) and VREFN (N side)
-* when Tk = 1, the reverse when Tk = 0, closing only on PA AND Rk AND (Tk or NOT Tk): a comparator
-* that has not decided leaves its half unit floating, so a late decision never reverses the DAC.
-* The OTA (ota2) input at the P-side top plate is its INN: OUTP = +A*(INP-INN).
-* Switch sizes from build/gmid/switch_*.csv (Ron*W at rail gate drive): nfet at 0.3 V 1.12 kohm*um,
-* at 0.5 V 1.82 kohm*um; pfet at 1.3 V 9.9 kohm*um (ss_cold, the worst of the three corners).
-.subckt mdac2 VDD VSS VINP VINN VOUTP VOUTN T0 T1 R0 R1 VREFP VREFN VCMI VCM IB PS PSB PSE PSEB PA PAB PDB
+* mdac2: stage 2, 1.5 bit, gain 2, flip-around and bottom-plate sampled, mdac1's circuit with two comparators
+* VOUTP - VOUTN = 2*(VINP - VINN) - sum_k (2*Tk - 1)*Vref/2. TPP, TPN, GSP, GSN, GFP, GFN and the OTA's VC, GOP,
+* GON, GCM, PRE are inner nodes brought out for static benches; they are left open in use.
+.subckt mdac2 VDD VSS VINP VINN VOUTP VOUTN T0 T1 R0 R1 VREFP VREFN VCMI VCM IB PS PSB PSE PA PAB PDB TPP TPN GSP GSN GFP GFN VC GOP GON GCM PRE
 
 * ---- OTA: two-stage FD Miller with SC CMFB (CK1 = sampling phase, CK2 = amplify phase) ----
-XOTA VDD VSS TPN TPP VOUTP VOUTN VCM IB PS PA PDB ota2
+XOTA VDD VSS TPN TPP VOUTP VOUTN VCM IB PS PA PDB VC GOP GON GCM PRE ota2
 
 * ---- bootstrap generators: one per side per phase ----
 XBSP VDD VSS VINP GSP PS PSB bootsw
 XBSN VDD VSS VINN GSN PS PSB bootsw
 XBFP VDD VSS VOUTP GFP PA PAB bootsw
 XBFN VDD VSS VOUTN GFN PA PAB bootsw
+* generator outputs to their unit switches, about 60 um of metal2 each (estimate)
+CWGSP GSP VSS 8f
+CWGSN GSN VSS 8f
+CWGFP GFP VSS 8f
+CWGFN GFN VSS 8f
 
 * ---- top-plate reset to VCMI on PSE (Vgs = VDD - 0.3 V, signal independent) ----
 * W=1: Ron = 1.12k/1 = 1122 ohm at ss_cold; with 100 fF + parasitics RC = 0.13 ns << 2.5 ns

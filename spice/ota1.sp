@@ -1,115 +1,56 @@
-* ota1 -- stage-1 OTA: two-stage fully differential Miller, PMOS input pair, NMOS common-source second
-* stage, RC-nulled Miller caps, switched-capacitor CMFB to VCM with bootstrapped switches, wake refresh boost.
-*
-* Sign: OUTP - OUTN = +A*(INP - INN). MDAC feedback goes OUTP -> INN, OUTN -> INP.
-* Budget (architecture.md): GBW >= 350 MHz with beta about 0.22 (Cf 100 fF, Cs 300 fF per side plus this
-* input), PM >= 65 deg, A >= 60 dB at +-0.8 V differential out, 1.2 mW at 20 MS/s.
-*
-* Core (per side): MPT tail 140 uA (14 x the 10 uA IB reference, same L and density as the IB diode MPD),
-* MP1 input pair 70 uA, MN3 first-stage NMOS load, MN5 second stage 200 uA, MP6 its PMOS current source
-* (20 x reference), Miller CM in series with RZ from the first-stage output V1 to the output.
-* Common mode: the CMFB control VC drives MPI (2 x reference, 20 uA) into the diode MND (node X), which
-* sets both first-stage loads MN3 (2.9 x MND, below). VC up -> less current in X -> MN3 weaker -> V1 up ->
-* MN5 stronger -> outputs down: the CM loop is negative through both stages. When VC equals the
-* reference VBP (the IB diode's gate) every branch carries its nominal current, so the SC CMFB steady
-* state (CC charged to VCM - VBP) leaves the output common mode at VCM up to the ratio errors.
-* SC CMFB, per side: CC (sense) from the output to VC, CS (refresh) between plates A and B.
-* CK2 (amplify phase): A to the output (NMOS, gate from a bootstrap generator with VIN = that output),
-*   B to VC (transmission gate).
-* CK1 (sampling phase): A to VCM (NMOS, gate from a bootstrap generator with VIN = VCM), B to VBP (TG).
-* VC and VBP sit one PMOS VSG below VDD (0.45 V at ss_cold, 0.9 V at ff_hot): the NMOS of the TG
-* conducts at the low end, the PMOS at the high end.
-* Wake (design-review R7): the bootstrap generators run on CK1/CK2 themselves, so they recharge their boot
-* capacitors whenever their phase is low: in PD (clkgen holds every phase low), and from the first cycle
-* after a power-up with PDB high. From PD release the SC loop acquires the common mode from the discharged
-* state; while PRE is high (PD, and until a timer trips) CP (162 fF) joins each CS through a transmission
-* gate on the B side (VBP-VC level, outside the mid-rail dead band), so a refresh leaves CC/(CC+CS+CP) =
-* 0.18 of the error instead of 2/3 while the bias and VCM settle. Timer: MPTM (a 0.35 uA copy of the
-* reference, alive only once the bias is) charges CT (112 fF) to the inverter threshold; PRE ends 410-450 ns
-* after release (cmfb_start, schematic, runs/h1/w, three corners), passed by an inverter clocked by CK1 so
-* CP leaves while its B plate sits on VBP.
-* Common-mode accuracy: the tail sits at VSD 0.28 V (VCMI replica) and carries about 84 % of its ratio to
-* the reference at every corner, so MND is sized to the tail's real current, not to the nominal ratio: at VC
-* = VBP the loads carry the tail current and the output common mode sits within 4 mV of VCM at tt, ss_cold
-* and ff_hot (ota1_loop vop_v/von_v, schematic; the nominal ratio left +12 to +21 mV).
-* PDB low: VBP and VC to VDD (tail, MP6, MPI, timer off), X to VSS (MN3, MN5 off), CT discharged.
-* Junction areas: nf = 1: ad = as = W*0.29, pd = ps = 2*(W+0.29); nf > 1: drain strips nf/2, source strips
-* nf/2+1, each (W/nf)*0.29 with perimeter 2*(W/nf+0.29).
+* ota1: stage-1 OTA, two-stage fully differential Miller with switched-capacitor CMFB
+* OUTP - OUTN = +A*(INP - INN); the MDAC feeds OUTP back to INN. VC, GOP, GON, GCM and PRE are inner nodes
+* brought out so that static benches can set them; they are left open in use.
+.subckt ota1 VDD VSS INP INN OUTP OUTN VCM IB CK1 CK2 PDB VC GOP GON GCM PRE
 
-.subckt ota1 VDD VSS INP INN OUTP OUTN VCM IB CK1 CK2 PDB
-
-* ================= bias reference
-* MPD: 10 uA IB reference diode, W/L = 6/0.5: 1.67 uA/um, gm/ID about 11 (pfet L=0.5 tt table: ID/W 2.15 at
-* gm/ID 10, 1.25 at 12); every PMOS current source below is a multiple of this density at L = 0.5
+* ---- bias reference
+* 10 uA diode, 1.67 uA/um at L = 0.5 (gm/ID about 11); every PMOS source below is a multiple of it.
+* VBP has no decoupling: a 0.5 pF MIM held it 250 mV off 100 ns after PD release (cmfb_start ss_cold).
 XMPD IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* No VBP decoupling capacitor: the gates of the PMOS sources hold VBP to VDD, and VBP slews down from
-* VDD on the 10 uA reference at each wake (a 0.5 pF MIM here kept VBP 250 mV off at 100 ns after
-* release, cmfb_start ss_cold)
 
-* ================= first stage
-* MPT: tail 140 uA = 14 x MPD; VSD about 0.28 V (VCMI replica), VDSAT about 0.18 V at gm/ID 11
+* ---- first stage
+* tail 140 uA = 14 x MPD; VSD about 0.28 V at VCMI
 XMPT T IB VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=6 ad=12.2 as=16.2 pd=85.7 ps=114
-* MP1A/B: 70 uA each, W/L = 24/0.3: 2.9 uA/um, gm/ID about 11 (pfet L=0.3 tt table: ID/W 3.4 at gm/ID 10,
-* 2.0 at 12): gm1 about 0.77 mS; Cgg about 45 fF (fT 2.8 GHz) keeps beta near 0.22. Body on T (own n-well)
-* lowers VSG by the body effect at ss_cold.
+* input pair 70 uA each, gm/ID about 11, gm1 0.77 mS; Cgg 45 fF keeps beta near 0.22; body on T
 XMP1A V1P INP T T sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
 XMP1B V1N INN T T sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
-* MN3A/B: first-stage loads 70 uA, W/L = 6/0.5: 11.7 uA/um, gm/ID about 9 (nfet L=0.5 tt table: ID/W 13.5 at
-* gm/ID 8, 8.7 at 10); gm/gds about 100
+* loads 70 uA, gm/ID about 9, gm/gds about 100
 XMN3A V1P X VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 XMN3B V1N X VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
-* MND: X diode, 20 uA from MPI at VC = VBP; W set to the tail's real current (about 84 % of its ratio, VSD
-* 0.28 V) at MN3's density, not to the nominal 3.5:1, which left +12 to +21 mV of output CM error
+* X diode at the tail's real current (84 % of its ratio at VSD 0.28 V): the nominal 3.5:1 left the output
+* common mode 12-21 mV high
 XMND X X VSS VSS sky130_fd_pr__nfet_01v8 w=2.06 l=0.5 nf=1 ad=0.597 as=0.597 pd=4.7 ps=4.7
-* MPI: CMFB control, 20 uA = 2 x MPD at VC = VBP
+* CMFB control, 20 uA = 2 x MPD at VC = VBP
 XMPI X VC VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
-* CM loop attenuation: VC to VDD, 16x16 um MIM 0.5 pF. The CM forward transconductance into each V1 is
-* 2.9*gm(MPI) = 0.77 mS, about gm1; with CC + CS = 60 fF per side the CM feedback factor is about 0.2,
-* near the DM loop's beta, so the CM loop crosses near the DM loop and keeps its phase margin
+* 0.5 pF on VC sets the CM loop's feedback factor near the DM loop's beta, so both cross together
 XCVC VC VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* first-stage output wiring (estimate, plain capacitors)
-CW1P V1P VSS 5f
-CW1N V1N VSS 5f
 
-* ================= second stage
-* MN5A/B: 200 uA, at MN3's density (W = 17 = 6 x 200/70): VGS equal to MN3's, gm5 about 1.8 mS
+* ---- second stage
+* 200 uA at MN3's density, gm5 about 1.8 mS
 XMN5A OUTP V1P VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=2 ad=2.46 as=4.93 pd=17.6 ps=35.2
 XMN5B OUTN V1N VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=2 ad=2.46 as=4.93 pd=17.6 ps=35.2
-* MP6A/B: 200 uA = 20 x MPD (W = 120); VSD 0.41 V at 1.3 V out at ss_cold, VDSAT about 0.18 V
+* 200 uA = 20 x MPD; VSD 0.41 V at 1.3 V out at ss_cold
 XMP6A OUTP IB VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=8 ad=17.4 as=21.8 pd=122 ps=153
 XMP6B OUTN IB VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=8 ad=17.4 as=21.8 pd=122 ps=153
-* Miller: CM = 10.7x10.7 um MIM, 230 fF: GBW = gm1/(2 pi CM) about 400 MHz with the real load
-* (265 fF gave 347 MHz at ss_cold in the first ota1_loop run). Bottom plate (metal3) on the V1 side,
-* estimate 8 % to substrate.
+* Miller 230 fF: GBW about 400 MHz with the real load (265 fF gave 347 MHz at ss_cold); bottom plate on V1
 XCMA OUTP MA sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
 XCMB OUTN MB sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
-CMAP MA VSS 18f
-CMBP MB VSS 18f
-* RZ: 830 ohm (325 ohm/sq * 2.55 squares at w = 1) about 1.5/gm5: moves the Miller zero into the left half
-* plane near the output pole
-XRZA V1P MA VSS sky130_fd_pr__res_high_po w=1 l=2.55
-XRZB V1N MB VSS sky130_fd_pr__res_high_po w=1 l=2.55
-* output wiring (estimate)
-CWOP OUTP VSS 10f
-CWON OUTN VSS 10f
+* nulling resistor 1.2 kohm (0.69 um kit width) puts the Miller zero in the left half plane
+XRZA V1P MA VSS sky130_fd_pr__res_high_po w=0.69 l=1.45
+XRZB V1N MB VSS sky130_fd_pr__res_high_po w=0.69 l=1.45
 
-* ================= SC CMFB
-* CC: sense, 4.5x4.5 um MIM 40 fF; CS: refresh, 3.2x3.2 um MIM 20 fF (each refresh moves 1/3 of an error)
+* ---- SC CMFB: CC senses the outputs on VC, CS refreshes (1/3 of an error a cycle)
 XCCP VC OUTP sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 XCCN VC OUTN sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 XCSP BP AP sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XCSN BN AN sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-* bottom plates (metal3) to substrate, estimate 8 %
-CAPP AP VSS 2f
-CANP AN VSS 2f
-* output-side switches (CK2), NMOS W = 0.84 at VGS = VDD: about 1 kohm, 20 ps with CS
+* A side to the output in CK2, to VCM in CK1: bootstrapped NMOS, about 1 kohm
 XSOP AP GOP OUTP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSON AN GON OUTN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* VCM-side switches (CK1)
 XSCP AP GCM VCM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSCN AN GCM VCM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* B side: transmission gates to VC (CK2) and to VBP (CK1); both levels are one PMOS VSG below VDD (0.45 V
-* at ss_cold, 0.9 V at ff_hot), outside the dead band of the mid-rail rule
+* B side to VC in CK2, to VBP in CK1: transmission gates; both levels sit one VSG below VDD, outside the
+* mid-rail dead band
 XTVPN BP CK2 VC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTVPP BP C2B VC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTVNN BN CK2 VC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -118,59 +59,53 @@ XTBPN BP CK1 IB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244
 XTBPP BP C1B IB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTBNN BN CK1 IB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTBNP BN C1B IB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* bootstrap generators, clocked by the phases themselves (output side in CK2 with VIN = that output, VCM
-* side in CK1): each recharges its boot capacitor whenever its phase is low, in PD as well, where clkgen
-* holds every phase low, and from the first cycle after a power-up with PDB high
+* The generators run on the raw phases, so they recharge whenever their phase is low, in PD as well
 XBOP VDD VSS OUTP GOP CK2 C2B bootsw
 XBON VDD VSS OUTN GON CK2 C2B bootsw
 XBCM VDD VSS VCM GCM CK1 C1B bootsw
-* phase complements for the generators and the PMOS of the transmission gates
+* phase complements
 XI1P C1B CK1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XI1N C1B CK1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XI2P C2B CK2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XI2N C2B CK2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* ================= wake refresh boost (design-review R7)
-* While PRE is high CP joins each CS through a transmission gate on the B side (header: Wake). CP: 162 fF
-* per side for CC/(CC+CS+CP) = 0.18 per refresh (a larger CP did not settle faster: the OTA rails
-* differentially in every sampling phase and VC moves with it); bottom plate on the gate side D
+* ---- wake refresh boost
+* While PRE is high CP joins each CS on the B side, so a refresh leaves CC/(CC+CS+CP) = 0.18 of the error
+* instead of 2/3. A larger CP did not settle faster: the outputs rail in every sampling phase and VC
+* moves with them.
 XCPP AP DP sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XCPN AN DN sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-CDPP DP VSS 13f
-CDNP DN VSS 13f
 XTPPN DP PRE BP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTPPP DP PREN BP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTPNN DN PRE BN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTPNP DN PREN BN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* ================= wake timer and power-down
-* PD = NOT PDB
+* ---- wake timer
 XIP1 PD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIP2 PD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* timer: MPTM 0.35 uA (W/L = 0.84/2 against MPD's 6/0.5), CT 7.5x7.5 um MIM 112 fF, MNTR clears it in PD
+* 0.35 uA into 112 fF: PRE ends 410-450 ns after release (cmfb_start, three corners)
 XMPTM T1 IB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCT T1 VSS sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 XMNTR T1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* first inverter long (L = 1) so the slow ramp on T1 draws little crowbar current
+* L = 1 so the slow ramp on T1 draws little crowbar current
 XIT1 T2 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIT2 T2 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIT3 PREB T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIT4 PREB T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* PRE: NOT PREB through an inverter clocked by CK1 (it holds PRE through CK2 on its gate capacitance),
-* so CP leaves the refresh only while CK1 is high, with its B plate on VBP, never in the middle of a CK2
-* charge transfer (an unsynchronised end moved the output CM by up to 50 mV, cmfb_start tt);
-* MPRS sets PRE in PD (every phase low there); L = 0.2 keeps its leakage off the held low level
+* PRE passes through an inverter clocked by CK1, so CP leaves only while its B plate sits on VBP; an
+* unsynchronised end moved the output common mode by up to 50 mV (cmfb_start tt)
 XCI1 NC1 PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCI2 PRE C1B NC1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCI3 PRE CK1 NC2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCI4 NC2 PREB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sets PRE in PD; L = 0.2 keeps its leakage off the held low level
 XMPRS PRE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* PREN = NOT PRE for the PMOS of the CP transmission gates
 XIT5 PREN PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIT6 PREN PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* power-down pulls: VBP and VC to VDD (VC floats in PD, where every phase is low: left at its
-* working level it would keep MPI on into the X pull-down; L = 0.2: off, an L = 0.15 pfet would leak
-* about 30 nA into VC at ff_hot, which the refresh (CS x 20 MHz) would meet with an 80 mV CM error), X to VSS
+
+* ---- power-down
+* VBP and VC to VDD, X to VSS. VC floats in PD and would keep MPI on into X; its pull-up is L = 0.2,
+* since an L = 0.15 device leaks about 30 nA into VC at ff_hot, an 80 mV CM error against the refresh.
 XMPPD IB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMPPC VC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNPX X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,44 +1,7 @@
-* ota2 -- stage-2 OTA: two-stage fully differential Miller, PMOS input pair, NMOS common-source second
-* stage, RC-nulled Miller caps, switched-capacitor CMFB to VCM with bootstrapped switches, wake refresh boost.
-*
-* Sign: OUTP - OUTN = +A*(INP - INN). MDAC feedback goes OUTP -> INN, OUTN -> INP.
-* Budget (architecture.md): GBW >= 170 MHz with beta about 0.4 (Cf 50 fF, Cs 50 fF per side plus this
-* input), PM >= 65 deg, A >= 60 dB at +-0.8 V differential out, 0.6 mW at 20 MS/s. Load: S3's sampling
-* input (50 fF per side) and two comparators.
-* Same topology and current densities as ota1 at half its currents.
-*
-* Core (per side): MPT tail 70 uA (7 x the 10 uA IB reference, same L and density as the IB diode MPD),
-* MP1 input pair 35 uA, MN3 first-stage NMOS load, MN5 second stage 100 uA, MP6 its PMOS current source
-* (10 x reference), Miller CM in series with RZ from the first-stage output V1 to the output.
-* Common mode: the CMFB control VC drives MPI (1 x reference, 10 uA) into the diode MND (node X), which
-* sets both first-stage loads MN3 (2.8 x MND, below). VC up -> less current in X -> MN3 weaker -> V1 up ->
-* MN5 stronger -> outputs down: the CM loop is negative through both stages. When VC equals the
-* reference VBP (the IB diode's gate) every branch carries its nominal current, so the SC CMFB steady
-* state (CC charged to VCM - VBP) leaves the output common mode at VCM up to the ratio errors.
-* SC CMFB, per side: CC (sense) from the output to VC, CS (refresh) between plates A and B.
-* CK2 (amplify phase): A to the output (NMOS, gate from a bootstrap generator with VIN = that output),
-*   B to VC (transmission gate).
-* CK1 (sampling phase): A to VCM (NMOS, gate from a bootstrap generator with VIN = VCM), B to VBP (TG).
-* VC and VBP sit one PMOS VSG below VDD (0.45 V at ss_cold, 0.9 V at ff_hot): the NMOS of the TG
-* conducts at the low end, the PMOS at the high end.
-* Wake (design-review R7): the bootstrap generators run on CK1/CK2 themselves, so they recharge their boot
-* capacitors whenever their phase is low: in PD (clkgen holds every phase low), and from the first cycle
-* after a power-up with PDB high. From PD release the SC loop acquires the common mode from the discharged
-* state; while PRE is high (PD, and until a timer trips) CP (120 fF) joins each CS through a transmission
-* gate on the B side (VBP-VC level, outside the mid-rail dead band), so a refresh leaves CC/(CC+CS+CP) =
-* 0.18 of the error instead of 2/3 while the bias and VCM settle. Timer: MPTM (a 0.35 uA copy of the
-* reference, alive only once the bias is) charges CT (112 fF) to the inverter threshold; PRE ends 410-450 ns
-* after release (cmfb_start, schematic, runs/h1/w, three corners), passed by an inverter clocked by CK1 so
-* CP leaves while its B plate sits on VBP.
-* Common-mode accuracy: the tail sits at VSD 0.28 V (VCMI replica) and carries about 84 % of its ratio to
-* the reference at every corner, so MND is sized to the tail's real current, not to the nominal ratio: at VC
-* = VBP the loads carry the tail current and the output common mode sits within 4 mV of VCM at tt, ss_cold
-* and ff_hot (ota2_loop vop_v/von_v, schematic; the nominal ratio left +12 to +21 mV).
-* PDB low: VBP and VC to VDD (tail, MP6, MPI, timer off), X to VSS (MN3, MN5 off), CT discharged.
-* Junction areas: nf = 1: ad = as = W*0.29, pd = ps = 2*(W+0.29); nf > 1: drain strips nf/2, source strips
-* nf/2+1, each (W/nf)*0.29 with perimeter 2*(W/nf+0.29).
-
-.subckt ota2 VDD VSS INP INN OUTP OUTN VCM IB CK1 CK2 PDB
+* ota2: stage-2 OTA, two-stage fully differential Miller with switched-capacitor CMFB, ota1's topology
+* OUTP - OUTN = +A*(INP - INN). VC, GOP, GON, GCM and PRE are inner nodes brought out so that static
+* benches can set them; they are left open in use.
+.subckt ota2 VDD VSS INP INN OUTP OUTN VCM IB CK1 CK2 PDB VC GOP GON GCM PRE
 
 * ================= bias reference
 * MPD: 10 uA IB reference diode, W/L = 6/0.5: 1.67 uA/um, gm/ID about 11 (pfet L=0.5 tt table: ID/W 2.15 at
@@ -125,6 +88,10 @@ XTBNP BN C1B IB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244
 XBOP VDD VSS OUTP GOP CK2 C2B bootsw
 XBON VDD VSS OUTN GON CK2 C2B bootsw
 XBCM VDD VSS VCM GCM CK1 C1B bootsw
+* generator outputs to their switches (estimate)
+CWGOP GOP VSS 3f
+CWGON GON VSS 3f
+CWGCM GCM VSS 3f
 * phase complements for the generators and the PMOS of the transmission gates
 XI1P C1B CK1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XI1N C1B CK1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
