@@ -64,7 +64,7 @@ XC2N vcmi on sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 CLP op 0 60f
 CLN on 0 60f
 
-.save v(op) v(on) v(vcm) v(xota.pre) v(xota.vc) v(ib1) v(vcmi)
+.save v(op) v(on) v(vcm) v(pre) v(vc) v(ib1) v(vcmi)
 
 .control
 set num_threads=1
@@ -74,7 +74,7 @@ let trel = 100e-9
 let tfin = trel + 49e-9 + 50e-9*floor((1.3e-6 - trel - 49e-9)/50e-9)
 meas tran cmfin find cm at=$&tfin
 meas tran vcmfin find v(vcm) at=$&tfin
-meas tran tpre when v(xota.pre)=0.9 fall=last
+meas tran tpre when v(pre)=0.9 fall=last
 let tset = tfin
 let k = floor((tfin - trel - 49e-9)/50e-9)
 let going = 1
