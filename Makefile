@@ -10,11 +10,11 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all build gmid budget rtl top test pytest signoff pending clean
+.PHONY: all build gmid budget rtl layout top test pytest signoff pending clean
 
 all: build
 
-build: gmid budget rtl
+build: gmid budget rtl layout
 
 gmid: build/gmid/summary.txt
 build/gmid/summary.txt: armet/gmid.py armet/kit.py
@@ -31,6 +31,12 @@ build/rtl/replay.vvp: rtl/armet_dec.sv rtl/tb/armet_dec_replay.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=#0 -o $@ $(HD)/primitives.v $(HD)/sky130_fd_sc_hd.v \
 	  rtl/armet_dec.sv rtl/tb/armet_dec_replay.sv 2> build/rtl/iverilog.log || { cat build/rtl/iverilog.log; exit 1; }
+
+# the drawn cells (GDS under build/layout, never committed)
+layout: build/layout/.done
+build/layout/.done: $(wildcard layout/*.py)
+	$(PY) -m layout.bootsw
+	@touch $@
 
 top: build
 	signoff sim signoff/armet.toml top_tt --corner tt
