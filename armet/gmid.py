@@ -11,7 +11,7 @@ rails, against the channel voltage: the mid-rail rule of the plan (a transmissio
 0.75 and 1.1 V is off at ss_cold).
 
 Writes build/gmid/<dev>_<corner>.csv, build/gmid/switch_<corner>.csv and build/gmid/summary.txt;
-`python3 -m armet.gmid --plot docs/gmid.png` also draws the main curves.
+`python3 -m armet.gmid --plot doc/gmid.png` also draws the main curves.
 """
 import argparse
 import csv

@@ -54,13 +54,13 @@ carrier at ss_cold (limit >= 60 dB); sampler_track (R4) 0.0062 ns tracking-delay
 wake_valid (C1) 0 VALID samples off by more than 1 LSB; wake_code (C2) settled code within 0.2 LSB of the
 ideal 171.2 (<= 4 LSB).
 
-![top_tt spectrum](docs/top_tt_spectrum.png)
+![top_tt spectrum](doc/top_tt_spectrum.png)
 
-docs/top_tt_spectrum.png is drawn by armet/plot_spectrum.py from the codes of CI's top_tt run;
-docs/gmid.png by `python3 -m armet.gmid --plot docs/gmid.png`.
+doc/top_tt_spectrum.png is drawn by armet/plot_spectrum.py from the codes of CI's top_tt run;
+doc/gmid.png by `python3 -m armet.gmid --plot doc/gmid.png`.
 
-The figures' runs and what each measures are in docs/design-notes.md; the review findings with their
-runs are in docs/design-review.md; the budget (armet/budget.py) prints its lines with `make budget`.
+The figures' runs and what each measures are in doc/design-notes.md; the review findings with their
+runs are in doc/design-review.md; the budget (armet/budget.py) prints its lines with `make budget`.
 
 ## Tools
 
@@ -78,7 +78,7 @@ Run the first one first on a fresh machine: it installs what the second needs. `
 pytest, `signoff run` on every configuration in signoff/, then the pending list) is the test command that
 CI runs through .ci/run. Other targets: `make gmid` (gm/ID tables in build/gmid), `make budget`,
 `make rtl`, `make pytest`. The whole `make test` took 63 minutes on this machine's 8 cores (the whole
-converter's benches dominate it: docs/design-notes.md, simulation speed).
+converter's benches dominate it: doc/design-notes.md, simulation speed).
 
 ## Layout of the project
 
@@ -90,4 +90,4 @@ converter's benches dominate it: docs/design-notes.md, simulation speed).
 | armet/ | Python: gm/ID tables, the budget, the spectrum measurement, the benches' post script |
 | signoff/ | armet.toml (cells, benches), the locked limits, pending |
 | tests/ | pytest; own inputs in tests/cases |
-| docs/ | design notes, the review table, plots |
+| doc/ | design notes, the review table, plots |
