@@ -1,11 +1,4 @@
-bias_start -- bias start-up: supply ramp with PD asserted, then PD release; IB currents, IBIAS compliance, VCMI
-* VDD ramps 0 -> vdd in 1 us with PDB low (powered down); the bench current ramps with it (20 uA ideal with
-* 10 Mohm and 2 pF). PDB is released at 1.5 us through 1 kohm with a 1 ns edge. Each IB output is loaded by
-* an OTA-like PMOS reference diode (W/L = 6/0.5 from VDD, as in ota1-3) through a 0 V probe.
-* t_start_ns: from PD release until every IB current is within 2 % of its value at 2.9 us (last crossing of
-* the 2 % band). ibias_v: IBIAS pin voltage at 2.9 us (compliance of the bench current source).
-* vcmi_v: VCMI at 2.9 us. ivdd_ua: the bias cell's own VDD current at 2.9 us (without the OTA loads).
-* i_pd_na: the bias cell's VDD current in power-down at 1.4 us (full VDD, PD asserted).
+bias_start: bias start-up: supply ramp with PD asserted, then PD release; IB currents, IBIAS compliance, VCMI
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias.sp
 .param vdd=1.8

@@ -1,18 +1,4 @@
 cmfb_start: ota1 wake from the power-down steady state: SC CMFB with its wake refresh boost (design-review R2, R7)
-* Start (uic): VDD up, PDB low, every phase low (as clkgen holds them in PD), every capacitor of the OTA,
-* bias and network discharged. PDB is released at trel through 1 kohm with a 1 ns edge; CK1/CK2 clock at
-* 20 MHz from the release on (bench sources, 0.5 ns edges, 50 ohm). The bias cell starts from the 20 uA
-* bench current (10 Mohm, 2 pF) and the ladder (real cell, open in PD) makes VCM from the 1.3/0.5 V
-* references, so the references settle as they do on the chip. Run at ss_cold (the mid-rail dead band of a
-* transmission gate is widest there; the bias is slowest).
-* ota1 sits in S1's network: Cf = 100 fF from each output to the opposite input, Cs = 300 fF per side with
-* its bottom plates held on VREFP/VREFN, the top plates reset to VCMI by NMOS switches in CK1 (the sampling
-* phase) and floating in CK2 (amplify); load per side 100 fF (S2's sampling caps) + 10 fF (comparators,
-* estimate) + 50 fF wire (estimate).
-* The output common mode is sampled only at the end of each amplify phase (0.5 ns before CK2 falls).
-* cm_settle_ns: from PD release to the end of the first amplify phase after which every sample stays within
-*   10 mV of the last one (tstop); cm_err_mv: the last sample minus VCM; preset_ns: PD release to the fall
-*   of the OTA's PRE (end of the wake refresh boost); vcm_v: VCM at the last sample.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bootsw.sp
 .include ../spice/bias.sp

@@ -1,14 +1,4 @@
 cmp_cm: comparator threshold against input common mode (review R9), decision time and power
-* One cmp. Threshold = the INP-INN that flips it, found by bisection over single strobes from reset
-* (14 steps, 25 uV resolution), at THP-THN = +0.6 V (TAP14/TAP2: 1.2 V/0.6 V) and 0 V (TAP8/TAP8),
-* for an input common mode equal to the taps' (0.9 V) and 50 mV above and below it.
-* Prints:
-*   thr_shift_mv  worst |threshold(cm +-50 mV) - threshold(cm matched)| over both settings
-*   thr_err_mv    worst |threshold - (THP-THN)| with matched common mode (systematic offset)
-*   t_dec_ns      CK rise (50 %) to RDY rise (50 %) at 1 mV overdrive either side, worst, 20 MHz clock
-*   power_uw      VDD power of the comparator at 20 MHz with the decision toggling each cycle at 1 mV
-*                 overdrive (the CK gate load is the clock driver's, not counted here)
-*   pd_leak_na    VDD current with CK held high after a decision (the power-down state), THP-THN = 0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/cmp.sp
 .param vdd=1.8

@@ -1,19 +1,4 @@
 ladder_wake: ladder wake-up from power-down, ladder current, tap accuracy and reference droop
-* Reference model (architecture.md): 1.3 V / 0.5 V sources with 10 ohm, 100 nF off chip (20 mohm,
-* 0.5 nH) on each, package 1 nH + 0.1 ohm per pin. Loads: the 19 comparators (cmp) on their taps as in
-* INTERFACES.md, CK high as in power-down (PSEB/P1EB are high while every phase is low), inputs at 0.9 V.
-* Run 1: PDB low (the long power-down: ladder open, every tap at VREFP), released at 20 ns (1 ns edge).
-* Run 2: PDB high from the start; from 45 ns a switched load at 20 MHz, 1 pF per reference: bottom
-* plates at 0.9 V in the sampling phase, on VREFP / VREFN for 24 ns in the amplify phase (S1's
-* half units draw at most 0.3 pF x 0.4 V from each reference; this is about 3 times that).
-* Prints:
-*   t_wake_ns    PDB at 50 % to every tap and VCM within 1 mV of its final value
-*   i_ladder_ua  current from VREFP, steady state;  p_ladder_uw  that current times VREFP-VREFN
-*   tap_err_mv   worst |TAPk - (VREFN + k*(VREFP-VREFN)/16)| against the pins
-*   vcm_err_mv   VCM - (VREFP+VREFN)/2 at the pins
-*   drop_mv      worst drop of VREFP-VREFN (pins of the ladder cell) at the end of the 24 ns amplify
-*                phase, against its level before the load starts
-*   ring_mv      worst excursion of VREFP-VREFN below that level during the amplify phases
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/cmp.sp
 .include ../spice/ladder.sp

@@ -1,0 +1,132 @@
+# ARMET benches
+
+Every bench is a plain ngspice deck in benches/ with a title line; signoff supplies the models, temperature,
+supply and mismatch seed, and the cells listed in signoff/*.toml. Bench sources follow the plan: the input
+through 50 ohm per side, CLK a 1.8 V square with 0.5 ns edges through 50 ohm, IBIAS an ideal 20 uA with
+10 Mohm and 2 pF, PD through 1 kohm with 1 ns edges, the references through 10 ohm with 100 nF off chip
+(20 mohm, 0.5 nH) and 1 nH + 0.1 ohm of package per pin (benches/lib/armet_bench.sp). This page says what
+each bench does and what its printed names mean; the figures and the runs that made them are in the README
+and doc/design-notes.md.
+
+## Static benches and forced nodes
+
+ngspice has no periodic analyses, so the loop and noise benches hold the switched circuit in one phase with
+static phase levels. A few nodes have no DC path in such a phase: the OTA inputs (floating top plates in
+amplify), the CMFB control VC, and the gates that the bootstrap generators boost. The benches set them from
+noiseless behavioural sources through 1e12 H inductors, which are short at DC and open above 1 kHz where the
+analyses start. These nodes are ports of mdac1-3 and ota1-3 (TPP, TPN, GSP, GSN, GFP, GFN, VC, GOP, GON, GCM,
+PRE), so a bench never reaches into a cell by a hierarchical name: after extraction the inner names change,
+and ngspice would silently make a new, unconnected node for a name that no longer exists.
+
+Each bench checks the operating point it forced before it prints a figure: the top-plate servo must bring
+the output to its target (within 10 mV), the output common mode must sit within 30 mV of VCM, VC must lie
+inside the rails, every boosted gate must sit at least 0.8 VDD above its source and PRE must be low. It prints
+`forced_op_bad` (the number of failed checks); with any failure its figures stay unprinted and its rows fail.
+
+- Top plates in amplify: VCMI plus 20 times the error of the output from its target.
+- VC: VBP + (output common mode - VCM), the steady state of the switched-capacitor CMFB.
+- Boosted gates: source + 0.88 VDD (the generator's boosted level with its load), or + VDD in the loop benches.
+- PRE: 0 V through 1 Mohm (held low by its clocked inverter after the wake).
+
+## ota1_loop, ota2_loop, ota3_loop
+
+The OTA in its amplify-phase feedback network with the next stage's sampling input as load: Cf from each
+output to the opposite input through the closed flip-around switch, Cs with its bottom plates on the
+references through the DAC switches, the open reset and sampling switches as off devices, and the next
+stage's bootstrapped input switch closed into its half units with their top plates on VCMI, its two
+comparators (real cmp cells, in reset) and a wire estimate. The bias is the real bias cell on the 20 uA
+bench current. The outputs are servoed to +0.8 V differential (full swing).
+
+- DM loop: Middlebrook's double injection at the OTA outputs (run 1 voltage, run 2 current),
+  T = (Tv Ti - 1)/(Tv + Ti + 2); pm_deg is 180 deg plus its phase where |T| = 1, wrapped into (-180, 180].
+- CM loop: the only CM loop runs inside the OTA (outputs to CC to VC), so it is taken as forward gain (VC
+  driven through 1 F) times feedback factor (outputs driven): cm_pm_deg.
+- gain_db is |A| = (OUTP-OUTN)/(INP-INN) at 1 kHz with the real load, gbw_mhz is |A| f at 10 MHz, beta the
+  feedback factor at 10 MHz; vop_v, von_v the outputs, ota_power_mw the OTA's supply power with its
+  reference diode.
+
+## noise
+
+The converter's input-referred thermal noise at 85 C, an estimate from .noise and kT/C (ngspice has no
+periodic noise analysis, and its devices are silent in transient). Each stage is a static circuit in each
+of its phases, and the parts are referred to the converter's differential input:
+
+- Sampling (kT/C). When a stage's top plates open, the charge frozen on each top plate has a variance of
+  kT Ctp, where Ctp is everything on that node: the half units, the OTA's input, the reset switch's
+  junction and the wiring. Referred through the signal capacitance Ctot (the stage's half units from the
+  kit's MIM model at the corner), vn^2 = 2 kT Ctp / Ctot^2 for the two sides. Ctp is measured on the netlist:
+  with the top-plate switch open and the sampling switches closed, a differential 1 A probe at 100 MHz on
+  TPP/TPN gives Ctp = Im(Y)/omega, so an extracted core moves the figure by its real top-plate capacitance.
+  ctot1_ff, ctp1_ff (and ctp2-4) are printed.
+- Amplify (.noise). The stage in its amplify phase, loaded by the next stage sampling and by its comparators:
+  the output noise of VOUTP-VOUTN integrated from 1 kHz to 10 GHz, over the stage gain.
+- Later stages are divided by the gains in front: S2 by 4, S3 by 8, S4 by 16. The flash comparators' noise is
+  not in .noise (dynamic circuits).
+
+Printed: vn_s1_samp_uv, vn_s1_amp_uv, vn_s2_uv, vn_back_uv (S3 and S4) and vn_in_uv, their root-sum-square.
+The bench sources (input, references, bias currents) are noiseless, so the figure is the converter's own.
+.noise runs on the default sparse solver (KLU breaks it).
+
+## poly_noise
+
+A res_high_po of the OTAs' nulling resistor's size with a noiseless test current: its noise density at 1 kHz
+over sqrt(4kTR), with R from the operating point (poly_noise_ratio, 1 when the model's noise is on). It stands
+apart from the noise bench because extraction renumbers the OTA's own resistors, so a read by name would void
+the extracted run.
+
+## bias_start
+
+The bias cell with an OTA-like PMOS reference diode (W/L = 6/0.5, as in ota1-3) on each IB output through a
+0 V probe. VDD ramps from 0 to its corner value in 1 us with PD asserted, and the bench current ramps with it;
+PD is released at 1.5 us.
+
+| name | meaning |
+|---|---|
+| t_start_ns | PD release until every IB current stays within 2 % of its value at 2.9 us |
+| ibias_v | the IBIAS pin at 2.9 us: the compliance left to the bench current source |
+| vcmi_v | VCMI at 2.9 us |
+| ivdd_ua | the bias cell's own VDD current at 2.9 us, without the OTA loads |
+| i_pd_na | the bias cell's VDD current in power-down at 1.4 us |
+
+The last crossing of a band is taken on a transient integrated with Gear: the trapezoidal rule can make a
+probe's current alternate from one step to the next with no physical cause (../shared/tool-notes.md).
+
+## cmp_cm
+
+One comparator. Its threshold is the INP-INN that flips it, found by bisection over single strobes from reset
+(14 steps, 25 uV), at THP-THN = +0.6 V (TAP14/TAP2) and 0 V (TAP8/TAP8), with the input common mode equal to
+the taps' 0.9 V and 50 mV above and below it (review R9). The signal input has 50 ohm per side, since S1's
+comparators sit on the driven input.
+
+| name | meaning |
+|---|---|
+| thr_shift_mv | worst threshold shift for +-50 mV of common-mode difference, over both settings |
+| thr_err_mv | worst threshold minus (THP-THN) with matched common mode (systematic offset) |
+| t_dec_ns | CK rise to RDY rise (50 %) at 1 mV overdrive either side, 20 MHz clock |
+| power_uw | VDD power at 20 MHz with the decision toggling each cycle at 1 mV overdrive |
+| pd_leak_na | VDD current with CK held high after a decision (the power-down state) |
+
+## ladder_wake
+
+The ladder on the reference model of the bench sources, with the 19 comparators on their taps (CK high as in
+power-down, inputs at 0.9 V). Run 1 starts in power-down (ladder open, every tap at VREFP) and releases PD at
+20 ns. Run 2 holds PD low and switches 1 pF per reference at 20 MHz from 45 ns, about three times what S1's
+half units draw.
+
+| name | meaning |
+|---|---|
+| t_wake_ns | PD release to every tap and VCM within 1 mV of final |
+| i_ladder_ua, p_ladder_uw | the ladder's current from VREFP and its power |
+| tap_err_mv | worst tap error against the ideal division of the pins' voltages |
+| vcm_err_mv | VCM against the mid-point of the pins |
+| drop_mv, ring_mv | the drop of VREFP-VREFN at the end of a 24 ns amplify phase, and its worst dip |
+
+## cmfb_start
+
+ota1 in S1's network (Cf 100 fF, Cs 300 fF per side with bottom plates on the references, top plates reset to
+VCMI in CK1) with the next stage's load, waking from the power-down steady state (started with uic, every
+capacitor discharged, every phase low). PD is released at 100 ns and CK1/CK2 clock from then on; the bias cell
+and the ladder start as they do on the chip. The output common mode is sampled 0.5 ns before each CK2 fall.
+cm_settle_ns is PD release to the end of the first amplify phase after which every sample stays within 10 mV
+of the last; cm_err_mv is the last sample minus VCM; preset_ns is PD release to the fall of PRE (end of the
+wake refresh boost). It runs outside CI, at ss_cold where a transmission gate's dead band is widest.
