@@ -26,6 +26,8 @@ XL4 l4 l4 vddl vddl sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12
 
 .control
 set num_threads=1
+* Gear: trapezoidal ringing alternates the probe currents step by step and fools the last band crossing
+option method=gear
 tran 1n 3u 0 1n
 meas tran i1f find vp1#branch at=2.9u
 meas tran i2f find vp2#branch at=2.9u
