@@ -45,8 +45,18 @@ top: build
 pytest:
 	$(PY) -m pytest -q tests
 
+# armet.toml holds the long whole-converter runs; the drawn cells' configurations run beside it, one after
+# the other, on a share of the cores
+NPROC := $(shell nproc)
+SIDE := $(filter-out signoff/armet.toml,$(CONFIGS))
 signoff: build
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/ci
+	@side=$$(( $(NPROC) >= 6 ? 2 : 1 )); main=$$(( $(NPROC) - side > 0 ? $(NPROC) - side : 1 )); \
+	( rc=0; for c in $(SIDE); do echo "== signoff run -j $$side $$c"; signoff run -j $$side $$c || rc=1; done; \
+	  exit $$rc ) > build/ci/side.log 2>&1 & side_pid=$$!; \
+	echo "== signoff run -j $$main signoff/armet.toml"; signoff run -j $$main signoff/armet.toml; main_rc=$$?; \
+	wait $$side_pid; side_rc=$$?; cat build/ci/side.log; \
+	test $$main_rc -eq 0 && test $$side_rc -eq 0
 
 pending:
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
