@@ -41,6 +41,14 @@ plain ngspice decks in a designer's own run folder, as named.
   0.945 V, cm_settle_ns 649. Fix: PRE passed by an inverter clocked by CK1.
 - **PRE left floating at DC in the loop benches.** ota1_loop tt: cm_pm_deg 34.6. PRE is dynamic; the loop
   and noise benches set it low through 1 Mohm.
+- **Nulling resistor 1.21 kohm, not the 830 ohm its comment gave, and not drawable at w = 1.** A plain .op of
+  sky130_fd_pr__res_high_po w=1 l=2.55 at tt reads 1208 ohm: the model adds about 420 ohm of heads to the body.
+  The kit's generator draws this resistor only at fixed widths (0.35, 0.69, 1.41 um ...). Fix: w = 0.69,
+  l = 1.45, 1208 ohm at tt, the value every loop figure was made with. Run: plain ngspice, tt.
+- **bias_start at ff, 1.89 V, -40 C (res and cap high) read 1399 ns.** The trapezoidal rule made the probe
+  currents alternate from one time point to the next, so the last crossing of the 2 % band fell at the end
+  of the record. Fix: the bench integrates with Gear; 134.6 ns there (crossings ff_cold), 143.6 ns at
+  ss_cold. An own row now holds bias start-up at -40 C on every corner's process and supply.
 - **A VBP decoupling capacitor slowed the wake.** cmfb_start ss_cold: VBP 0.738 V (final 0.48 V) 100 ns after
   release with 0.5 pF, 0.497 V without. Removed.
 
@@ -74,6 +82,12 @@ plain ngspice decks in a designer's own run folder, as named.
   costs 41 mV of the flash's 100 mV.
 
 ## Whole converter
+
+- **Noise's sampling term left out the top plates' parasitics (D3).** noise.sp took 2kT/Ctot from the MIM
+  values alone. Fix: each stage's top-plate capacitance Ctp comes from the netlist, by a differential AC probe
+  at 100 MHz with the top-plate switch open, and vn^2 = 2kT Ctp/Ctot^2. At ff_hot on the schematic (no wire
+  estimates inside mdac1): Ctp 385 fF against Ctot 343 fF for S1, 115 against 85 fF for S2, 59 against 41 fF
+  for S3 and S4; S1's sampling term 180 uV (170 before), total 364 uVrms (346 before). Run: noise ff_hot.
 
 - **top_sine at ss_cold gave 35.3 dB** (top_sine ss_cold, first deck, which started from the DC operating
   point with PD low). Cause: in a DC operating point the SC CMFB's control node has no defined level (its
