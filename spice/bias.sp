@@ -1,22 +1,4 @@
-* bias -- wide-swing cascode NMOS mirror from the 20 uA bench current, four 10 uA OTA sinks, VCMI replica
-*
-* IBIAS: the bench forces 20 uA in. MN0C/MN0 is the wide-swing input branch (MN0's gate on the pin,
-* MN0C's gate on VBC), so the pin sits at one VGS (about 0.9 V at ss_cold: compliance printed by
-* benches/bias_start.sp as ibias_v). Each IBk output is a separate cascoded copy at half the input width
-* (10 uA), so the four OTAs mismatch independently.
-* VBC: 5 uA from a PMOS mirror (MPB/MPB2) into the long diode MNB; VBC = VGS(cascode) + about 0.2 V, so the
-* mirror devices keep VDS about 0.2 V and each output works down to about 0.4 V (the OTA's IB pin is at
-* VDD - VSG(PMOS diode), 0.45 V at ss_cold).
-* VCMI: PMOS-threshold replica (design-review R1). RHR drops VHR = 10 uA * 23 kohm = 0.23 V from VDD to S;
-* MPR is a copy of the OTA input device at the OTA's current density (L = 0.3, 2.9 uA/um, body on its
-* source like the OTA pair), diode-connected, sunk by MNR. VCMI = VDD - VHR - VSG(input device), so every
-* OTA tail keeps about VHR of headroom at every corner: 0.3 V at ss_cold where the PMOS threshold is
-* highest, higher at tt and ff_hot (printed by benches/bias_start.sp). Decoupled by 2 pF.
-* PDB low: VBN, VBC, VCMI to VSS, the PMOS gates to VDD, the replica's supply switch open: no current
-* but the bench's own IBIAS current, which the VBN pull-down carries.
-* Junction areas: one finger ad = as = W*0.29, pd = ps = 2*(W+0.29); nf = 2: ad = W*0.145, as = W*0.29,
-* pd = W+0.58, ps = 2*W+1.16 (shared drain).
-* Power: 5 + 5 + 10 uA from VDD = 36 uW at 1.8 V (budget 0.1 mW).
+* bias: wide-swing cascode NMOS mirror from the 20 uA bench current, four 10 uA OTA sinks and the VCMI replica
 
 .subckt bias VDD VSS IBIAS PDB IB1 IB2 IB3 IB4 VCMI
 
@@ -53,7 +35,8 @@ XMNB VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.12 as=0.12 pd=
 * VBC decoupling against the OTAs' IB pin steps: 8x8 um MIM, 128 fF, bottom plate on VSS
 XCVBC VBC VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* ---- VCMI replica: 10 uA
+* ---- VCMI replica, 10 uA: VCMI = VDD - VHR - VSG(input device), so each OTA tail keeps about VHR of
+* headroom at every corner (R1)
 * MPSW: supply switch of the replica branch (W = 2, VSG = VDD: about 2 kohm, 20 mV); opens in PD
 XMPSW RT PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * RHR: 23 kohm = 325 ohm/sq * 25/0.35 (res_high_po); VHR = 0.23 V + 0.02 V (MPSW), the tail headroom at
@@ -67,7 +50,7 @@ XMNR VCMI IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 * VCMI decoupling: 2 pF (32x32 um MIM) holds the MDACs' top-plate resets; bottom plate on VSS
 XCVCMI VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* ---- power-down pulls
+* ---- power-down pulls: no current in PD but the bench's own IBIAS, which the VBN pull-down carries
 XMPDN IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPDC VBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPDV VCMI PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,28 +1,5 @@
-* cmp -- StrongARM comparator with an NMOS differential-difference input, SR latch and RDY
-*
-* Q = 1 when (INP - INN) > (THP - THN). CK high evaluates, CK low resets (all internal nodes to VDD).
-* Left branch (XL -> OL) carries INP and THN, right branch (XR -> OR) carries INN and THP, all four input
-* devices on one source node S: OL falls first when INP + THN > INN + THP.
-* When the low-side input of each branch is nearly off (outer taps at ss_cold) the comparison becomes
-* INP against THP, so a common-mode difference delta between signal and taps moves the threshold by up
-* to 2*delta (review finding R9; measured by benches/cmp_cm.sp).
-*
-* After the StrongARM: OL/OR each drive one small inverter only (equal loads on both regeneration nodes),
-* SP = NOT OL, SN = NOT OR. NOR SR latch holds Q/QB through reset.
-* RDY = SP*Q + SN*QB: it rises once the StrongARM has decided AND the latch agrees with the decision, so
-* (PA AND RDY AND Q) in the MDAC can never see the previous cycle's Q for a gate delay; it falls as soon
-* as reset clears SP/SN. In reset RDY = 0; if both SP and SN rise (metastable) Q = QB = 0 and RDY = 0.
-*
-* Sizing: power budget 0.2 mW for 19 comparators at 20 MS/s = 10.5 uW each, i.e. about 160 fF switched
-* to 1.8 V a cycle; the StrongARM nodes are kept at a few fF each.
-* Every PMOS is L = 0.2: at ff 85 C 1.89 V an off pfet_01v8 leaks 47 nA/um at L = 0.15 but 0.12 nA/um at
-* L = 0.2 (runs/h3/scratch/leak.sp); the comparators hold CK high (evaluate) through power-down, so their
-* reset PMOS are off and leak then.
-* Junction areas: ad = as = W*0.29, pd = ps = 2*(W+0.29) (one finger).
-* Schematic figures (benches/cmp_cm.sp, runs/h3): decision at 1 mV overdrive 0.98 ns tt, 1.45 ns ss_cold,
-* 0.76 ns ff_hot; 4.3 uW at 20 MHz tt (5.0 ff_hot); CK-high (power-down) leakage 1.2 nA at ff_hot;
-* threshold shift 103 mV for a 50 mV common-mode difference at THP-THN = 0.6 V, every corner (2.05x).
-* A tail of W = 4 was slower at ss_cold (1.51 ns against 1.45 ns): the larger source node.
+* cmp: StrongARM comparator with an NMOS differential-difference input, SR latch and RDY
+* Q = 1 when INP - INN > THP - THN; CK high evaluates, CK low resets.
 
 .subckt cmp VDD VSS INP INN THP THN CK Q QB RDY
 
@@ -30,8 +7,9 @@
 * ss_cold table: ID/W 30 uA/um at gm/ID 10), drains XL/XR in about 0.2 ns
 XMT   S   CK  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- differential-difference input, four equal devices. W/L = 2/0.3: area 0.6 um2 for about 6 mV
-* sigma(Vt) each (flash budget 3 sigma + 40 mV <= 100 mV); L = 0.3 for the lower threshold
+* ---- differential-difference input, four equal devices; when the low-side input of a branch is nearly off
+* (outer taps at ss_cold) a common-mode difference delta moves the threshold by up to 2*delta (R9).
+* W/L = 2/0.3: area 0.6 um2 for about 6 mV sigma(Vt) each (flash budget 3 sigma + 40 mV <= 100 mV); L = 0.3 for the lower threshold
 * (0.74 V at ss_cold against 0.82 V at L = 0.15) since the taps reach down to 0.55 V.
 * Integration phase near VGS 0.9 V at ss_cold: gm/ID about 15 (nfet L=0.3, ss_cold table: ID/W 7 uA/um).
 XM1   XL  INP S   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -46,13 +24,14 @@ XM6   OR  OL  XR  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XM7   OL  OR  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM8   OR  OL  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- reset to VDD while CK is low: minimum width, 12 ns of reset leaves ample time (RC < 50 ps)
+* ---- reset to VDD while CK is low: minimum width, 12 ns of reset leaves ample time (RC < 50 ps); L = 0.2,
+* since CK stays high through power-down and an off L = 0.15 PMOS leaks 47 nA/um at ff_hot
 XM9   OL  CK  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM10  OR  CK  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM11  XL  CK  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM12  XR  CK  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- output inverters: the only load of OL/OR (about 1.5 fF each), minimum size
+* ---- output inverters: the only load of OL/OR (about 1.5 fF each, equal on both sides), minimum size
 XM13  SP  OL  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM14  SP  OL  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM15  SN  OR  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -69,7 +48,9 @@ XM22  Q   QB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 XM23  NQ  SN  VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XM24  Q   QB  NQ  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* ---- RDY = NOT AOI22(SP,Q ; SN,QB): minimum devices (RDYB drives one inverter), series pairs doubled
+* ---- RDY = SP*Q + SN*QB: it rises once the StrongARM has decided and the latch agrees, so the MDAC's
+* gating never sees the last cycle's Q; metastable (SP and SN both high) gives Q = QB = 0 and RDY = 0.
+* Minimum devices (RDYB drives one inverter), series pairs doubled
 XM25  RB  SP  N1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM26  N1  Q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM27  RB  SN  N2  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
