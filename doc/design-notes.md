@@ -34,7 +34,7 @@ plain ngspice decks in a designer's own run folder, as named.
   tail at VSD 0.28 V carries about 84 % of its nominal ratio while the CM diode (node X) was sized to the
   nominal ratio. Fix: the X diode sized to the tail's real current; within 3.4 mV at every corner
   (ota1/2/3_loop vop_v, von_v).
-- **52.6 uA per OTA in power-down.** Plain transient at ff_hot (runs/h1/w/pd_ota.sp). With the phases low in
+- **52.6 uA per OTA in power-down.** Plain transient of ota1 in power-down at ff_hot. With the phases low in
   PD, the CMFB control VC kept its working level and MPI conducted into the X pull-down. Fix: a PMOS (L =
   0.2) pulls VC to VDD in PD: 275 nA for the four OTAs, 28.7 nA for the bias.
 - **PRE ended in the middle of a charge transfer.** cmfb_start tt: the output CM jumped from 0.891 to
@@ -56,7 +56,7 @@ plain ngspice decks in a designer's own run folder, as named.
 
 - **Bootstrap generators leaked 117 nA each in power-down.** Plain transient at ff_hot, CK low: the off
   MPON (Vgs = 0, L = 0.15). About 28 generators: 3.3 uA against the 2 uA budget. Fix: every PMOS in bootsw
-  and in the MDAC gating logic at L = 0.2: 0.13 nA each (runs/h2/pd_0.15.sp against pd_0.2.sp).
+  and in the MDAC gating logic at L = 0.2: 0.13 nA each (plain transients of one generator at ff_hot, L = 0.15 against L = 0.2).
 - **mdac1_step read 0.484 LSB at tt.** The residue was taken at P2E's 0.9 V crossing and caught a kick of
   8-14 mV at S1's output from S2's comparators, which strobe on the same edge. Fix in the bench: the
   residue is taken 0.3 ns before that edge, and the kick is printed apart (kick_mv 8.7 at tt, 5.7 at
@@ -75,7 +75,7 @@ plain ngspice decks in a designer's own run folder, as named.
 - **Early fall 0.23 ns at ff_hot** with L = 0.35 delay inverters; L = 0.45 gives 0.34 ns.
 - **Bars 0.23 ns (tt) and 0.39 ns (ss_cold) off their phases:** weak final PMOS; 8/28 drivers: 0.09-0.13 ns.
 - **Ladder wake 111.6 ns at tt** with 0.5 pF a tap and 2 pF on VCM; 0.34 pF and 1 pF: 66.5 ns.
-- **pfet_01v8 leaks 47 nA/um at L = 0.15 at ff_hot** but 0.12 nA/um at L = 0.2 (runs/h3/scratch/leak.sp):
+- **pfet_01v8 leaks 47 nA/um at L = 0.15 at ff_hot** but 0.12 nA/um at L = 0.2 (plain .op of one device at ff_hot):
   every PMOS in cmp and clkgen is L = 0.2.
 - **R9 threshold shift 2.05x, not 2x.** cmp_cm at every corner: at the 0.6 V setting the 0.6 V-gate device
   is off at all corners, so the comparator compares INP against THP alone; 20 mV of common-mode error
@@ -96,11 +96,11 @@ plain ngspice decks in a designer's own run folder, as named.
   mdac1_step). Fix: the whole-converter benches start in power-down, release PD after 4 periods and
   record from 12 periods after release, as the converter is used; the OTAs' wake refresh then settles
   the common mode in about 450 ns. Same bench at ss_cold afterwards: 49.9 dB, SFDR 54.8 dB (plain run of
-  benches/top_sine.sp with the ss_cold header, /work/runs/me/ss). At ff_hot the first deck gave 27.4 dB
+  benches/top_sine.sp with the ss_cold header). At ff_hot the first deck gave 27.4 dB
   for the same reason (its record re-measured with the old 6-period warm-up).
 - **Simulation speed** (plan: <= 3 min per simulated us on one thread). The whole converter is about 1,500
   MOS devices; comparators are 44 % of them (19 of 35 MOS each). Attempts, each a plain run of the 32-sample
-  deck over 400 ns at tt on a quiet machine (/work/runs/me/sp_a..d.sp, `.options acct`):
+  deck over 400 ns at tt on a quiet machine (`.options acct`):
   1. ngspice defaults (reltol 1e-3, abstol 1e-12, vntol 1e-6, trapezoidal): 138.6 s of analysis,
      1,818 accepted time points, 5.2 Newton iterations each: 5.8 min/us.
   2. KLU instead of the sparse solver: about 10 % faster on a 300 ns run (not kept: .noise needs the
