@@ -36,6 +36,7 @@ build/rtl/replay.vvp: rtl/armet_dec.sv rtl/tb/armet_dec_replay.sv
 layout: build/layout/.done
 build/layout/.done: $(wildcard layout/*.py)
 	$(PY) -m layout.bootsw
+	$(PY) -m layout.ota1
 	@touch $@
 
 top: build

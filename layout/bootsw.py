@@ -43,8 +43,13 @@ def specs():
     return out
 
 
-def draw(devices: dict, name: str = "bootsw") -> gdstk.Cell:
+def draw(devices: dict, name: str = "bootsw", labels: bool = True, pins: dict = None) -> gdstk.Cell:
+    """labels: label the ports (False for a copy placed inside another cell); pins, when given, gets each
+    port's met1 rectangle in the cell's coordinates."""
     cell = gdstk.Cell(name)
+    port = grid.pin if labels else lambda c, layer, x0, y0, x1, y1, net: grid.rect(c, layer, x0, y0, x1, y1)
+    if pins is None:
+        pins = {}
     place = {}
     drops = {}        # net -> list of (x, y_from, vertical direction to the channel)
 
@@ -162,12 +167,14 @@ def draw(devices: dict, name: str = "bootsw") -> gdstk.Cell:
     # ---- ports on the tracks' left ends (VSS on its rail)
     for net in PORTS:
         if net == "VSS":
-            grid.pin(cell, M1, place[NROW[0]][0] + devices[NROW[0]].ring[0][0], vss_rail[0],
-                     place[NROW[0]][0] + devices[NROW[0]].ring[0][0] + 0.6, vss_rail[1], net)
-            continue
-        y = ytrack[net]
-        xs = min(p[0] for p in drops[net])
-        grid.pin(cell, M1, xs - 0.13, y - TRACK_W / 2, xs + 0.47, y + TRACK_W / 2, net)
+            x0 = place[NROW[0]][0] + devices[NROW[0]].ring[0][0]
+            box = (x0, vss_rail[0], x0 + 0.6, vss_rail[1])
+        else:
+            y = ytrack[net]
+            xs = min(p[0] for p in drops[net])
+            box = (xs - 0.13, y - TRACK_W / 2, xs + 0.47, y + TRACK_W / 2)
+        port(cell, M1, *box, net)
+        pins[net] = box
     return cell
 
 

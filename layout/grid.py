@@ -77,6 +77,7 @@ def via(cell, lower, upper, x, y, horizontal=True, cols=1, rows=1):
     if j != i + 1:
         raise ValueError("via spans one level")
     cut, size, space, enc_lo, enc_hi = CUTS[upper]
+    x, y = snap(x), snap(y)
     pitch = size + space
     w = cols * size + (cols - 1) * space
     h = rows * size + (rows - 1) * space
@@ -148,7 +149,9 @@ def _classify(cell: gdstk.Cell, kind: str) -> Device:
     m1 = [_bbox(p) for p in cell.polygons if (p.layer, p.datatype) == M1]
     diff = [_bbox(p) for p in cell.polygons if (p.layer, p.datatype) == DIFF]
     if kind.startswith("res"):
-        dev.strips = sorted(m1, key=lambda b: b[1])          # the two heads, bottom first
+        # the two heads, bottom first; the guard ring's met1 (viagb, viagt) lies across the cell
+        dev.strips = sorted((b for b in m1 if b[3] - b[1] > b[2] - b[0]), key=lambda b: b[1])
+        dev.ring = [b for b in m1 if b[3] - b[1] <= b[2] - b[0]]
         return dev
     dy0, dy1 = diff[0][1], diff[0][3]
     for b in m1:
