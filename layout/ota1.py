@@ -41,7 +41,7 @@ CORE = {
             ["[T]", "V1P", "[T]+", "V1N", "[T]", "V1N", "[T]+", "V1P", "[T]"],
             ["INP", "INP", "INN", "INN", "INN", "INN", "INP", "INP"], None),
     "MPD": ("pfet_01v8", dict(w=6, l=0.5, nf=1), ["IB", "[VDD]"], "IB", "left"),
-    "MPTB": ("pfet_01v8", dict(w=14, l=0.5, nf=3), fingers("[VDD]", "T", 3), "IB", "right"),
+    "MPTB": ("pfet_01v8", dict(w=14, l=0.5, nf=3), fingers("[VDD]", "T", 3)[::-1], "IB", "right"),
     "MP6B": ("pfet_01v8", dict(w=15, l=0.5, nf=8), fingers("[VDD]", "OUTN", 8), "IB", "right"),
     "RZA": ("res_high_po_0p69", dict(w=0.69, l=1.45), ["MA", "V1P"], None, None),
     "MN5A": ("nfet_01v8", dict(w=8.5, l=0.5, nf=2), fingers("[VSS]", "OUTP", 2), "V1P", "left"),
