@@ -125,8 +125,6 @@ BOOT = {
 # met4 lines between the CMFB bank and the generators, bottom first; nets on one line share it
 LINES = [["OUTP", "OUTN"], ["VSS"], ["GOP", "GON"], ["CK2"], ["C2B"], ["CK1"], ["C1B"], ["VCM"], ["GCM"],
          ["PDB"]]
-PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "IB", "CK1", "CK2", "PDB", "VC", "GOP", "GON", "GCM",
-         "PRE"]
 
 DEVICES = dict(CORE, **CMFB)
 
