@@ -60,8 +60,8 @@ CORE_ANCHORS = (None, ("MP6A", "MP6B"))
 CORE_TRACKS = [["IB"], ["VC"], ["T"], ["INP"], ["INN"], ["OUTP", "OUTN"], ["V1P"], ["V1N"], ["X"], ["PD"]]
 CORE_MIRROR = [("INP", "INN"), ("V1P", "V1N")]
 
-# SC CMFB (P side left, N side right, mirrored), phase complements between, then the wake timer and the
-# bias and power-down devices
+# SC CMFB (P side left, N side right, mirrored) with the phase complements between; the wake timer and the
+# power-down pulls at the ends
 CMFB = {
     "SOP": ("nfet_01v8", dict(w=0.84, l=0.15, nf=1), ["OUTP", "AP"], "GOP", "right"),
     "SCP": ("nfet_01v8", dict(w=0.84, l=0.15, nf=1), ["AP", "VCM"], "GCM", "right"),
