@@ -3,6 +3,7 @@
 Every transistor and capacitor is a cell that Magic's sky130 generators draw (magic::gencell); this module only
 runs Magic, reads the cells back with gdstk, and draws the metal that joins them on a fixed grid.
 """
+import math
 import os
 import subprocess
 import tempfile
@@ -33,8 +34,8 @@ VIA4 = (71, 44)
 M5 = (72, 20)
 CAPM = (89, 44)
 BOUNDARY = (235, 4)
-PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16), LI: (67, 16)}
-TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), LI: (67, 5)}
+PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16), M5: (72, 16), LI: (67, 16)}
+TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), M5: (72, 5), LI: (67, 5)}
 METALS = [LI, M1, M2, M3, M4, M5]
 
 # cut size, cut spacing, enclosure below (side, end), enclosure above (side, end)
@@ -68,10 +69,12 @@ def wire(cell, layer, points, width):
         rect(cell, layer, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
 
 
-def via(cell, lower, upper, x, y, horizontal=True, cols=1, rows=1):
+def via(cell, lower, upper, x, y, horizontal=True, cols=1, rows=1, slim=False):
     """Cut array from metal `lower` up to `upper` (one level), centred on (x, y), with both pads.
 
-    horizontal: the pads' longer enclosure runs along x (for a wire running in x)."""
+    horizontal: the pads' longer enclosure runs along x (for a wire running in x); a pair gives the lower
+    and the upper pad their own. slim: met3 and met4 pads reach their minimum area by growing along that
+    direction only, to sit in a 0.3 um wire."""
     order = METALS
     i, j = order.index(lower), order.index(upper)
     if j != i + 1:
@@ -85,21 +88,29 @@ def via(cell, lower, upper, x, y, horizontal=True, cols=1, rows=1):
             cx = x - w / 2 + c * pitch
             cy = y - h / 2 + r * pitch
             rect(cell, cut, cx, cy, cx + size, cy + size)
-    for layer, (side, end) in ((lower, enc_lo), (upper, enc_hi)):
+    along = horizontal if isinstance(horizontal, tuple) else (horizontal, horizontal)
+    for layer, (side, end), horizontal in ((lower, enc_lo, along[0]), (upper, enc_hi, along[1])):
         ex, ey = (end, side) if horizontal else (side, end)
         if layer == LI:
             ex = ey = 0.0
         # met3 and met4 pads keep the 0.24 um2 minimum area
-        ex = max(ex, (MIN_PAD.get(layer, 0) - w) / 2)
-        ey = max(ey, (MIN_PAD.get(layer, 0) - h) / 2)
+        if slim and layer in MIN_PAD:
+            ex, ey = max(ex, 0.05), max(ey, 0.05)
+            if horizontal:
+                ex = max(ex, (0.25 / (h + 2 * ey) - w) / 2)
+            else:
+                ey = max(ey, (0.25 / (w + 2 * ex) - h) / 2)
+        else:
+            ex = max(ex, (MIN_PAD.get(layer, 0) - w) / 2)
+            ey = max(ey, (MIN_PAD.get(layer, 0) - h) / 2)
         rect(cell, layer, x - w / 2 - ex, y - h / 2 - ey, x + w / 2 + ex, y + h / 2 + ey)
 
 
-def stack(cell, lower, upper, x, y, horizontal=True):
+def stack(cell, lower, upper, x, y, horizontal=True, slim=False):
     """Vias from `lower` up to `upper` at one point."""
     i, j = METALS.index(lower), METALS.index(upper)
     for k in range(i, j):
-        via(cell, METALS[k], METALS[k + 1], x, y, horizontal)
+        via(cell, METALS[k], METALS[k + 1], x, y, horizontal, slim=slim)
 
 
 def pin(cell, layer, x0, y0, x1, y1, name):
@@ -209,3 +220,51 @@ def library_cells(devices: dict) -> list:
         for c in [dev.cell] + dev.cell.dependencies(True):
             seen[c.name] = c
     return list(seen.values())
+
+
+# ---------------------------------------------------------------- placement and reuse
+
+@dataclass
+class Placed:
+    """A device placed in a cell: its terminals in that cell's coordinates."""
+    dev: Device
+    box: tuple
+    strips: list
+    gates: list
+    ring: list
+    plates: dict
+
+
+def _transform(b, x, y, flip, mirror):
+    x0, y0, x1, y1 = b
+    if mirror:
+        x0, x1 = -x1, -x0
+    if flip:
+        y0, y1 = -y1, -y0
+    return (round(x0 + x, 4), round(y0 + y, 4), round(x1 + x, 4), round(y1 + y, 4))
+
+
+def place(cell: gdstk.Cell, dev: Device, x: float, y: float, flip: bool = False, mirror: bool = False) -> Placed:
+    """Reference a device cell with its centre at (x, y); flip turns it upside down, mirror left for right."""
+    x, y = snap(x), snap(y)
+    if flip and mirror:
+        ref = gdstk.Reference(dev.cell, (x, y), rotation=math.pi)
+    elif flip:
+        ref = gdstk.Reference(dev.cell, (x, y), x_reflection=True)
+    elif mirror:
+        ref = gdstk.Reference(dev.cell, (x, y), rotation=math.pi, x_reflection=True)
+    else:
+        ref = gdstk.Reference(dev.cell, (x, y))
+    cell.add(ref)
+    t = lambda b: _transform(b, x, y, flip, mirror)
+    return Placed(dev, t(dev.box), sorted(t(b) for b in dev.strips), sorted(t(b) for b in dev.gates),
+                  [t(b) for b in dev.ring], {k: t(b) for k, b in dev.plates.items()})
+
+
+def unlabelled(cell: gdstk.Cell, name: str = None) -> gdstk.Cell:
+    """A copy of a drawn cell without its port labels and pin shapes, for placing inside another cell."""
+    out = cell.copy(name or cell.name)
+    out.remove(*out.labels)
+    pins = set(PIN.values())
+    out.remove(*[p for p in out.polygons if (p.layer, p.datatype) in pins])
+    return out
