@@ -268,3 +268,9 @@ def unlabelled(cell: gdstk.Cell, name: str = None) -> gdstk.Cell:
     pins = set(PIN.values())
     out.remove(*[p for p in out.polygons if (p.layer, p.datatype) in pins])
     return out
+
+
+def pins_of(cell: gdstk.Cell) -> dict:
+    """A labelled cell's ports: name -> (metal layer, x, y) of each label."""
+    metal = {v: k for k, v in TEXT.items()}
+    return {lab.text: (metal[(lab.layer, lab.texttype)], lab.origin[0], lab.origin[1]) for lab in cell.labels}

@@ -1,4 +1,5 @@
 """mdac1: the stage-1 core, drawn (spice/mdac1.sp)."""
+import math
 from pathlib import Path
 
 import gdstk
@@ -132,10 +133,10 @@ def bank(devices, name, nrow, prow, slots, full, width, taps, nheight, pheight):
 
 # Bank S (top): the input switches of both halves. Bank A (bottom): the GA half and the T complement. Bank B
 # (between, upside down): the GB half. The PMOS rows of A and B meet on one VDD rail and one n-well.
-SLOTS_S = ["BP", "BN", None, None, "VINP", "GSP", "VINN", "GSN"]
+SLOTS_S = ["BP", "BN", None, None, "PAB", "VINP", "GSP", "VINN", "GSN"]
 SLOTS_A = ["VREFN", "BN", "GAI", "GAY", "GAX", "T", "R", "TB", "GA", "BP", "PA", "VREFP"]
 SLOTS_B = ["VREFN", "BP", "GBI", "GBY", "GBX", "TB", "T", "R", "GB", "BN", "PA", "VREFP"]
-FULL = {"VINN", "GSN", "VINP", "GSP", "VREFN", "VREFP", "PA"}
+FULL = {"VINN", "GSN", "VINP", "GSP", "VREFN", "VREFP", "PA", "PAB"}
 
 CS = dict(
     s=dict(nrow=[("NS", ("VINN", "GSN", "BN")),           # XMSN
@@ -172,7 +173,7 @@ CF = dict(
                  ("NS", ("VINP", "GSP", "BP7")), ("NS", ("VINN", "GSN", "BN7"))], prow=[]),
     a=dict(nrow=[("NS", ("BN6", "GFN", "VOUTN")), ("NS", ("BN7", "GFN", "VOUTN"))], prow=[]),
     b=dict(nrow=[("NS", ("BP6", "GFP", "VOUTP")), ("NS", ("BP7", "GFP", "VOUTP"))], prow=[]),
-    slots=(["BP6", "BN6", "BP7", "BN7", "VINP", "GSP", "VINN", "GSN"],
+    slots=(["BP6", "BN6", "BP7", "BN7", "PAB", "VINP", "GSP", "VINN", "GSN"],
            ["VREFN", "BN6", "BN7", "VOUTN", "GFN", None, None, None, None, None, "PA", "VREFP"],
            ["VREFN", "BP6", "BP7", "VOUTP", "GFP", None, None, None, None, None, "PA", "VREFP"]),
     spine=["BP6", "BN6", "BP7", "BN7", "VOUTP", "VOUTN", "GFP", "GFN"])
@@ -248,14 +249,14 @@ def row_end(cell, info, x_edge, nets, side=-1):
 
 # ---------------------------------------------------------------- the MIM array
 
-# Half units by array position (row 0 at the top, column 0 at the left), 4 x 4 cross-coupled: the P side
-# holds the top-left and bottom-right quadrants, the N side the others, so both sides and each side's Cs
+# Half units by array position (row 0 at the top, column 0 at the left), 4 x 4 cross-coupled: the N side
+# holds the top-left and bottom-right quadrants, the P side the others, so both sides and each side's Cs
 # and Cf share the array's centre. The four Cf halves sit at the inner corners. Names are the bottom-plate
 # nets of spice/mdac1.sp; the slice that serves each one follows from its channel.
-UNITS = [["BP0", "BP2", "BN3", "BN4"],
-         ["BP1", "BP6", "BN7", "BN5"],
-         ["BN0", "BN6", "BP7", "BP4"],
-         ["BN1", "BN2", "BP3", "BP5"]]
+UNITS = [["BN0", "BN2", "BP3", "BP4"],
+         ["BN1", "BN6", "BP7", "BP5"],
+         ["BP0", "BP6", "BN7", "BN4"],
+         ["BP1", "BP2", "BN3", "BN5"]]
 # each channel's tracks left to right, in the order of the slices' spine lines below
 CHANNELS = [["BP0", "BN0", "BP1", "BN1"], [],
             ["BP2", "BN2", "BP6", "BN6", "BP7", "BN7", "BP3", "BN3"], [],
@@ -349,14 +350,14 @@ def draw_array(cell, devices, x0, y0):
             grid.wire(cell, M3, [(x, yj), (x, ybottom)], CH_W)
             ends[net] = (x, ybottom)
 
-    # TPN across the centre on met4 between the middle rows, TPP over it on met5
-    a, b = top((2, 3)), top((3, 2))                 # BN7 and BN6
+    # TPP across the centre on met4 between the middle rows, TPN over it on met5
+    a, b = top((2, 3)), top((3, 2))                 # BP7 and BP6
     ygap = (a[1] + b[3]) / 2
     xa, xb = (a[0] + a[2]) / 2, (b[0] + b[2]) / 2
     grid.rect(cell, M4, xa - 0.25, ygap - 0.25, xa + 0.25, a[1] + 0.1)
     grid.rect(cell, M4, xb - 0.25, b[3] - 0.1, xb + 0.25, ygap + 0.25)
     grid.rect(cell, M4, min(xa, xb) - 0.25, ygap - 0.25, max(xa, xb) + 0.25, ygap + 0.25)
-    a, b = top((2, 2)), top((3, 3))                 # BP6 and BP7
+    a, b = top((2, 2)), top((3, 3))                 # BN6 and BN7
     ya, yb = (a[1] + a[3]) / 2, (b[1] + b[3]) / 2
     xa, xb = (a[0] + a[2]) / 2, (b[0] + b[2]) / 2
     xm = x0 + (lay["channels"][2][3] + lay["channels"][2][4]) / 2
@@ -364,10 +365,10 @@ def draw_array(cell, devices, x0, y0):
         grid.via(cell, M4, M5, x, y)
     grid.wire(cell, M5, [(xa, ya), (xm, ya), (xm, yb), (xb, yb)], 1.6)
 
-    # exits on met5 to the right: TPN from BN5's plate, TPP from BP4's
+    # exits on met5 to the right: TPP from BP5's plate, TPN from BN4's
     exits = {}
     xr = x0 + lay["width"] + 0.6
-    for net, k in (("TPN", (2, 4)), ("TPP", (3, 4))):
+    for net, k in (("TPP", (2, 4)), ("TPN", (3, 4))):
         t = top(k)
         x, y = (t[0] + t[2]) / 2, (t[1] + t[3]) / 2
         grid.via(cell, M4, M5, x, y)
@@ -384,22 +385,24 @@ LEVEL = 0.8          # met4 levels in the fan-out band
 
 
 def fanout_levels(nets):
-    """Give each net a met4 level in the band: nets maps name -> (x above, x below), level 0 at the top.
-
-    A net's met3 comes down at its upper x to its level, crosses on met4, and goes on down at its lower x.
+    """Give each net a met4 level in the band, level 0 at the top. nets maps name -> (xs above, xs below):
+    met3 lines come down from above at the first to the net's level, and go on down at the second.
     Levels are shared where the met4 pieces stay apart and no met3 line would meet another's."""
     level = {}
-    order = sorted(nets, key=lambda n: -abs(nets[n][0] - nets[n][1]))
+    span = {n: (min(a + b), max(a + b)) for n, (a, b) in nets.items()}
+    order = sorted(nets, key=lambda n: span[n][0] - span[n][1])
     for net in order:
-        xa, xs = nets[net]
+        ups, downs = nets[net]
         for lv in range(len(nets)):
             ok = True
             for other, lo in level.items():
-                oa, os = nets[other]
-                if lo == lv and min(xa, xs) - 1.0 < max(oa, os) and min(oa, os) - 1.0 < max(xa, xs):
+                oups, odowns = nets[other]
+                if lo == lv and span[net][0] - 1.0 < span[other][1] and span[other][0] - 1.0 < span[net][1]:
                     ok = False
-                # this net's upper line reaches down to lv, the other's lower line up to lo
-                if abs(xa - os) < 0.7 and lo <= lv or abs(oa - xs) < 0.7 and lv <= lo:
+                # a line from above reaches down to its level, a line going down starts at its level
+                elif any(abs(a - d) < 0.7 for a in ups for d in odowns) and lo <= lv:
+                    ok = False
+                elif any(abs(a - d) < 0.7 for a in oups for d in downs) and lv <= lo:
                     ok = False
                 if not ok:
                     break
@@ -410,18 +413,23 @@ def fanout_levels(nets):
 
 
 def draw_fanout(cell, nets, level, y_top, y_from, y_to):
-    """met3 from y_from[net] down to its level, met4 across, met3 on down to y_to[net]. Levels start
-    under y_top, 1.6 um below the array's lower plates, so that met3 pads stay 1.34 um from their capm."""
-    for net, (xa, xs) in nets.items():
+    """met3 from y_from[net][i] down to the net's level, met4 across, met3 on down to y_to[net][i]. Levels
+    start under y_top, 1.6 um below the array's lower plates, so that met3 pads stay 1.34 um from their capm."""
+    for net, (ups, downs) in nets.items():
         y = y_top - 0.6 - level[net] * LEVEL
-        if 1e-6 < abs(xa - xs) < 1.0:
-            raise ValueError(f"fan-out of {net}: {xa:.3f} to {xs:.3f} is too short a jog")
-        grid.wire(cell, M3, [(xa, y_from[net]), (xa, y)], CH_W)
-        grid.wire(cell, M3, [(xs, y), (xs, y_to[net])], 0.3)
-        if abs(xa - xs) > 1e-6:
-            grid.via(cell, M3, M4, xa, y, horizontal=(False, True), slim=True)
-            grid.via(cell, M3, M4, xs, y, horizontal=(False, True), slim=True)
-            grid.wire(cell, M4, [(xa, y), (xs, y)], 0.4)
+        xs = ups + downs
+        if len(xs) == 2 and 1e-6 < abs(xs[0] - xs[1]) < 1.0:
+            raise ValueError(f"fan-out of {net}: {xs[0]:.3f} to {xs[1]:.3f} is too short a jog")
+        for x, y1 in zip(ups, y_from.get(net, [])):
+            if y1 is not None:
+                grid.wire(cell, M3, [(x, y1), (x, y)], CH_W)
+        for x, y1 in zip(downs, y_to[net]):
+            grid.wire(cell, M3, [(x, y), (x, y1)], 0.3)
+        if max(xs) - min(xs) > 1e-6:
+            for x in xs:
+                grid.via(cell, M3, M4, x, y, horizontal=(False, True), slim=True)
+            grid.wire(cell, M4, [(min(xs), y), (max(xs), y)], 0.4)
+    return {net: y_top - 0.6 - lv * LEVEL for net, lv in level.items()}
 
 
 # ---------------------------------------------------------------- the stage-1 core
@@ -430,14 +438,15 @@ def draw_fanout(cell, nets, level, y_top, y_from, y_to):
 SLICES = [(CS, 0, ("BP0", "BN0")), (CS, 1, ("BP1", "BN1")), (CS, 2, ("BP2", "BN2")),
           (CF, None, ("BP6", "BN6", "BP7", "BN7")),
           (CS, 3, ("BP3", "BN3")), (CS, 4, ("BP4", "BN4")), (CS, 5, ("BP5", "BN5"))]
-ROW_NETS = ["VSS", "VDD", "VREFN", "VREFP", "PA", "VINP", "VINN", "GSP", "GSN"]
+LEFT_NETS = ["VSS", "VDD", "VREFN", "VREFP", "PA", "PAB"]
+RIGHT_NETS = ["VSS", "VDD", "PA", "PAB", "VINP", "VINN", "GSP", "GSN"]
 
 
-def draw_slices(cell, devices, x0, y0, labels):
+def draw_slices(cell, devices, x0, y0):
     """The slice row with its left end at x0, the bottom rail's lower edge at y0.
 
-    Returns the row's extent, where each bottom-plate line leaves its top, the Cf slice's other spine lines
-    and the row end's lines (net -> (x, y low, y high))."""
+    Returns the row's extent, every spine line (net -> (x, y low, y high)), where each bottom-plate line
+    leaves the row's top, and the row ends' lines."""
     cs, cs_info = slice_cell(devices, "mdac1_dac", CS)
     cf, cf_info = slice_cell(devices, "mdac1_flip", CF)
     x = x0
@@ -454,49 +463,244 @@ def draw_slices(cell, devices, x0, y0, labels):
             if net in nets:
                 tops[net] = (x + lx, dy + ly1)
         x += info["width"]
-    top = y0 - cs_info["bottom"] + cs_info["top"]
-    ends = row_end(cell, dict(cs_info, tracks={p: {n: y0 - cs_info["bottom"] + v for n, v in t.items()}
-                                               for p, t in cs_info["tracks"].items()},
-                              rails={n: [(y0 - cs_info["bottom"] + a, y0 - cs_info["bottom"] + b) for a, b in r]
-                                     for n, r in cs_info["rails"].items()}), x0, ROW_NETS)
-    if labels:
-        for net in [n + str(k) for k in range(6) for n in ("T", "R")] + ["VOUTP", "VOUTN", "GFP", "GFN"]:
-            lx, ly0, ly1 = lines[net]
-            grid.pin(cell, M3, lx - 0.15, ly0 - 0.3, lx + 0.15, ly1 + 0.3, net)
-    return dict(box=(x0, y0, x, top), tops=tops, lines=lines, ends=ends)
+    dy = y0 - cs_info["bottom"]
+    moved = dict(cs_info, tracks={p: {n: dy + v for n, v in t.items()} for p, t in cs_info["tracks"].items()},
+                 rails={n: [(dy + a, dy + b) for a, b in r] for n, r in cs_info["rails"].items()})
+    ends = {"left": row_end(cell, moved, x0, LEFT_NETS, -1), "right": row_end(cell, moved, x, RIGHT_NETS, 1)}
+    return dict(box=(x0, y0, x, dy + cs_info["top"]), tops=tops, lines=lines, ends=ends)
 
 
-def draw(devices: dict, name: str = "mdac1", labels: bool = True) -> gdstk.Cell:
+# ---------------------------------------------------------------- bootstrap generators and the reset switches
+
+COMB = ["VSS", "VDD", "CKB", "CK", "VIN", "G"]
+
+
+def place_bootsw(cell, bs, pins, x, y, mirror=False):
+    """A bootstrap generator with its lower-left corner at (x, y), and a comb of via stacks beside its
+    ports: each port's met1 track runs out past the cell's edge to its own met3 pad.
+
+    mirror puts the ports on the right. Returns port -> (x, y) of its met3 pad."""
+    (bx0, by0), (bx1, by1) = bs.bounding_box()
+    sign = -1 if mirror else 1
+    ox = x - bx0 if not mirror else x + bx1
+    oy = y - by0
+    if mirror:
+        cell.add(gdstk.Reference(bs, (ox, oy), rotation=math.pi, x_reflection=True))
+    else:
+        cell.add(gdstk.Reference(bs, (ox, oy)))
+    edge = x if not mirror else x + (bx1 - bx0)
+    out = {}
+    for k, port in enumerate(COMB):
+        _, px, py = pins[port]
+        xs = edge - sign * (0.6 + k * SPINE_PITCH)
+        xp = ox + sign * px
+        half = TRACK_W / 2 if port != "VSS" else 0.115
+        grid.rect(cell, M1, min(xs, xp) - 0.16, oy + py - half, max(xs, xp) + 0.16, oy + py + half)
+        grid.stack(cell, M1, M3, xs, oy + py, horizontal=False, slim=True)
+        out[port] = (xs, oy + py)
+    return out
+
+
+RESET = dict(nrow=[("NR", ("TPP", "PSE", "VCMI")),            # XMRP
+                   ("NR", ("VCMI", "PSE", "TPN"))],           # XMRN
+             # the clock keeps two tracks from each top plate, with a quiet net between
+             slots=["TPN", "VCMI", "PSE", "VSS", "TPP"])
+
+
+def reset_cell(devices):
+    """The top-plate reset switches: a bank with no PMOS; the top plates' tracks end in via stacks up to
+    met5 at the right. Returns the cell and the met5 points and the other tracks' right ends."""
+    width = 2 * COLUMN + 2.2
+    cell, info = bank(devices, "mdac1_reset", RESET["nrow"], [], RESET["slots"], {"VSS", "VCMI", "PSE"},
+                      width, {}, devices["mdac1.NR"].height, 0.0)
+    t = info["tracks"]
+    # the VSS track joins the rail on met2 at the left end, under the other tracks
+    yr = (info["rails"]["VSS"][0] + info["rails"]["VSS"][1]) / 2
+    grid.via(cell, M1, M2, 0.3, t["VSS"])
+    grid.via(cell, M1, M2, 0.3, yr)
+    grid.wire(cell, M2, [(0.3, yr), (0.3, t["VSS"])], 0.26)
+    ends = {}
+    for net in ("TPP", "TPN"):
+        x = width - 0.75
+        grid.rect(cell, M1, 0.5, t[net] - TRACK_W / 2, x + 0.16, t[net] + TRACK_W / 2)
+        grid.stack(cell, M1, M4, x, t[net])
+        ends[net] = (x, t[net])
+    return cell, dict(info, ends=ends, width=width)
+
+
+def connect_pin(cell, pin, edge, x_line, side=-1):
+    """A bootstrap generator's port to a met3 line beside it: its met1 track out past the cell's edge, a
+    via to met2, met2 across to the line, a via up onto it. pin: (x, y) in place; side -1 for a line
+    to the left."""
+    px, py = pin
+    xv = edge + side * 0.4
+    grid.rect(cell, M1, min(px, xv) - 0.16, py - 0.115, max(px, xv) + 0.16, py + 0.115)
+    grid.via(cell, M1, M2, xv, py)
+    grid.wire(cell, M2, [(xv, py), (x_line, py)], 0.26)
+    grid.via(cell, M2, M3, x_line, py, horizontal=(True, False), slim=True)
+
+
+def line(cell, x, y0, y1):
+    grid.wire(cell, M3, [(x, min(y0, y1)), (x, max(y0, y1))], 0.3)
+
+
+# the OTA's own ports that mdac1 brings out, labelled where the OTA has them
+OTA_LABELS = ["VCM", "IB", "PDB", "VC", "GOP", "GON", "GCM", "PRE"]
+OTA_SIZE = (105.3, 63.1)     # its footprint, transposed, while no drawn OTA is at hand
+
+
+def draw(devices: dict, name: str = "mdac1", labels: bool = True, ota=None) -> gdstk.Cell:
+    """ota: (unlabelled cell, ports from grid.pins_of the labelled one), or None to leave its place empty."""
+    from layout import bootsw
     cell = gdstk.Cell(name)
-    row = draw_slices(cell, devices, 0.0, 0.0, labels)
-
-    # the array above the row, its centre channel over the flip slice's lines
-    lay = array_layout(devices)
-    cf_x = row["tops"]["BP6"][0]
-    ax = grid.snap(cf_x - lay["channels"][2][CHANNELS[2].index("BP6")])
-    nets = {}
-    chan_x = {net: ax + lay["channels"][c][t] for c, ch in enumerate(CHANNELS) for t, net in enumerate(ch)}
-    for net, (x, _) in row["tops"].items():
-        nets[net] = (chan_x[net], x)
-    level = fanout_levels(nets)
-    band = 1.2 + (max(level.values()) + 1) * LEVEL
+    row = draw_slices(cell, devices, 0.0, 0.0)
+    xr = row["box"][2]
     y_row = row["box"][3]
-    ay = grid.snap(y_row + band + 1.6)
-    arr = draw_array(cell, devices, ax, ay)
-    draw_fanout(cell, nets, level, ay - 1.6, {net: y for net, (_, y) in arr["ends"].items()},
-                {net: y for net, (_, y) in row["tops"].items()})
+    bs_full = bootsw.draw(devices)
+    bs_pins = grid.pins_of(bs_full)
+    bs = grid.unlabelled(bs_full, "bootsw")
+    (bx0, by0), (bx1, by1) = bs.bounding_box()
+    bs_w, bs_h = bx1 - bx0, by1 - by0
 
-    # dummies to the row's VSS line, over the left on met5
+    # buses beside the row: its end lines, and more further out
+    left = {n: v[0] for n, v in row["ends"]["left"].items()}
+    right = {n: v[0] for n, v in row["ends"]["right"].items()}
+    for i, n in enumerate(["GFN", "VOUTN"]):
+        left[n] = grid.snap(-0.6 - (len(LEFT_NETS) + i) * SPINE_PITCH)
+    own = {n: grid.snap(xr + 0.6 + (len(RIGHT_NETS) + i) * SPINE_PITCH)
+           for i, n in enumerate(RIGHT_NETS + ["PS", "PSB", "VOUTP", "GFP"])}
+
+    # where things go: the array over the row's left part, the reset switches and the OTA (transposed:
+    # its inputs face the array) to its right, three generators stacked past the row's right end, the
+    # fourth over the array
+    lay = array_layout(devices)
+    ax = 1.5
+    x_gap = grid.snap(ax + lay["width"] + 1.4)                    # VOUTN's line past the array's right capm
+    x_reset = x_gap + 0.9
+    x_ota = grid.snap(x_reset + 2 * COLUMN + 2.2 + 0.6)
+    ota_w, ota_h = OTA_SIZE
+    if ota:
+        (ox0, oy0), (ox1, oy1) = ota[0].bounding_box()
+        ota_w, ota_h = oy1 - oy0, ox1 - ox0
+    x_bs = grid.snap(max(own.values()) + 1.0)
+    stack = {"XBSP": 0.0, "XBSN": bs_h + 0.5, "XBFP": 2 * (bs_h + 0.5)}
+
+    # fan-out nets, then the band's height
+    chan_x = {net: ax + lay["channels"][c][t] for c, ch in enumerate(CHANNELS) for t, net in enumerate(ch)}
+    nets = {net: ([chan_x[net]], [x]) for net, (x, _) in row["tops"].items()}
+    cf = {n: row["lines"][n] for n in ("VOUTP", "VOUTN", "GFP", "GFN")}
+    nets["VOUTP"] = ([], [cf["VOUTP"][0], own["VOUTP"]])
+    nets["GFP"] = ([], [cf["GFP"][0], own["GFP"]])
+    nets["GFN"] = ([left["GFN"]], [cf["GFN"][0]])
+    nets["VOUTN"] = ([x_gap], [cf["VOUTN"][0]])
+    level = fanout_levels(nets)
+    n_levels = max(level.values()) + 1
+    y_ota = grid.snap(max(y_row + 2.2 + (n_levels - 1) * LEVEL, stack["XBFP"] + bs_h + 0.6))
+    # the array's centre line on the OTA's inputs; transposed, an OTA point (px, py) lands at
+    # (x_ota - oy0 + py, y_ota - ox0 + px)
+    if ota:
+        yc = y_ota - ox0 + (ota[1]["INP"][1] + ota[1]["INN"][1]) / 2
+    else:
+        yc = y_ota + 30.735
+    ay = grid.snap(yc - lay["height"] / 2)
+
+    arr = draw_array(cell, devices, ax, ay)
+    y_from = {net: [arr["ends"][net][1]] for net in row["tops"]}
+    y_to = {net: [row["tops"][net][1]] for net in row["tops"]}
+    xbfp_y = stack["XBFP"]
+    pin_y = {p: v[2] - by0 for p, v in bs_pins.items()}
+    y_from.update(GFN=[None], VOUTN=[None])
+    y_to.update(VOUTP=[cf["VOUTP"][1], xbfp_y + pin_y["VIN"]], GFP=[cf["GFP"][1], xbfp_y + pin_y["G"]],
+                GFN=[cf["GFN"][1]], VOUTN=[cf["VOUTN"][1]])
+    # VOUTN and GFN come down from above: their lines are drawn with the routes they come from
+    ylev = draw_fanout(cell, nets, level, y_ota - 1.0, y_from, y_to)
+
+    # dummies to the left VSS line, over the left on met5
     vx, vy = arr["vss"]
-    lx, ly0, ly1 = row["ends"]["VSS"]
     grid.via(cell, M4, M5, vx, vy)
-    grid.wire(cell, M5, [(vx, vy), (lx, vy)], 1.6)
-    grid.stack(cell, M3, M5, lx, vy)
-    grid.wire(cell, M3, [(lx, ly1), (lx, vy)], 0.3)
+    grid.wire(cell, M5, [(vx, vy), (left["VSS"], vy)], 1.6)
+    grid.stack(cell, M3, M5, left["VSS"], vy)
+
+    # generators past the row's right end: ports to their own lines, which meet the row end's lines on
+    # met4 low in the row, where nothing else has met4
+    conn = {"XBSP": dict(VIN="VINP", G="GSP", CK="PS", CKB="PSB"),
+            "XBSN": dict(VIN="VINN", G="GSN", CK="PS", CKB="PSB"),
+            "XBFP": dict(VIN="VOUTP", G="GFP", CK="PA", CKB="PAB")}
+    reach = {}
+    for inst, y in stack.items():
+        cell.add(gdstk.Reference(bs, (x_bs - bx0, y - by0)))
+        for port in COMB:
+            net = conn[inst].get(port, port)
+            py = y + pin_y[port]
+            connect_pin(cell, (x_bs + bs_pins[port][1] - bx0, py), x_bs, own[net])
+            reach.setdefault(net, []).append(py)
+    for i, net in enumerate(n for n in RIGHT_NETS):
+        yj = 1.0 + i * LEVEL
+        x0 = right[net]
+        grid.via(cell, M3, M4, x0, yj, horizontal=(False, True), slim=True)
+        grid.via(cell, M3, M4, own[net], yj, horizontal=(False, True), slim=True)
+        grid.wire(cell, M4, [(x0, yj), (own[net], yj)], 0.4)
+        _, ly0, ly1 = row["ends"]["right"][net]
+        line(cell, x0, min(ly0, yj), max(ly1, yj))
+        reach[net].append(yj)
+    for net, ys in reach.items():
+        if net not in ("VOUTP", "GFP"):
+            line(cell, own[net], min(ys), max(ys))
+
+    # the fourth generator over the array: ports to the left bus
+    y_fn = grid.snap(ay + lay["height"] + 0.8)
+    x_fn = 0.5
+    cell.add(gdstk.Reference(bs, (x_fn - bx0, y_fn - by0)))
+    for port in COMB:
+        net = dict(VIN="VOUTN", G="GFN", CK="PA", CKB="PAB").get(port, port)
+        py = y_fn + pin_y[port]
+        connect_pin(cell, (x_fn + bs_pins[port][1] - bx0, py), x_fn, left[net])
+        if net in row["ends"]["left"]:
+            line(cell, left[net], row["ends"]["left"][net][1], py)
+        elif net == "GFN":
+            line(cell, left[net], ylev["GFN"], py)
+
+    # top plates: on met5 from the array's exits past the reset switches to the OTA's inputs
+    reset, rinfo = reset_cell(devices)
+    ry = grid.snap(yc - (rinfo["tracks"]["TPN"] + rinfo["tracks"]["TPP"]) / 2)
+    cell.add(gdstk.Reference(reset, (x_reset, ry)))
+    tp_end = {}
+    for net in ("TPP", "TPN"):
+        ex, ey = arr["exits"][net]
+        sx, sy = rinfo["ends"][net]
+        sx, sy = x_reset + sx, ry + sy
+        grid.wire(cell, M4, [(sx, sy), (sx, ey)], 0.6)
+        grid.via(cell, M4, M5, sx, ey)
+        grid.wire(cell, M5, [(ex, ey), (x_ota - 0.2, ey)], 1.6)
+        tp_end[net] = (x_ota - 0.2, ey)
+    # the reset switches' VSS to the dummy column beside them
+    vx0, vy0 = x_reset + 0.3, ry + sum(rinfo["rails"]["VSS"]) / 2
+    grid.stack(cell, M1, M4, vx0, vy0)
+    grid.wire(cell, M4, [(vx0, vy0), (arr["box"][2] - 3.0, vy0)], 0.5)
+
+    # VOUTN: over the fourth generator from the left line to the gap, and down the gap to the band
+    y_top = grid.snap(y_fn + bs_h + 0.8)
+    line(cell, x_gap, ylev["VOUTN"], y_top)
+    line(cell, left["VOUTN"], y_fn + pin_y["VIN"], y_top)
+    for x in (left["VOUTN"], x_gap):
+        grid.via(cell, M3, M4, x, y_top, horizontal=(False, True), slim=True)
+    grid.wire(cell, M4, [(left["VOUTN"], y_top), (x_gap, y_top)], 0.4)
 
     if labels:
-        for net, (x, y0, y1) in row["ends"].items():
-            grid.pin(cell, M3, x - 0.15, y0, x + 0.15, y1, net)
-        for net, (x, y) in arr["exits"].items():
+        for side in ("left", "right"):
+            for net, (x, y0, y1) in row["ends"][side].items():
+                if side == "right" and net in LEFT_NETS:
+                    continue
+                grid.pin(cell, M3, x - 0.15, y0, x + 0.15, y1, net)
+        for net in ("PS", "PSB"):
+            ys = reach[net]
+            grid.pin(cell, M3, own[net] - 0.15, min(ys), own[net] + 0.15, max(ys), net)
+        for net, (x, y) in tp_end.items():
             grid.pin(cell, M5, x - 1.6, y - 0.8, x, y + 0.8, net)
+        for net in [n + str(k) for k in range(6) for n in ("T", "R")] + ["VOUTP", "VOUTN", "GFP", "GFN"]:
+            lx, ly0, ly1 = row["lines"][net]
+            grid.pin(cell, M3, lx - 0.15, ly0 - 0.3, lx + 0.15, ly1 + 0.3, net)
+        for net in ("VCMI", "PSE"):
+            y = ry + rinfo["tracks"][net]
+            grid.pin(cell, M1, x_reset + 0.2, y - 0.13, x_reset + 0.8, y + 0.13, net)
     return cell
