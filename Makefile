@@ -35,7 +35,7 @@ build/rtl/replay.vvp: rtl/armet_dec.sv rtl/tb/armet_dec_replay.sv
 # the drawn cells (GDS under build/layout, never committed)
 layout: build/layout/.done
 build/layout/.done: $(wildcard layout/*.py)
-	$(PY) -m layout.bootsw
+	$(PY) -m layout.mdac1
 	@touch $@
 
 top: build

@@ -472,33 +472,7 @@ def draw_slices(cell, devices, x0, y0):
 
 # ---------------------------------------------------------------- bootstrap generators and the reset switches
 
-COMB = ["VSS", "VDD", "CKB", "CK", "VIN", "G"]
-
-
-def place_bootsw(cell, bs, pins, x, y, mirror=False):
-    """A bootstrap generator with its lower-left corner at (x, y), and a comb of via stacks beside its
-    ports: each port's met1 track runs out past the cell's edge to its own met3 pad.
-
-    mirror puts the ports on the right. Returns port -> (x, y) of its met3 pad."""
-    (bx0, by0), (bx1, by1) = bs.bounding_box()
-    sign = -1 if mirror else 1
-    ox = x - bx0 if not mirror else x + bx1
-    oy = y - by0
-    if mirror:
-        cell.add(gdstk.Reference(bs, (ox, oy), rotation=math.pi, x_reflection=True))
-    else:
-        cell.add(gdstk.Reference(bs, (ox, oy)))
-    edge = x if not mirror else x + (bx1 - bx0)
-    out = {}
-    for k, port in enumerate(COMB):
-        _, px, py = pins[port]
-        xs = edge - sign * (0.6 + k * SPINE_PITCH)
-        xp = ox + sign * px
-        half = TRACK_W / 2 if port != "VSS" else 0.115
-        grid.rect(cell, M1, min(xs, xp) - 0.16, oy + py - half, max(xs, xp) + 0.16, oy + py + half)
-        grid.stack(cell, M1, M3, xs, oy + py, horizontal=False, slim=True)
-        out[port] = (xs, oy + py)
-    return out
+COMB = ["VSS", "VDD", "CKB", "CK", "VIN", "G"]     # the generator's ports
 
 
 RESET = dict(nrow=[("NR", ("TPP", "PSE", "VCMI")),            # XMRP
@@ -704,3 +678,41 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, ota=None) -> g
             y = ry + rinfo["tracks"][net]
             grid.pin(cell, M1, x_reset + 0.2, y - 0.13, x_reset + 0.8, y + 0.13, net)
     return cell
+
+
+def write(path: Path, top: gdstk.Cell):
+    """The top cell and every cell under it, each name once (the generators drawn inside ota1 and here are
+    the same drawing)."""
+    lib = gdstk.Library(top.name)
+    seen = set()
+    for c in [top] + top.dependencies(True):
+        if c.name not in seen:
+            seen.add(c.name)
+            lib.add(c)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(path))
+
+
+def build(out: Path, work: Path):
+    """Every device of bootsw, ota1 and mdac1 from one Magic run; bootsw.gds, ota1.gds and mdac1.gds."""
+    from layout import bootsw
+    try:
+        from layout import ota1
+    except ImportError:
+        ota1 = None
+    all_specs = {**bootsw.specs(), **specs()}
+    if ota1:
+        all_specs.update(ota1.specs())
+    devices = grid.generate(all_specs, work)
+    write(out / "bootsw.gds", bootsw.draw(devices))
+    ota = None
+    if ota1:
+        ota_full = ota1.draw(devices)
+        write(out / "ota1.gds", ota_full)
+        ota = (grid.unlabelled(ota_full, "ota1"), grid.pins_of(ota_full))
+    write(out / "mdac1.gds", draw(devices, ota=ota))
+
+
+if __name__ == "__main__":
+    root = Path(__file__).resolve().parent.parent
+    build(root / "build" / "layout", root / "build" / "layout" / "devices")
