@@ -249,14 +249,16 @@ def row_end(cell, info, x_edge, nets, side=-1):
 
 # ---------------------------------------------------------------- the MIM array
 
-# Half units by array position (row 0 at the top, column 0 at the left), 4 x 4 cross-coupled: the N side
-# holds the top-left and bottom-right quadrants, the P side the others, so both sides and each side's Cs
-# and Cf share the array's centre. The four Cf halves sit at the inner corners. Names are the bottom-plate
-# nets of spice/mdac1.sp; the slice that serves each one follows from its channel.
-UNITS = [["BN0", "BN2", "BP3", "BP4"],
-         ["BN1", "BN6", "BP7", "BP5"],
-         ["BP0", "BP6", "BN7", "BN4"],
-         ["BP1", "BP2", "BN3", "BN5"]]
+# Half units by array position (row 0 at the top, column 0 at the left). The P side holds the upper two
+# rows and the N side the lower two, mirrored; in each, the Cs and Cf halves share the centroid, the two
+# Cf halves on the diagonal of the middle columns. A side's top plates join along the row gap between its
+# two rows, which every one of its units borders alike: a crossing of the two sides' top plates (as a
+# cross-coupled quad needs) gave the Cf halves 0.6 fF more top-to-bottom plate coupling than the Cs halves
+# had, a 1 % Cs/Cf error. Names are the bottom-plate nets of spice/mdac1.sp.
+UNITS = [["BP0", "BP6", "BP3", "BP4"],
+         ["BP1", "BP2", "BP7", "BP5"],
+         ["BN1", "BN2", "BN7", "BN5"],
+         ["BN0", "BN6", "BN3", "BN4"]]
 # each channel's tracks left to right, in the order of the slices' spine lines below
 CHANNELS = [["BP0", "BN0", "BP1", "BN1"], [],
             ["BP2", "BN2", "BP6", "BN6", "BP7", "BN7", "BP3", "BN3"], [],
@@ -322,7 +324,7 @@ def draw_array(cell, devices, x0, y0):
         if (i, j + 1) in cells and same((i, j), (i, j + 1)):
             if lay["mirrored"][j] and not lay["mirrored"][j + 1]:
                 grid.rect(cell, M4, t[2] - 0.1, yc - BRIDGE / 2, top((i, j + 1))[0] + 0.1, yc + BRIDGE / 2)
-            else:
+            elif (i, j) in dummy:
                 grid.rect(cell, M4, strip((i, j))[2] - 0.1, yc - BRIDGE / 2, strip((i, j + 1))[0] + 0.1,
                           yc + BRIDGE / 2)
         if (i + 1, j) in cells and same((i, j), (i + 1, j)):
@@ -350,29 +352,16 @@ def draw_array(cell, devices, x0, y0):
             grid.wire(cell, M3, [(x, yj), (x, ybottom)], CH_W)
             ends[net] = (x, ybottom)
 
-    # TPP across the centre on met4 between the middle rows, TPN over it on met5
-    a, b = top((2, 3)), top((3, 2))                 # BP7 and BP6
-    ygap = (a[1] + b[3]) / 2
-    xa, xb = (a[0] + a[2]) / 2, (b[0] + b[2]) / 2
-    grid.rect(cell, M4, xa - 0.25, ygap - 0.25, xa + 0.25, a[1] + 0.1)
-    grid.rect(cell, M4, xb - 0.25, b[3] - 0.1, xb + 0.25, ygap + 0.25)
-    grid.rect(cell, M4, min(xa, xb) - 0.25, ygap - 0.25, max(xa, xb) + 0.25, ygap + 0.25)
-    a, b = top((2, 2)), top((3, 3))                 # BN6 and BN7
-    ya, yb = (a[1] + a[3]) / 2, (b[1] + b[3]) / 2
-    xa, xb = (a[0] + a[2]) / 2, (b[0] + b[2]) / 2
-    xm = x0 + (lay["channels"][2][3] + lay["channels"][2][4]) / 2
-    for x, y in ((xa, ya), (xb, yb)):
-        grid.via(cell, M4, M5, x, y)
-    grid.wire(cell, M5, [(xa, ya), (xm, ya), (xm, yb), (xb, yb)], 1.6)
-
-    # exits on met5 to the right: TPP from BP5's plate, TPN from BN4's
+    # each side's top plates along its row gap on met4, over to met5 in the right channel, out past the
+    # right-hand dummies
     exits = {}
     xr = x0 + lay["width"] + 0.6
-    for net, k in (("TPP", (2, 4)), ("TPN", (3, 4))):
-        t = top(k)
-        x, y = (t[0] + t[2]) / 2, (t[1] + t[3]) / 2
-        grid.via(cell, M4, M5, x, y)
-        grid.wire(cell, M5, [(x, y), (xr, y)], 1.6)
+    xv = x0 + (lay["channels"][4][1] + lay["channels"][4][2]) / 2
+    for net, (i, k) in (("TPP", (1, 2)), ("TPN", (3, 4))):
+        y = (top((i, 1))[1] + top((k, 1))[3]) / 2
+        grid.rect(cell, M4, cells[i, 1].box[0], y - 0.25, xv + 0.6, y + 0.25)
+        grid.via(cell, M4, M5, xv, y)
+        grid.wire(cell, M5, [(xv, y), (xr, y)], 1.6)
         exits[net] = (xr, y)
     t = top((5, 0))
     return dict(ends=ends, exits=exits, vss=((t[0] + t[2]) / 2, (t[1] + t[3]) / 2), layout=lay,
@@ -475,31 +464,22 @@ def draw_slices(cell, devices, x0, y0):
 COMB = ["VSS", "VDD", "CKB", "CK", "VIN", "G"]     # the generator's ports
 
 
-RESET = dict(nrow=[("NR", ("TPP", "PSE", "VCMI")),            # XMRP
-                   ("NR", ("VCMI", "PSE", "TPN"))],           # XMRN
-             # the clock keeps two tracks from each top plate, with a quiet net between
-             slots=["TPN", "VCMI", "PSE", "VSS", "TPP"])
+# one top-plate reset switch (XMRP, or XMRN upside down under it); the clock's track lies lowest, so that
+# its drop crosses no other track
+RESET = dict(nrow=[("NR", ("TP", "PSE", "VCMI"))], slots=["PSE", "VCMI", "TP"])
 
 
 def reset_cell(devices):
-    """The top-plate reset switches: a bank with no PMOS; the top plates' tracks end in via stacks up to
-    met5 at the right. Returns the cell and the met5 points and the other tracks' right ends."""
-    width = 2 * COLUMN + 2.2
-    cell, info = bank(devices, "mdac1_reset", RESET["nrow"], [], RESET["slots"], {"VSS", "VCMI", "PSE"},
-                      width, {}, devices["mdac1.NR"].height, 0.0)
+    """Returns the cell, its track heights and rails, the TP track's via stack up to met4, and the x of the
+    PSE and VCMI lines at its left end."""
+    width = COLUMN + 3.0
+    cell, info = bank(devices, "mdac1_reset", RESET["nrow"], [], RESET["slots"], {"PSE", "VCMI"}, width, {},
+                      devices["mdac1.NR"].height, 0.0)
     t = info["tracks"]
-    # the VSS track joins the rail on met2 at the left end, under the other tracks
-    yr = (info["rails"]["VSS"][0] + info["rails"]["VSS"][1]) / 2
-    grid.via(cell, M1, M2, 0.3, t["VSS"])
-    grid.via(cell, M1, M2, 0.3, yr)
-    grid.wire(cell, M2, [(0.3, yr), (0.3, t["VSS"])], 0.26)
-    ends = {}
-    for net in ("TPP", "TPN"):
-        x = width - 0.75
-        grid.rect(cell, M1, 0.5, t[net] - TRACK_W / 2, x + 0.16, t[net] + TRACK_W / 2)
-        grid.stack(cell, M1, M4, x, t[net])
-        ends[net] = (x, t[net])
-    return cell, dict(info, ends=ends, width=width)
+    x = width - 0.75
+    grid.rect(cell, M1, MARGIN - 0.4, t["TP"] - TRACK_W / 2, x + 0.16, t["TP"] + TRACK_W / 2)
+    grid.stack(cell, M1, M4, x, t["TP"])
+    return cell, dict(info, tp=(x, t["TP"]), width=width)
 
 
 def connect_pin(cell, pin, edge, x_line, side=-1):
@@ -551,7 +531,7 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, ota=None) -> g
     ax = 1.5
     x_gap = grid.snap(ax + lay["width"] + 1.4)                    # VOUTN's line past the array's right capm
     x_reset = x_gap + 0.9
-    x_ota = grid.snap(x_reset + 2 * COLUMN + 2.2 + 0.6)
+    x_ota = grid.snap(x_reset + COLUMN + 3.0 + 2.0)
     ota_w, ota_h = OTA_SIZE
     if ota:
         (ox0, oy0), (ox1, oy1) = ota[0].bounding_box()
@@ -634,23 +614,37 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, ota=None) -> g
         elif net == "GFN":
             line(cell, left[net], ylev["GFN"], py)
 
-    # top plates: on met5 from the array's exits past the reset switches to the OTA's inputs
+    # top plates: on met5 from the array's exits past the reset switches to the OTA's inputs. The two
+    # switches mirror each other about the array's centre line, on one VSS rail.
     reset, rinfo = reset_cell(devices)
-    ry = grid.snap(yc - (rinfo["tracks"]["TPN"] + rinfo["tracks"]["TPP"]) / 2)
-    cell.add(gdstk.Reference(reset, (x_reset, ry)))
+    rail = rinfo["rails"]["VSS"]
+    r_up = grid.snap(yc + 0.3 - rail[0])                # XMRP's bank origin; XMRN's is its mirror
+    r_dn = grid.snap(2 * yc - r_up)
+    cell.add(gdstk.Reference(reset, (x_reset, r_up)))
+    cell.add(gdstk.Reference(reset, (x_reset, r_dn), x_reflection=True))
+    grid.rect(cell, M1, x_reset, r_dn - rail[1], x_reset + rinfo["width"], r_up + rail[1])
     tp_end = {}
-    for net in ("TPP", "TPN"):
+    for net, oy, sign in (("TPP", r_up, 1), ("TPN", r_dn, -1)):
         ex, ey = arr["exits"][net]
-        sx, sy = rinfo["ends"][net]
-        sx, sy = x_reset + sx, ry + sy
+        sx, sy = x_reset + rinfo["tp"][0], oy + sign * rinfo["tp"][1]
         grid.wire(cell, M4, [(sx, sy), (sx, ey)], 0.6)
         grid.via(cell, M4, M5, sx, ey)
         grid.wire(cell, M5, [(ex, ey), (x_ota - 0.2, ey)], 1.6)
         tp_end[net] = (x_ota - 0.2, ey)
-    # the reset switches' VSS to the dummy column beside them
-    vx0, vy0 = x_reset + 0.3, ry + sum(rinfo["rails"]["VSS"]) / 2
-    grid.stack(cell, M1, M4, vx0, vy0)
-    grid.wire(cell, M4, [(vx0, vy0), (arr["box"][2] - 3.0, vy0)], 0.5)
+    # PSE and VCMI lines past the switches' right end, one for both
+    rlines = {}
+    for i, net in enumerate(("PSE", "VCMI")):
+        x = x_reset + rinfo["width"] + 0.4 + i * SPINE_PITCH
+        ys = [r_up + rinfo["tracks"][net], r_dn - rinfo["tracks"][net]]
+        for y in ys:
+            grid.rect(cell, M1, x_reset + rinfo["width"] - 0.2, y - TRACK_W / 2, x + 0.16, y + TRACK_W / 2)
+            grid.stack(cell, M1, M3, x, y, horizontal=False, slim=True)
+        line(cell, x, *ys)
+        rlines[net] = (x, min(ys), max(ys))
+    # their VSS to the dummy column beside them
+    vx0 = x_reset + 0.6
+    grid.stack(cell, M1, M4, vx0, yc)
+    grid.wire(cell, M4, [(vx0, yc), (arr["box"][2] - 3.0, yc)], 0.5)
 
     # VOUTN: over the fourth generator from the left line to the gap, and down the gap to the band
     y_top = grid.snap(y_fn + bs_h + 0.8)
@@ -674,9 +668,8 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, ota=None) -> g
         for net in [n + str(k) for k in range(6) for n in ("T", "R")] + ["VOUTP", "VOUTN", "GFP", "GFN"]:
             lx, ly0, ly1 = row["lines"][net]
             grid.pin(cell, M3, lx - 0.15, ly0 - 0.3, lx + 0.15, ly1 + 0.3, net)
-        for net in ("VCMI", "PSE"):
-            y = ry + rinfo["tracks"][net]
-            grid.pin(cell, M1, x_reset + 0.2, y - 0.13, x_reset + 0.8, y + 0.13, net)
+        for net, (x, y0, y1) in rlines.items():
+            grid.pin(cell, M3, x - 0.15, y0, x + 0.15, y1, net)
     return cell
 
 
