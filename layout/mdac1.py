@@ -500,21 +500,38 @@ def line(cell, x, y0, y1):
 
 # the OTA's own ports that mdac1 brings out, labelled where the OTA has them
 OTA_LABELS = ["VCM", "IB", "PDB", "VC", "GOP", "GON", "GCM", "PRE"]
-OTA_SIZE = (105.3, 63.1)     # its footprint, transposed, while no drawn OTA is at hand
 
 
-def draw(devices: dict, name: str = "mdac1", labels: bool = True, ota=None) -> gdstk.Cell:
-    """ota: (unlabelled cell, ports from grid.pins_of the labelled one), or None to leave its place empty."""
-    from layout import bootsw
+def transposed(ota_cell, x, y):
+    """Place a cell mirrored about its diagonal with its lower-left corner at (x, y); returns the map of
+    its points, (px, py) -> (x - oy0 + py, y - ox0 + px)."""
+    (ox0, oy0), _ = ota_cell.bounding_box()
+    return gdstk.Reference(ota_cell, (x - oy0, y - ox0), rotation=math.pi / 2, x_reflection=True), \
+        lambda px, py: (x - oy0 + py, y - ox0 + px)
+
+
+def draw(devices: dict, name: str = "mdac1", labels: bool = True, boot=None, ota=None) -> gdstk.Cell:
+    """boot: the bootstrap generator drawn without labels and its ports (bootsw.draw's pins); ota: ota1
+    likewise. Either is drawn here when not given."""
+    from layout import bootsw, ota1
+    if boot is None:
+        bpins = {}
+        boot = (bootsw.draw(devices, labels=False, pins=bpins), bpins)
+    if ota is None:
+        opins = {}
+        ota = (ota1.draw(devices, "ota1", labels=False, pins=opins, boot=boot), opins)
+    bs, bpins = boot
     cell = gdstk.Cell(name)
     row = draw_slices(cell, devices, 0.0, 0.0)
     xr = row["box"][2]
     y_row = row["box"][3]
-    bs_full = bootsw.draw(devices)
-    bs_pins = grid.pins_of(bs_full)
-    bs = grid.unlabelled(bs_full, "bootsw")
     (bx0, by0), (bx1, by1) = bs.bounding_box()
-    bs_w, bs_h = bx1 - bx0, by1 - by0
+    bs_h = by1 - by0
+    pin_x = {p: (b[0] + b[2]) / 2 - bx0 for p, b in bpins.items()}
+    pin_y = {p: (b[1] + b[3]) / 2 - by0 for p, b in bpins.items()}
+    (ox0, oy0), (ox1, oy1) = ota[0].bounding_box()
+    ota_w, ota_h = oy1 - oy0, ox1 - ox0
+    opin = {n: (layer, ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2), b) for n, (layer, b) in ota[1].items()}
 
     # buses beside the row: its end lines, and more further out
     left = {n: v[0] for n, v in row["ends"]["left"].items()}
@@ -524,50 +541,74 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, ota=None) -> g
     own = {n: grid.snap(xr + 0.6 + (len(RIGHT_NETS) + i) * SPINE_PITCH)
            for i, n in enumerate(RIGHT_NETS + ["PS", "PSB", "VOUTP", "GFP"])}
 
-    # where things go: the array over the row's left part, the reset switches and the OTA (transposed:
-    # its inputs face the array) to its right, three generators stacked past the row's right end, the
-    # fourth over the array
+    # where things go: the array over the row's left part; the reset switches and the OTA, mirrored about
+    # its diagonal so that its inputs face the array, to its right; three generators stacked past the
+    # row's right end, the fourth over the array
     lay = array_layout(devices)
     ax = 1.5
     x_gap = grid.snap(ax + lay["width"] + 1.4)                    # VOUTN's line past the array's right capm
     x_reset = x_gap + 0.9
-    x_ota = grid.snap(x_reset + COLUMN + 3.0 + 2.0)
-    ota_w, ota_h = OTA_SIZE
-    if ota:
-        (ox0, oy0), (ox1, oy1) = ota[0].bounding_box()
-        ota_w, ota_h = oy1 - oy0, ox1 - ox0
+    reset, rinfo = reset_cell(devices)
+    x_lines = x_reset + rinfo["width"] + 0.4                       # PSE and VCMI
+    x_jog = grid.snap(x_lines + SPINE_PITCH + 1.5)
+    x_ota = grid.snap(x_jog + 3.0)
     x_bs = grid.snap(max(own.values()) + 1.0)
     stack = {"XBSP": 0.0, "XBSN": bs_h + 0.5, "XBFP": 2 * (bs_h + 0.5)}
+
+    # the OTA's ports on its lower edge, once placed: x of each, known before the band is laid out
+    def ota_x(net):
+        return x_ota - oy0 + opin[net][1][1]
+
+    def ota_y(net):
+        return -ox0 + opin[net][1][0]                                 # above the OTA's lower edge
 
     # fan-out nets, then the band's height
     chan_x = {net: ax + lay["channels"][c][t] for c, ch in enumerate(CHANNELS) for t, net in enumerate(ch)}
     nets = {net: ([chan_x[net]], [x]) for net, (x, _) in row["tops"].items()}
     cf = {n: row["lines"][n] for n in ("VOUTP", "VOUTN", "GFP", "GFN")}
-    nets["VOUTP"] = ([], [cf["VOUTP"][0], own["VOUTP"]])
+    x_outp = grid.snap(ota_x("OUTP"))
+    nets["VOUTP"] = ([x_outp], [cf["VOUTP"][0], own["VOUTP"]])
     nets["GFP"] = ([], [cf["GFP"][0], own["GFP"]])
     nets["GFN"] = ([left["GFN"]], [cf["GFN"][0]])
     nets["VOUTN"] = ([x_gap], [cf["VOUTN"][0]])
+    nets["VSS"] = ([ota_x("VSS")], [right["VSS"]])
     level = fanout_levels(nets)
     n_levels = max(level.values()) + 1
-    y_ota = grid.snap(max(y_row + 2.2 + (n_levels - 1) * LEVEL, stack["XBFP"] + bs_h + 0.6))
-    # the array's centre line on the OTA's inputs; transposed, an OTA point (px, py) lands at
-    # (x_ota - oy0 + py, y_ota - ox0 + px)
-    if ota:
-        yc = y_ota - ox0 + (ota[1]["INP"][1] + ota[1]["INN"][1]) / 2
-    else:
-        yc = y_ota + 30.735
+    y_ota = grid.snap(max(y_row + 4.6 + (n_levels - 1) * LEVEL, stack["XBFP"] + bs_h + 0.6))
+    yc = y_ota + (ota_y("INP") + ota_y("INN")) / 2                   # the array's centre line on the inputs
     ay = grid.snap(yc - lay["height"] / 2)
 
+    ref, at = transposed(ota[0], x_ota, y_ota)
+    cell.add(ref)
     arr = draw_array(cell, devices, ax, ay)
+
+    # the OTA's ports on its lower edge go down on met4 past it, then on met3 to their levels
+    y_esc = y_ota - 0.6
+    x, y = at(*opin["OUTP"][1])
+    grid.via(cell, M3, M4, x, y)
+    grid.wire(cell, M4, [(x_outp, y), (x_outp, y_esc)], 0.4)
+    grid.via(cell, M3, M4, x_outp, y_esc, horizontal=(False, True))
+    # the clocks, whose ports lie over the OTA's VSS strap: CK2 (PA) across on met4 to the row end's PA
+    # line, CK1 (PS) under it on met3 and across lower down to its own line
+    x, y = at(*opin["CK2"][1])
+    grid.wire(cell, M4, [(x, y), (x, y_ota - 1.4), (right["PA"], y_ota - 1.4)], 0.4)
+    grid.via(cell, M3, M4, right["PA"], y_ota - 1.4, horizontal=(False, True), slim=True)
+    line(cell, right["PA"], row["ends"]["right"]["PA"][2], y_ota - 1.4)
+    x, y = at(*opin["CK1"][1])
+    grid.wire(cell, M4, [(x, y), (x, y_esc)], 0.4)
+    grid.via(cell, M3, M4, x, y_esc, horizontal=(False, True))
+    line(cell, x, y_esc, y_ota - 2.2)
+    grid.via(cell, M3, M4, x, y_ota - 2.2, horizontal=(False, True), slim=True)
+    grid.wire(cell, M4, [(x, y_ota - 2.2), (own["PS"], y_ota - 2.2)], 0.4)
+    grid.via(cell, M3, M4, own["PS"], y_ota - 2.2, horizontal=(False, True), slim=True)
+
     y_from = {net: [arr["ends"][net][1]] for net in row["tops"]}
     y_to = {net: [row["tops"][net][1]] for net in row["tops"]}
     xbfp_y = stack["XBFP"]
-    pin_y = {p: v[2] - by0 for p, v in bs_pins.items()}
-    y_from.update(GFN=[None], VOUTN=[None])
+    y_from.update(GFN=[None], VOUTN=[None], VOUTP=[y_esc], VSS=[at(*opin["VSS"][1])[1]])
     y_to.update(VOUTP=[cf["VOUTP"][1], xbfp_y + pin_y["VIN"]], GFP=[cf["GFP"][1], xbfp_y + pin_y["G"]],
-                GFN=[cf["GFN"][1]], VOUTN=[cf["VOUTN"][1]])
-    # VOUTN and GFN come down from above: their lines are drawn with the routes they come from
-    ylev = draw_fanout(cell, nets, level, y_ota - 1.0, y_from, y_to)
+                GFN=[cf["GFN"][1]], VOUTN=[cf["VOUTN"][1]], VSS=[row["ends"]["right"]["VSS"][2]])
+    ylev = draw_fanout(cell, nets, level, y_ota - 3.0, y_from, y_to)
 
     # dummies to the left VSS line, over the left on met5
     vx, vy = arr["vss"]
@@ -586,9 +627,9 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, ota=None) -> g
         for port in COMB:
             net = conn[inst].get(port, port)
             py = y + pin_y[port]
-            connect_pin(cell, (x_bs + bs_pins[port][1] - bx0, py), x_bs, own[net])
+            connect_pin(cell, (x_bs + pin_x[port], py), x_bs, own[net])
             reach.setdefault(net, []).append(py)
-    for i, net in enumerate(n for n in RIGHT_NETS):
+    for i, net in enumerate(RIGHT_NETS):
         yj = 1.0 + i * LEVEL
         x0 = right[net]
         grid.via(cell, M3, M4, x0, yj, horizontal=(False, True), slim=True)
@@ -597,6 +638,7 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, ota=None) -> g
         _, ly0, ly1 = row["ends"]["right"][net]
         line(cell, x0, min(ly0, yj), max(ly1, yj))
         reach[net].append(yj)
+    reach["PS"].append(y_ota - 2.2)
     for net, ys in reach.items():
         if net not in ("VOUTP", "GFP"):
             line(cell, own[net], min(ys), max(ys))
@@ -608,33 +650,34 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, ota=None) -> g
     for port in COMB:
         net = dict(VIN="VOUTN", G="GFN", CK="PA", CKB="PAB").get(port, port)
         py = y_fn + pin_y[port]
-        connect_pin(cell, (x_fn + bs_pins[port][1] - bx0, py), x_fn, left[net])
-        if net in row["ends"]["left"]:
+        connect_pin(cell, (x_fn + pin_x[port], py), x_fn, left[net])
+        if net in row["ends"]["left"] and net != "VDD":
             line(cell, left[net], row["ends"]["left"][net][1], py)
         elif net == "GFN":
             line(cell, left[net], ylev["GFN"], py)
 
-    # top plates: on met5 from the array's exits past the reset switches to the OTA's inputs. The two
-    # switches mirror each other about the array's centre line, on one VSS rail.
-    reset, rinfo = reset_cell(devices)
+    # top plates: on met5 from the array's exits past the reset switches, over to the OTA's inputs. The
+    # two switches mirror each other about the array's centre line, on one VSS rail.
     rail = rinfo["rails"]["VSS"]
     r_up = grid.snap(yc + 0.3 - rail[0])                # XMRP's bank origin; XMRN's is its mirror
     r_dn = grid.snap(2 * yc - r_up)
     cell.add(gdstk.Reference(reset, (x_reset, r_up)))
     cell.add(gdstk.Reference(reset, (x_reset, r_dn), x_reflection=True))
     grid.rect(cell, M1, x_reset, r_dn - rail[1], x_reset + rinfo["width"], r_up + rail[1])
-    tp_end = {}
-    for net, oy, sign in (("TPP", r_up, 1), ("TPN", r_dn, -1)):
+    x_in = x_ota - 1.2
+    for net, inp, oy, sign in (("TPP", "INN", r_up, 1), ("TPN", "INP", r_dn, -1)):
         ex, ey = arr["exits"][net]
         sx, sy = x_reset + rinfo["tp"][0], oy + sign * rinfo["tp"][1]
         grid.wire(cell, M4, [(sx, sy), (sx, ey)], 0.6)
         grid.via(cell, M4, M5, sx, ey)
-        grid.wire(cell, M5, [(ex, ey), (x_ota - 0.2, ey)], 1.6)
-        tp_end[net] = (x_ota - 0.2, ey)
+        px, py = at(*opin[inp][1])
+        grid.wire(cell, M5, [(ex, ey), (x_jog, ey), (x_jog, py), (x_in, py)], 1.6)
+        grid.stack(cell, M3, M5, x_in, py)
+        grid.wire(cell, M3, [(x_in, py), (px, py)], 0.4)
     # PSE and VCMI lines past the switches' right end, one for both
     rlines = {}
     for i, net in enumerate(("PSE", "VCMI")):
-        x = x_reset + rinfo["width"] + 0.4 + i * SPINE_PITCH
+        x = x_lines + i * SPINE_PITCH
         ys = [r_up + rinfo["tracks"][net], r_dn - rinfo["tracks"][net]]
         for y in ys:
             grid.rect(cell, M1, x_reset + rinfo["width"] - 0.2, y - TRACK_W / 2, x + 0.16, y + TRACK_W / 2)
@@ -646,13 +689,25 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, ota=None) -> g
     grid.stack(cell, M1, M4, vx0, yc)
     grid.wire(cell, M4, [(vx0, yc), (arr["box"][2] - 3.0, yc)], 0.5)
 
-    # VOUTN: over the fourth generator from the left line to the gap, and down the gap to the band
-    y_top = grid.snap(y_fn + bs_h + 0.8)
+    # over the top on met4: VOUTN from the OTA's output to the gap's line and the fourth generator's
+    # input, VDD from the OTA's strap to the left line
+    y_top = grid.snap(max(y_fn + bs_h, y_ota + ota_h) + 0.8)
+    x, y = at(*opin["OUTN"][1])
+    grid.via(cell, M3, M4, x, y)
+    x_outn = grid.snap(x)
+    grid.wire(cell, M4, [(x_outn, y), (x_outn, y_top)], 0.4)
     line(cell, x_gap, ylev["VOUTN"], y_top)
     line(cell, left["VOUTN"], y_fn + pin_y["VIN"], y_top)
     for x in (left["VOUTN"], x_gap):
         grid.via(cell, M3, M4, x, y_top, horizontal=(False, True), slim=True)
-    grid.wire(cell, M4, [(left["VOUTN"], y_top), (x_gap, y_top)], 0.4)
+    grid.wire(cell, M4, [(left["VOUTN"], y_top), (x_outn, y_top)], 0.4)
+    # VDD leaves its strap on met4, over the IB line beside it
+    y_vdd = y_top + LEVEL
+    x, y = at(*opin["VDD"][1])
+    grid.via(cell, M3, M4, x, y)
+    line(cell, left["VDD"], row["ends"]["left"]["VDD"][1], y_vdd)
+    grid.via(cell, M3, M4, left["VDD"], y_vdd, horizontal=(False, True), slim=True)
+    grid.wire(cell, M4, [(left["VDD"], y_vdd), (x, y_vdd), (x, y)], 0.4)
 
     if labels:
         for side in ("left", "right"):
@@ -663,13 +718,19 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, ota=None) -> g
         for net in ("PS", "PSB"):
             ys = reach[net]
             grid.pin(cell, M3, own[net] - 0.15, min(ys), own[net] + 0.15, max(ys), net)
-        for net, (x, y) in tp_end.items():
+        for net in ("TPP", "TPN"):
+            x, y = arr["exits"][net]
             grid.pin(cell, M5, x - 1.6, y - 0.8, x, y + 0.8, net)
         for net in [n + str(k) for k in range(6) for n in ("T", "R")] + ["VOUTP", "VOUTN", "GFP", "GFN"]:
             lx, ly0, ly1 = row["lines"][net]
             grid.pin(cell, M3, lx - 0.15, ly0 - 0.3, lx + 0.15, ly1 + 0.3, net)
         for net, (x, y0, y1) in rlines.items():
             grid.pin(cell, M3, x - 0.15, y0, x + 0.15, y1, net)
+        for net in OTA_LABELS:
+            layer, _, (x0, y0, x1, y1) = opin[net]
+            xa, ya = at(x0, y0)
+            xb, yb = at(x1, y1)
+            grid.pin(cell, layer, xa, ya, xb, yb, net)
     return cell
 
 
@@ -687,23 +748,15 @@ def write(path: Path, top: gdstk.Cell):
 
 
 def build(out: Path, work: Path):
-    """Every device of bootsw, ota1 and mdac1 from one Magic run; bootsw.gds, ota1.gds and mdac1.gds."""
-    from layout import bootsw
-    try:
-        from layout import ota1
-    except ImportError:
-        ota1 = None
-    all_specs = {**bootsw.specs(), **specs()}
-    if ota1:
-        all_specs.update(ota1.specs())
-    devices = grid.generate(all_specs, work)
+    """Every device of bootsw, ota1 and mdac1 from one Magic run; bootsw.gds, ota1.gds and mdac1.gds, the
+    generator drawn once without labels for both cells that hold it."""
+    from layout import bootsw, ota1
+    devices = grid.generate({**bootsw.specs(), **ota1.specs(), **specs()}, work)
     write(out / "bootsw.gds", bootsw.draw(devices))
-    ota = None
-    if ota1:
-        ota_full = ota1.draw(devices)
-        write(out / "ota1.gds", ota_full)
-        ota = (grid.unlabelled(ota_full, "ota1"), grid.pins_of(ota_full))
-    write(out / "mdac1.gds", draw(devices, ota=ota))
+    bpins = {}
+    boot = (bootsw.draw(devices, labels=False, pins=bpins), bpins)
+    write(out / "ota1.gds", ota1.draw(devices, "ota1", boot=boot))
+    write(out / "mdac1.gds", draw(devices, boot=boot))
 
 
 if __name__ == "__main__":
