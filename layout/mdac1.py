@@ -16,7 +16,7 @@ MARGIN = 1.35        # first device's centre from a bank's left edge
 SPINE_PITCH = 0.75   # met3 lines in a slice's spine: a 0.5 um via pad and 0.3 um spacing
 RAIL_OUT = 0.4       # supply rails widened outward past the guard rings
 
-# device kinds: generator and parameters; gating PMOS at L = 0.2 for leakage, as in the netlist
+# device kinds; the gating PMOS keep the netlist's L = 0.2
 KINDS = {
     "CU": ("cap_mim_m3_1", dict(w=4.85, l=4.85)),
     "NS": ("nfet_01v8", dict(w=1.5, l=0.15)),
@@ -44,14 +44,11 @@ def specs():
 # ---------------------------------------------------------------- banks: NMOS row, channel, PMOS row
 
 def bank(devices, name, nrow, prow, slots, full, width, taps, nheight, pheight):
-    """One bank: NMOS on a VSS rail at y = 0, a channel of met1 tracks, PMOS under a VDD rail (none if
-    pheight is 0).
+    """NMOS on a VSS rail at y = 0, a channel of met1 tracks, PMOS under a VDD rail (none if pheight is 0).
 
-    nrow, prow: (kind, (strip 0, gate, strip 1)) left to right; a net in brackets joins the guard ring.
-    The shorter row is set half a column over, so that its drops fall between the other row's.
-    slots: track nets bottom to top (None: unused). full: nets whose tracks span the whole width, so
-    that banks side by side join. taps: net -> x of a via stack from its track up to met3. nheight,
-    pheight: the rows' heights, the same in every bank of a row so that tracks and rails line up."""
+    Rows hold (kind, (strip 0, gate, strip 1)); a net in brackets joins the guard ring. slots are the
+    track nets bottom to top; full tracks span the width so that banks side by side join; taps are via
+    stacks up to met3 at a given x. The row heights are passed in so that every bank of a row lines up."""
     cell = gdstk.Cell(name)
     drops = {}
     shift_n = OFFSET if len(nrow) < len(prow) else 0.0
@@ -115,7 +112,7 @@ def bank(devices, name, nrow, prow, slots, full, width, taps, nheight, pheight):
         if xs:
             grid.rect(cell, M1, min(xs) - 0.16, y - TRACK_W / 2, max(xs) + 0.16, y + TRACK_W / 2)
 
-    # supply rails over the guard rings' met1 (0.095 to 0.325 um inside the cells' edges), widened outward
+    # rails over the rings' met1, widened outward
     rails = {"VSS": (0.095 - RAIL_OUT, 0.325)}
     if pheight:
         rails["VDD"] = (ptop - 0.38, ptop - 0.15 + RAIL_OUT)
@@ -131,8 +128,8 @@ def bank(devices, name, nrow, prow, slots, full, width, taps, nheight, pheight):
 
 # ---------------------------------------------------------------- DAC slices: one comparator's switches and gating
 
-# Bank S (top): the input switches of both halves. Bank A (bottom): the GA half and the T complement. Bank B
-# (between, upside down): the GB half. The PMOS rows of A and B meet on one VDD rail and one n-well.
+# Bank A (bottom) holds the GA half and the T complement, bank B (upside down on it) the GB half, so that
+# both PMOS rows share one VDD rail and one n-well; bank S (top) the two input switches.
 SLOTS_S = ["BP", "BN", None, None, "PAB", "VINP", "GSP", "VINN", "GSN"]
 SLOTS_A = ["VREFN", "BN", "GAI", "GAY", "GAX", "T", "R", "TB", "GA", "BP", "PA", "VREFP"]
 SLOTS_B = ["VREFN", "BP", "GBI", "GBY", "GBX", "TB", "T", "R", "GB", "BN", "PA", "VREFP"]
@@ -167,7 +164,7 @@ CS = dict(
     slots=(SLOTS_S, SLOTS_A, SLOTS_B),
     spine=["T", "R", "TB", "BP", "BN"])
 
-# Flip-around halves 6 and 7 of both sides: input switches in bank S, flip switches in A (N side) and B (P side)
+# flip-around halves 6 and 7
 CF = dict(
     s=dict(nrow=[("NS", ("VINP", "GSP", "BP6")), ("NS", ("VINN", "GSN", "BN6")),
                  ("NS", ("VINP", "GSP", "BP7")), ("NS", ("VINN", "GSN", "BN7"))], prow=[]),
@@ -182,10 +179,7 @@ NMOS_GAP = 0.4       # between banks B and S: their p+ implant rings 0.38 apart
 
 
 def slice_cell(devices, name, spec):
-    """Banks A, B (upside down) and S stacked, with a spine of met3 lines at the right edge.
-
-    Returns the cell and a dict: width, bottom and top (the outer rails' edges) and each spine line's
-    extent, net -> (x, y from, y to)."""
+    """Banks A, B and S stacked, with a spine of met3 lines at the right edge joining their tracks."""
     nheight, pheight = devices["mdac1.NS"].height, devices["mdac1.PS"].height
     rows = [r for part in "sab" for r in (spec[part]["nrow"], spec[part]["prow"])]
     body = MARGIN + OFFSET + (max(len(r) for r in rows) - 1) * COLUMN + 1.1
@@ -230,9 +224,7 @@ def slice_cell(devices, name, spec):
 
 
 def row_end(cell, info, x_edge, nets, side=-1):
-    """Join each full-width net's tracks in the banks of a slice row with a met3 line beyond the row's end.
-
-    x_edge: the row's end; side -1 to the left, +1 to the right. Returns net -> (x, y low, y high)."""
+    """A met3 line past the row's end for each full-width net, joining its tracks in every bank."""
     out = {}
     for i, net in enumerate(nets):
         x = x_edge + side * (0.6 + i * SPINE_PITCH)
@@ -259,29 +251,29 @@ UNITS = [["BP0", "BP6", "BP3", "BP4"],
          ["BP1", "BP2", "BP7", "BP5"],
          ["BN1", "BN2", "BN7", "BN5"],
          ["BN0", "BN6", "BN3", "BN4"]]
-# each channel's tracks left to right, in the order of the slices' spine lines below
+# channel tracks left to right, in the slices' order
 CHANNELS = [["BP0", "BN0", "BP1", "BN1"], [],
             ["BP2", "BN2", "BP6", "BN6", "BP7", "BN7", "BP3", "BN3"], [],
             ["BP4", "BN4", "BP5", "BN5"]]
-CELL_GAP = 1.14      # MIM to MIM where a capm edge faces the other plate (Magic capm.11: 1.34 from capm)
+CELL_GAP = 1.14      # capm 1.34 from the next plate (Magic capm.11)
 CH_MARGIN = 0.4      # channel track to a plate wider than 3 um (met3.3d)
-CH_PITCH = 0.75      # channel tracks: 0.32 um, a slim via3 pad, at the slices' spine pitch
+CH_PITCH = 0.75      # the spine pitch, so that the centre channel drops straight on to the flip slice
 CH_W = 0.32
 BRIDGE = 1.0         # met4 bridges between top plates
 
 
 def array_layout(devices):
-    """Columns' x centres and mirroring, rows' y centres, channels' track x, for the 6 x 6 array with its
-    ring of dummies. Column 0 and 5, row 0 and 5 are dummies; channels lie where bottom-plate strips face."""
+    """Centres of the 6 x 6 cells (the outer ring dummies) and the channels' tracks, which lie where
+    bottom-plate strips face each other."""
     cu = devices["mdac1.CU"]
     w, h = cu.width, cu.height
-    # strip side: mirrored cells have it on the left
+    # mirrored cells have the bottom-plate strip on the left
     mirrored = [False, True, False, True, False, True]
     tracks = [len(c) for c in CHANNELS]
     xs = [w / 2]
     chx = []
     for j, n in enumerate(tracks):
-        gap = 2 * CH_MARGIN + n * CH_W + (n - 1) * CH_PITCH - (n - 1) * CH_W if n else CELL_GAP
+        gap = 2 * CH_MARGIN + CH_W + (n - 1) * CH_PITCH if n else CELL_GAP
         left = xs[-1] + w / 2
         chx.append([left + CH_MARGIN + CH_W / 2 + t * CH_PITCH for t in range(n)])
         xs.append(left + gap + w / 2)
@@ -291,10 +283,8 @@ def array_layout(devices):
 
 
 def draw_array(cell, devices, x0, y0):
-    """The array with its lower-left corner at (x0, y0).
-
-    Returns net -> (x, y) of each bottom plate's track end at the array's lower edge, the top plates'
-    exits on met5 at the right edge (net -> (x, y)), and a VSS point on the dummies' met4."""
+    """The array with its lower-left corner at (x0, y0); returns its bottom-plate track ends, top-plate
+    exits and a point on the dummies' VSS."""
     lay = array_layout(devices)
     cu = devices["mdac1.CU"]
     cells = {}
@@ -311,8 +301,7 @@ def draw_array(cell, devices, x0, y0):
     def strip(k):
         return cells[k].plates["bottom"]
 
-    # top plates joined on met4: facing plates in a row, and the rows of each quadrant; the dummies
-    # likewise, across the channels too, and each dummy's top plate to its own bottom-plate strip
+    # top-plate bridges; dummies also across channels and to their own strips
     def same(a, b):
         if a in active and b in active:
             return side[a] == side[b]
@@ -337,7 +326,7 @@ def draw_array(cell, devices, x0, y0):
             else:
                 grid.rect(cell, M4, t[2] - 0.1, yc - BRIDGE / 2, s[0] + 0.1, yc + BRIDGE / 2)
 
-    # bottom plates: a met4 jog from each strip into its channel, a met3 track down past the lower edge
+    # bottom plates: met4 jog, met3 track down
     ends = {}
     ybottom = y0 - 0.6
     for c, nets in enumerate(CHANNELS):
@@ -352,8 +341,7 @@ def draw_array(cell, devices, x0, y0):
             grid.wire(cell, M3, [(x, yj), (x, ybottom)], CH_W)
             ends[net] = (x, ybottom)
 
-    # each side's top plates along its row gap on met4, over to met5 in the right channel, out past the
-    # right-hand dummies
+    # each side's top plates along its row gap, out on met5
     exits = {}
     xr = x0 + lay["width"] + 0.6
     xv = x0 + (lay["channels"][4][1] + lay["channels"][4][2]) / 2
@@ -374,9 +362,8 @@ LEVEL = 0.8          # met4 levels in the fan-out band
 
 
 def fanout_levels(nets):
-    """Give each net a met4 level in the band, level 0 at the top. nets maps name -> (xs above, xs below):
-    met3 lines come down from above at the first to the net's level, and go on down at the second.
-    Levels are shared where the met4 pieces stay apart and no met3 line would meet another's."""
+    """A met4 level for each net, 0 at the top. nets: name -> (x of met3 lines from above, x of lines
+    going below). Nets share a level where their met4 stays apart and no two met3 lines meet."""
     level = {}
     span = {n: (min(a + b), max(a + b)) for n, (a, b) in nets.items()}
     order = sorted(nets, key=lambda n: span[n][0] - span[n][1])
@@ -388,7 +375,6 @@ def fanout_levels(nets):
                 oups, odowns = nets[other]
                 if lo == lv and span[net][0] - 1.0 < span[other][1] and span[other][0] - 1.0 < span[net][1]:
                     ok = False
-                # a line from above reaches down to its level, a line going down starts at its level
                 elif any(abs(a - d) < 0.7 for a in ups for d in odowns) and lo <= lv:
                     ok = False
                 elif any(abs(a - d) < 0.7 for a in oups for d in downs) and lv <= lo:
@@ -402,8 +388,7 @@ def fanout_levels(nets):
 
 
 def draw_fanout(cell, nets, level, y_top, y_from, y_to):
-    """met3 from y_from[net][i] down to the net's level, met4 across, met3 on down to y_to[net][i]. Levels
-    start under y_top, 1.6 um below the array's lower plates, so that met3 pads stay 1.34 um from their capm."""
+    """met3 down from y_from to each net's level under y_top, met4 across, met3 on down to y_to."""
     for net, (ups, downs) in nets.items():
         y = y_top - 0.6 - level[net] * LEVEL
         xs = ups + downs
@@ -423,7 +408,7 @@ def draw_fanout(cell, nets, level, y_top, y_from, y_to):
 
 # ---------------------------------------------------------------- the stage-1 core
 
-# slices left to right: (spec, comparator index or None, bottom-plate nets of its spine lines)
+# slices left to right: spec, comparator, bottom plates
 SLICES = [(CS, 0, ("BP0", "BN0")), (CS, 1, ("BP1", "BN1")), (CS, 2, ("BP2", "BN2")),
           (CF, None, ("BP6", "BN6", "BP7", "BN7")),
           (CS, 3, ("BP3", "BN3")), (CS, 4, ("BP4", "BN4")), (CS, 5, ("BP5", "BN5"))]
@@ -432,10 +417,7 @@ RIGHT_NETS = ["VSS", "VDD", "PA", "PAB", "VINP", "VINN", "GSP", "GSN"]
 
 
 def draw_slices(cell, devices, x0, y0):
-    """The slice row with its left end at x0, the bottom rail's lower edge at y0.
-
-    Returns the row's extent, every spine line (net -> (x, y low, y high)), where each bottom-plate line
-    leaves the row's top, and the row ends' lines."""
+    """The slice row from (x0, y0), with its row ends' lines."""
     cs, cs_info = slice_cell(devices, "mdac1_dac", CS)
     cf, cf_info = slice_cell(devices, "mdac1_flip", CF)
     x = x0
@@ -463,15 +445,12 @@ def draw_slices(cell, devices, x0, y0):
 
 COMB = ["VSS", "VDD", "CKB", "CK", "VIN", "G"]     # the generator's ports
 
-
-# one top-plate reset switch (XMRP, or XMRN upside down under it); the clock's track lies lowest, so that
-# its drop crosses no other track
+# one top-plate reset switch, XMRN being XMRP upside down; the clock's track lies lowest so that its drop
+# crosses no other track
 RESET = dict(nrow=[("NR", ("TP", "PSE", "VCMI"))], slots=["PSE", "VCMI", "TP"])
 
 
 def reset_cell(devices):
-    """Returns the cell, its track heights and rails, the TP track's via stack up to met4, and the x of the
-    PSE and VCMI lines at its left end."""
     width = COLUMN + 3.0
     cell, info = bank(devices, "mdac1_reset", RESET["nrow"], [], RESET["slots"], {"PSE", "VCMI"}, width, {},
                       devices["mdac1.NR"].height, 0.0)
@@ -483,9 +462,7 @@ def reset_cell(devices):
 
 
 def connect_pin(cell, pin, edge, x_line, side=-1):
-    """A bootstrap generator's port to a met3 line beside it: its met1 track out past the cell's edge, a
-    via to met2, met2 across to the line, a via up onto it. pin: (x, y) in place; side -1 for a line
-    to the left."""
+    """A generator's port out past the cell's edge on met1, then on met2 to a met3 line beside it."""
     px, py = pin
     xv = edge + side * 0.4
     grid.rect(cell, M1, min(px, xv) - 0.16, py - 0.115, max(px, xv) + 0.16, py + 0.115)
@@ -498,21 +475,19 @@ def line(cell, x, y0, y1):
     grid.wire(cell, M3, [(x, min(y0, y1)), (x, max(y0, y1))], 0.3)
 
 
-# the OTA's own ports that mdac1 brings out, labelled where the OTA has them
+# the OTA's ports that mdac1 only labels
 OTA_LABELS = ["VCM", "IB", "PDB", "VC", "GOP", "GON", "GCM", "PRE"]
 
 
 def transposed(ota_cell, x, y):
-    """Place a cell mirrored about its diagonal with its lower-left corner at (x, y); returns the map of
-    its points, (px, py) -> (x - oy0 + py, y - ox0 + px)."""
+    """A reference mirrored about the cell's diagonal, lower-left corner at (x, y), and its point map."""
     (ox0, oy0), _ = ota_cell.bounding_box()
     return gdstk.Reference(ota_cell, (x - oy0, y - ox0), rotation=math.pi / 2, x_reflection=True), \
         lambda px, py: (x - oy0 + py, y - ox0 + px)
 
 
 def draw(devices: dict, name: str = "mdac1", labels: bool = True, boot=None, ota=None) -> gdstk.Cell:
-    """boot: the bootstrap generator drawn without labels and its ports (bootsw.draw's pins); ota: ota1
-    likewise. Either is drawn here when not given."""
+    """boot and ota: the generator and ota1 drawn without labels, with their pins (drawn here if not given)."""
     from layout import bootsw, ota1
     if boot is None:
         bpins = {}
@@ -533,7 +508,7 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, boot=None, ota
     ota_w, ota_h = oy1 - oy0, ox1 - ox0
     opin = {n: (layer, ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2), b) for n, (layer, b) in ota[1].items()}
 
-    # buses beside the row: its end lines, and more further out
+    # buses beside the row
     left = {n: v[0] for n, v in row["ends"]["left"].items()}
     right = {n: v[0] for n, v in row["ends"]["right"].items()}
     for i, n in enumerate(["GFN", "VOUTN"]):
@@ -541,9 +516,9 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, boot=None, ota
     own = {n: grid.snap(xr + 0.6 + (len(RIGHT_NETS) + i) * SPINE_PITCH)
            for i, n in enumerate(RIGHT_NETS + ["PS", "PSB", "VOUTP", "GFP"])}
 
-    # where things go: the array over the row's left part; the reset switches and the OTA, mirrored about
-    # its diagonal so that its inputs face the array, to its right; three generators stacked past the
-    # row's right end, the fourth over the array
+    # floorplan: the array over the row's left part; the reset switches and the OTA, mirrored about its
+    # diagonal so that its inputs face the array, to its right; three generators past the row's right
+    # end, the fourth over the array
     lay = array_layout(devices)
     ax = 1.5
     x_gap = grid.snap(ax + lay["width"] + 1.4)                    # VOUTN's line past the array's right capm
@@ -555,14 +530,14 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, boot=None, ota
     x_bs = grid.snap(max(own.values()) + 1.0)
     stack = {"XBSP": 0.0, "XBSN": bs_h + 0.5, "XBFP": 2 * (bs_h + 0.5)}
 
-    # the OTA's ports on its lower edge, once placed: x of each, known before the band is laid out
+    # the OTA's ports on its lower edge
     def ota_x(net):
         return x_ota - oy0 + opin[net][1][1]
 
     def ota_y(net):
         return -ox0 + opin[net][1][0]                                 # above the OTA's lower edge
 
-    # fan-out nets, then the band's height
+    # fan-out nets and the band's height
     chan_x = {net: ax + lay["channels"][c][t] for c, ch in enumerate(CHANNELS) for t, net in enumerate(ch)}
     nets = {net: ([chan_x[net]], [x]) for net, (x, _) in row["tops"].items()}
     cf = {n: row["lines"][n] for n in ("VOUTP", "VOUTN", "GFP", "GFN")}
@@ -575,21 +550,21 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, boot=None, ota
     level = fanout_levels(nets)
     n_levels = max(level.values()) + 1
     y_ota = grid.snap(max(y_row + 4.6 + (n_levels - 1) * LEVEL, stack["XBFP"] + bs_h + 0.6))
-    yc = y_ota + (ota_y("INP") + ota_y("INN")) / 2                   # the array's centre line on the inputs
+    yc = y_ota + (ota_y("INP") + ota_y("INN")) / 2                   # array centred on the inputs
     ay = grid.snap(yc - lay["height"] / 2)
 
     ref, at = transposed(ota[0], x_ota, y_ota)
     cell.add(ref)
     arr = draw_array(cell, devices, ax, ay)
 
-    # the OTA's ports on its lower edge go down on met4 past it, then on met3 to their levels
+    # OTA ports down past its edge on met4
     y_esc = y_ota - 0.6
     x, y = at(*opin["OUTP"][1])
     grid.via(cell, M3, M4, x, y)
     grid.wire(cell, M4, [(x_outp, y), (x_outp, y_esc)], 0.4)
     grid.via(cell, M3, M4, x_outp, y_esc, horizontal=(False, True))
-    # the clocks, whose ports lie over the OTA's VSS strap: CK2 (PA) across on met4 to the row end's PA
-    # line, CK1 (PS) under it on met3 and across lower down to its own line
+    # The clock ports lie over the OTA's VSS strap, so they leave on met4: CK2 (PA) across to the row
+    # end's line, CK1 (PS) down under it on met3 and across lower to its own line.
     x, y = at(*opin["CK2"][1])
     grid.wire(cell, M4, [(x, y), (x, y_ota - 1.4), (right["PA"], y_ota - 1.4)], 0.4)
     grid.via(cell, M3, M4, right["PA"], y_ota - 1.4, horizontal=(False, True), slim=True)
@@ -610,14 +585,14 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, boot=None, ota
                 GFN=[cf["GFN"][1]], VOUTN=[cf["VOUTN"][1]], VSS=[row["ends"]["right"]["VSS"][2]])
     ylev = draw_fanout(cell, nets, level, y_ota - 3.0, y_from, y_to)
 
-    # dummies to the left VSS line, over the left on met5
+    # dummies to the VSS line on met5
     vx, vy = arr["vss"]
     grid.via(cell, M4, M5, vx, vy)
     grid.wire(cell, M5, [(vx, vy), (left["VSS"], vy)], 1.6)
     grid.stack(cell, M3, M5, left["VSS"], vy)
 
-    # generators past the row's right end: ports to their own lines, which meet the row end's lines on
-    # met4 low in the row, where nothing else has met4
+    # Generators past the row's end connect to their own lines, which meet the row end's lines on met4
+    # low in the row: met2 across the row end's lines would meet their via pads.
     conn = {"XBSP": dict(VIN="VINP", G="GSP", CK="PS", CKB="PSB"),
             "XBSN": dict(VIN="VINN", G="GSN", CK="PS", CKB="PSB"),
             "XBFP": dict(VIN="VOUTP", G="GFP", CK="PA", CKB="PAB")}
@@ -643,7 +618,7 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, boot=None, ota
         if net not in ("VOUTP", "GFP"):
             line(cell, own[net], min(ys), max(ys))
 
-    # the fourth generator over the array: ports to the left bus
+    # fourth generator to the left bus
     y_fn = grid.snap(ay + lay["height"] + 0.8)
     x_fn = 0.5
     cell.add(gdstk.Reference(bs, (x_fn - bx0, y_fn - by0)))
@@ -656,8 +631,7 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, boot=None, ota
         elif net == "GFN":
             line(cell, left[net], ylev["GFN"], py)
 
-    # top plates: on met5 from the array's exits past the reset switches, over to the OTA's inputs. The
-    # two switches mirror each other about the array's centre line, on one VSS rail.
+    # top plates on met5 to the OTA's inputs; the reset switches mirrored about the centre line
     rail = rinfo["rails"]["VSS"]
     r_up = grid.snap(yc + 0.3 - rail[0])                # XMRP's bank origin; XMRN's is its mirror
     r_dn = grid.snap(2 * yc - r_up)
@@ -674,7 +648,7 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, boot=None, ota
         grid.wire(cell, M5, [(ex, ey), (x_jog, ey), (x_jog, py), (x_in, py)], 1.6)
         grid.stack(cell, M3, M5, x_in, py)
         grid.wire(cell, M3, [(x_in, py), (px, py)], 0.4)
-    # PSE and VCMI lines past the switches' right end, one for both
+    # PSE and VCMI lines for both switches
     rlines = {}
     for i, net in enumerate(("PSE", "VCMI")):
         x = x_lines + i * SPINE_PITCH
@@ -684,13 +658,12 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, boot=None, ota
             grid.stack(cell, M1, M3, x, y, horizontal=False, slim=True)
         line(cell, x, *ys)
         rlines[net] = (x, min(ys), max(ys))
-    # their VSS to the dummy column beside them
+    # their VSS to the dummies
     vx0 = x_reset + 0.6
     grid.stack(cell, M1, M4, vx0, yc)
     grid.wire(cell, M4, [(vx0, yc), (arr["box"][2] - 3.0, yc)], 0.5)
 
-    # over the top on met4: VOUTN from the OTA's output to the gap's line and the fourth generator's
-    # input, VDD from the OTA's strap to the left line
+    # over the top: VOUTN to the gap line and the fourth generator, VDD to the left line
     y_top = grid.snap(max(y_fn + bs_h, y_ota + ota_h) + 0.8)
     x, y = at(*opin["OUTN"][1])
     grid.via(cell, M3, M4, x, y)
@@ -735,8 +708,7 @@ def draw(devices: dict, name: str = "mdac1", labels: bool = True, boot=None, ota
 
 
 def write(path: Path, top: gdstk.Cell):
-    """The top cell and every cell under it, each name once (the generators drawn inside ota1 and here are
-    the same drawing)."""
+    """The top cell and every cell under it, each name once."""
     lib = gdstk.Library(top.name)
     seen = set()
     for c in [top] + top.dependencies(True):
@@ -748,8 +720,7 @@ def write(path: Path, top: gdstk.Cell):
 
 
 def build(out: Path, work: Path):
-    """Every device of bootsw, ota1 and mdac1 from one Magic run; bootsw.gds, ota1.gds and mdac1.gds, the
-    generator drawn once without labels for both cells that hold it."""
+    """bootsw.gds, ota1.gds and mdac1.gds from one Magic run; one unlabelled generator serves both."""
     from layout import bootsw, ota1
     devices = grid.generate({**bootsw.specs(), **ota1.specs(), **specs()}, work)
     write(out / "bootsw.gds", bootsw.draw(devices))
