@@ -259,7 +259,7 @@ CELL_GAP = 1.14      # capm 1.34 from the next plate (Magic capm.11)
 CH_MARGIN = 0.4      # channel track to a plate wider than 3 um (met3.3d)
 CH_PITCH = 0.75      # the spine pitch, so that the centre channel drops straight on to the flip slice
 CH_W = 0.32
-BRIDGE = 1.0         # met4 bridges between top plates
+BRIDGE = 1.4         # met4 bridges between top plates, wider than a via4 pad
 
 
 def array_layout(devices):
@@ -335,21 +335,25 @@ def draw_array(cell, devices, x0, y0):
             x = x0 + lay["channels"][c][t]
             s = strip((i, j))
             yc = (s[1] + s[3]) / 2
-            yj = yc + (1.4 if lay["mirrored"][j] else -1.4)
+            yj = yc + (1.4 if i in (1, 3) else -1.4)          # away from the row's top-plate path
             grid.rect(cell, M4, min(s[0], x) - 0.1, yj - 0.2, max(s[2], x) + 0.1, yj + 0.2)
             grid.via(cell, M3, M4, x, yj, horizontal=False, slim=True)
             grid.wire(cell, M3, [(x, yj), (x, ybottom)], CH_W)
             ends[net] = (x, ybottom)
 
-    # each side's top plates along its row gap, out on met5
+    # Each side's top plates along its row gap: met4 only between facing plates, met5 over every strip
+    # side and channel (the left end a stub), so that each unit sees the same path beside its plates.
     exits = {}
     xr = x0 + lay["width"] + 0.6
-    xv = x0 + (lay["channels"][4][1] + lay["channels"][4][2]) / 2
     for net, (i, k) in (("TPP", (1, 2)), ("TPN", (3, 4))):
         y = (top((i, 1))[1] + top((k, 1))[3]) / 2
-        grid.rect(cell, M4, cells[i, 1].box[0], y - 0.25, xv + 0.6, y + 0.25)
-        grid.via(cell, M4, M5, xv, y)
-        grid.wire(cell, M5, [(xv, y), (xr, y)], 1.6)
+        xt = [(top((i, j))[0] + top((i, j))[2]) / 2 for j in range(1, 5)]
+        for a, b in ((0, 1), (2, 3)):
+            grid.rect(cell, M4, xt[a] - 0.5, y - 0.25, xt[b] + 0.5, y + 0.25)
+        for x in xt:
+            grid.via(cell, M4, M5, x, y)
+        for a, b in ((x0 + lay["x"][0] + cu.width / 2 + 0.8, xt[0]), (xt[1], xt[2]), (xt[3], xr)):
+            grid.wire(cell, M5, [(a, y), (b, y)], 1.6)
         exits[net] = (xr, y)
     t = top((5, 0))
     return dict(ends=ends, exits=exits, vss=((t[0] + t[2]) / 2, (t[1] + t[3]) / 2), layout=lay,
