@@ -225,7 +225,7 @@ def library_cells(devices: dict) -> list:
     return list(seen.values())
 
 
-# ---------------------------------------------------------------- placement and reuse
+# ---------------------------------------------------------------- placement
 
 @dataclass
 class Placed:
@@ -262,18 +262,3 @@ def place(cell: gdstk.Cell, dev: Device, x: float, y: float, flip: bool = False,
     t = lambda b: _transform(b, x, y, flip, mirror)
     return Placed(dev, t(dev.box), sorted(t(b) for b in dev.strips), sorted(t(b) for b in dev.gates),
                   [t(b) for b in dev.ring], {k: t(b) for k, b in dev.plates.items()})
-
-
-def unlabelled(cell: gdstk.Cell, name: str = None) -> gdstk.Cell:
-    """A copy of a drawn cell without its port labels and pin shapes, for placing inside another cell."""
-    out = cell.copy(name or cell.name)
-    out.remove(*out.labels)
-    pins = set(PIN.values())
-    out.remove(*[p for p in out.polygons if (p.layer, p.datatype) in pins])
-    return out
-
-
-def pins_of(cell: gdstk.Cell) -> dict:
-    """A labelled cell's ports: name -> (metal layer, x, y) of each label."""
-    metal = {v: k for k, v in TEXT.items()}
-    return {lab.text: (metal[(lab.layer, lab.texttype)], lab.origin[0], lab.origin[1]) for lab in cell.labels}
