@@ -1,37 +1,8 @@
-"""ARMET's budget: capacitors, noise, mismatch-limited SFDR, SNDR and OTA current.
+"""ARMET's budget: capacitors, noise, mismatch-limited SFDR, SNDR, OTA current and comparator offset.
 
 Equations from "Systematic Design for Optimization of High-Resolution Pipelined ADCs" (Taherzadeh-Sani,
-Lotfi, Shoaei), sections 2 to 4:
-
-  eq. (4)  dE    = sum_i 2^(2(1 - M_i)) ((2^m_i - 1) sC_i^2 + sg_i^2 +- sC_(i+1)^2 / 2^(2 m_(i+1)))
-  eq. (3)  SFDR  = min(9N - c, 16.2 - 10 log10 dE)
-  eq. (7)  Pdstr = VFS^2 / 50 * sum_i 1.9^(2(1 - M_i)) ((2^m_i - 1) sC_i^2 + sg_i^2 + sC_(i+1)^2 / 2^(2 m_(i+1)))
-  eq. (6)  Pspur = Pdstr + VFS^2 / (12 * 2^(2N)) + Pn
-  eq. (8)  SNDR  = 10 log10(Psig / Pspur), Psig = VFS^2 / 8, which with Pdstr = Pn = 0 is 6.02N + 1.76 dB
-  eq. (9)  Pn    = kT sum_j (4/3 F / Cload_j + 2 / CF_j) (2^-m_j + gamma_j 2^-2m_j) / G_(j-1)^2
-
-with M_i = m_1 + ... + m_i, sC_i the relative mismatch of stage i's unit capacitor, sg_i its relative
-gain error, and G_(j-1) = 2^(M_(j-1)) the gain in front of stage j.
-
-Sign of the next-stage mismatch term. The reference writes it with a minus in the SFDR sum (4) and a plus
-in the distortion-power sum (7). Both sums are sums of variances of independent draws, which cannot
-lower one another, so this budget takes the plus in both: it is the conservative choice, and it keeps
-the one-sigma SFDR and the distortion power consistent. sfdr_minus_db is printed too, so the difference
-the choice makes stays visible.
-
-Input referral in (9). The reference's text prints the stage-j factor as 2^(M_(j-1)), which would weigh
-later stages more; a noise power at stage j's input reaches the converter's input divided by the power
-gain in front of it, G_(j-1)^2 = 2^(2 M_(j-1)), which is what is computed here.
-
-Section 2 (current): each OTA's current follows from its settling time split into slewing and linear
-settling, with its feedback factor and load taken from its own capacitors, its input parasitic (R6) and
-the next stage's sampling capacitors and comparators.
-
-The residue error of S2-S4 (R6): finite gain and incomplete linear settling of each stage give a relative
-gain error sg_i = 1/(A beta_i) + exp(-2 pi beta_i GBW_i t_lin), which enters (4) and (7); each stage's line
-is printed, referred to the input in LSB.
-
-Run `python3 -m armet.budget [armet/budget.toml]`; it prints the picked capacitors and every line.
+Lotfi, Shoaei), sections 2 to 4, with M_i = m_1 + ... + m_i, sC_i the relative mismatch of stage i's unit
+capacitor, sg_i its relative gain error and G_(j-1) = 2^(M_(j-1)) the gain in front of stage j.
 """
 import math
 import sys
@@ -56,7 +27,7 @@ _REQUIRED = {
     "kit": ("mim_density_ff_um2", "mim_match_pct_um"),
     "ota": ("dc_gain_db", "gbw_mhz", "noise_excess_f", "gamma", "gm_id", "second_stage_ratio",
             "nonoverlap_ns", "slew_share", "vdd"),
-    "comparator": ("energy_pj",),
+    "comparator": ("energy_pj", "redundancy_mv", "flash_tolerance_mv", "cm_error_mv", "cm_shift_gain"),
 }
 
 
@@ -87,6 +58,8 @@ def check_inputs(data: dict) -> None:
     for k in ("dc_gain_db", "gbw_mhz"):
         if not isinstance(data["ota"][k], list) or len(data["ota"][k]) != n:
             raise BudgetError(f"budget input [ota] {k} must be a list of {n} numbers, one per stage")
+    if not isinstance(data["comparator"]["redundancy_mv"], list) or len(data["comparator"]["redundancy_mv"]) != n:
+        raise BudgetError(f"budget input [comparator] redundancy_mv must be a list of {n} numbers, one per stage")
 
     def num(sec, k, positive=True):
         v = data[sec][k]
@@ -107,7 +80,15 @@ def check_inputs(data: dict) -> None:
 # ---------------------------------------------------------------- equations
 
 def sfdr_db(bits: int, c_quant_db: float, m: list, sig_c: list, sig_g: list, sign: float = +1.0) -> float:
-    """Eqs. (3)-(4): one-sigma SFDR; sig_c, sig_g relative (not %); sign of the next-stage term."""
+    """Eqs. (3)-(4): one-sigma SFDR; sig_c, sig_g relative (not %); sign of the next-stage term.
+
+      dE   = sum_i 2^(2(1 - M_i)) ((2^m_i - 1) sC_i^2 + sg_i^2 +- sC_(i+1)^2 / 2^(2 m_(i+1)))
+      SFDR = min(9N - c, 16.2 - 10 log10 dE)
+
+    The reference writes the next-stage term with a minus here and a plus in (7). Both sums add variances
+    of independent draws, which cannot lower one another, so the budget takes the plus (the conservative
+    choice, consistent with the distortion power) and prints the minus as sfdr_minus_db beside it.
+    """
     de = 0.0
     big_m = 0
     for i, mi in enumerate(m):
@@ -123,7 +104,10 @@ def sfdr_db(bits: int, c_quant_db: float, m: list, sig_c: list, sig_g: list, sig
 
 
 def distortion_power(vfs: float, m: list, sig_c: list, sig_g: list) -> float:
-    """Eq. (7): input-referred distortion power, V^2 (plus sign on the next-stage term)."""
+    """Eq. (7): input-referred distortion power, V^2 (plus sign on the next-stage term).
+
+      Pdstr = VFS^2 / 50 * sum_i 1.9^(2(1 - M_i)) ((2^m_i - 1) sC_i^2 + sg_i^2 + sC_(i+1)^2 / 2^(2 m_(i+1)))
+    """
     p = 0.0
     big_m = 0
     for i, mi in enumerate(m):
@@ -140,6 +124,10 @@ def quantisation_power(vfs: float, bits: int) -> float:
 def noise_power(temp_c: float, m: list, cf: list, cload: list, f_excess: float, gamma: float) -> list:
     """Eq. (9), stage by stage: input-referred thermal noise power of each stage, V^2 (differential).
 
+      Pn = kT sum_j (4/3 F / Cload_j + 2 / CF_j) (2^-m_j + gamma_j 2^-2m_j) / G_(j-1)^2
+
+    The reference's text prints the stage-j factor as 2^(M_(j-1)), which would weigh later stages more; a
+    noise power at stage j's input reaches the input divided by the power gain in front of it, G_(j-1)^2.
     cf, cload in farads per side; returns the list of the stages' shares (sum them for Pn).
     """
     kt = K_BOLTZMANN * (temp_c + 273.15)
@@ -153,7 +141,7 @@ def noise_power(temp_c: float, m: list, cf: list, cload: list, f_excess: float, 
 
 
 def sndr_db(vfs: float, bits: int, p_dstr: float, p_noise: float) -> float:
-    """Eqs. (6), (8): SNDR for a full-scale sine, Psig = VFS^2 / 8."""
+    """Eqs. (6), (8): SNDR = 10 log10(Psig / (Pdstr + VFS^2 / (12 * 2^(2N)) + Pn)), Psig = VFS^2 / 8."""
     p_sig = vfs ** 2 / 8
     return 10 * math.log10(p_sig / (p_dstr + quantisation_power(vfs, bits) + p_noise))
 
@@ -192,6 +180,25 @@ class Budget:
     p_dstr: float = 0.0
     ota_current_ma: float = 0.0
     power_mw: float = 0.0
+    cmp_allowance_mv: list = field(default_factory=list)   # per stage, then the flash
+    cmp_offset_mv: float = 0.0
+
+
+def comparator_offset(inp: dict) -> tuple[float, list]:
+    """The 3-sigma offset limit of the comparators, mV, and each stage's allowance (the flash last).
+
+    Each residue stage's redundancy absorbs a comparator error up to redundancy_mv, and the flash, with no
+    redundancy behind it, up to half its step. A common-mode error between signal and taps moves a
+    differential-difference comparator's threshold by cm_shift_gain times that error (R9), so every
+    allowance loses that share. All comparators are one cell, so the tightest allowance is the limit.
+    """
+    c = inp["comparator"]
+    shift = c["cm_shift_gain"] * c["cm_error_mv"]
+    allowance = [r - shift for r in c["redundancy_mv"]] + [c["flash_tolerance_mv"] - shift]
+    limit = min(allowance)
+    if limit <= 0:
+        raise BudgetError(f"the common-mode share ({shift:.1f} mV) leaves no room for comparator offset")
+    return limit, allowance
 
 
 def stage_caps(s1_half_ff: float, inp: dict) -> list:
@@ -208,6 +215,14 @@ def stage_caps(s1_half_ff: float, inp: dict) -> list:
 
 
 def evaluate(s1_half_ff: float, inp: dict) -> Budget:
+    """The budget for one S1 half unit.
+
+    Section 2: each OTA's current follows from its settling time split into slewing and linear settling,
+    with its feedback factor and load from its own capacitors, its input parasitic (R6) and the next
+    stage's sampling capacitors and comparators. Finite gain and incomplete linear settling give each
+    stage a relative gain error sg_i = 1/(A beta_i) + exp(-2 pi beta_i GBW_i t_lin), which enters (4) and
+    (7); each stage's residue line is referred to the input in LSB (R6).
+    """
     cv, st, kt, ota = inp["converter"], inp["stages"], inp["kit"], inp["ota"]
     m = st["m"]
     n = len(m)
@@ -264,6 +279,7 @@ def evaluate(s1_half_ff: float, inp: dict) -> Budget:
     ncmp = sum(st["comparators"]) + st["flash_comparators"]
     p_cmp = ncmp * inp["comparator"]["energy_pj"] * 1e-12 * cv["fs_hz"]
     b.power_mw = (b.ota_current_ma * 1e-3 * ota["vdd"] + p_cmp) * 1e3
+    b.cmp_offset_mv, b.cmp_allowance_mv = comparator_offset(inp)
     return b
 
 
@@ -300,6 +316,9 @@ def report(b: Budget, inp: dict) -> str:
         f"sndr_db = {b.sndr_db:.2f}   (eq. 6-8; ideal {6.02 * cv['bits'] + 1.76:.2f})",
         f"ota_current_ma = {b.ota_current_ma:.3f}   (section 2: slewing and linear settling)",
         f"power_mw = {b.power_mw:.2f}   (OTAs and comparators)",
+        "cmp_allowance_mv = " + " ".join(f"{a:.1f}" for a in b.cmp_allowance_mv)
+        + "   (S1..S4 and the flash, after the common-mode share)",
+        f"cmp_offset_limit_mv = {b.cmp_offset_mv:.1f}   (3 sigma, the tightest allowance)",
     ]
     return "\n".join(lines) + "\n"
 

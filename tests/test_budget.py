@@ -75,3 +75,23 @@ def test_picked_capacitors_are_the_netlists(inp):
 def test_sign_choice_is_conservative(inp):
     b = budget.pick(inp)
     assert b.sfdr_db <= b.sfdr_minus_db
+
+
+def test_comparator_offset_limit(inp):
+    """The flash (100 mV) and S1 (100 mV) bind once 2.05 x 20 mV of common-mode error is taken off."""
+    limit, allowance = budget.comparator_offset(inp)
+    assert limit == pytest.approx(100 - 2.05 * 20)
+    assert allowance == pytest.approx([59.0, 159.0, 159.0, 159.0, 59.0])
+    assert budget.pick(inp).cmp_offset_mv == limit
+    # a stage with less redundancy than the flash's tolerance becomes the limit
+    tight = {**inp, "comparator": {**inp["comparator"], "redundancy_mv": [100, 200, 50, 200]}}
+    assert budget.comparator_offset(tight)[0] == pytest.approx(50 - 41)
+    # without common-mode error the whole tolerance is left
+    clean = {**inp, "comparator": {**inp["comparator"], "cm_error_mv": 0}}
+    assert budget.comparator_offset(clean)[0] == pytest.approx(100)
+
+
+def test_comparator_offset_without_room_fails(inp):
+    wide = {**inp, "comparator": {**inp["comparator"], "cm_error_mv": 60}}
+    with pytest.raises(budget.BudgetError, match="no room"):
+        budget.comparator_offset(wide)

@@ -44,3 +44,7 @@ vdd = 1.8
 
 [comparator]
 energy_pj = 0.2               # StrongARM with SR latch, per decision, estimate
+redundancy_mv = [100, 200, 200, 200]   # comparator error each stage's redundancy absorbs (plan)
+flash_tolerance_mv = 100      # half the flash's 200 mV step; no redundancy behind it
+cm_error_mv = 20              # common-mode error allowed at every comparator input (R9)
+cm_shift_gain = 2.05          # threshold shift per common-mode error, cmp_cm at every corner (schematic)
