@@ -1,16 +1,4 @@
-"""Post script of the whole-converter benches: decisions at the clock edges -> armet_dec (Icarus) -> figures.
-
-Reads top.dat (ngspice wrdata: time, v(clk), v(pds), i(vdd), reference pin voltages and currents, the 19
-decision outputs) from $SIGNOFF_DIR, finds CLK's edges, takes t1, t3, t5 and PD at each rising edge and
-t2, t4 at the following falling edge (the capture edges of armet_dec), replays them into
-rtl/armet_dec.sv under Icarus, and prints the bench's figures as `name = number`.
-
-  top_tt, top_sine: sndr_db, sfdr_db (armet/spectrum.py on DOUT), power_mw (VDD and references, the mean
-                    over the record)
-  top_wake:         i_pd_ua, wake_ns, valid_ns, valid_bad, code_err_lsb
-
-Every failure (missing file, short record, no edges, Icarus error) exits non-zero.
-"""
+"""Post script of the whole-converter benches: decisions at the clock edges, replayed into armet_dec."""
 import os
 import subprocess
 import sys
@@ -22,8 +10,8 @@ from armet import spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = {"top_tt": (100, 49), "top_sine": (32, 15)}
-PD_PERIODS = 4      # periods the whole-converter decks hold PD high before releasing it
-WARMUP = 16         # periods before the first recorded sample: 4 in PD, 12 after its release
+PD_PERIODS = 4      # periods the sine decks hold PD high before releasing it
+WARMUP = 16         # periods before the first recorded sample: 4 in PD, 12 after the release
 LATENCY = 4         # DOUT after rising edge k carries the sample of period k - 4
 LSB_V = 0.8 / 128   # 6.25 mV
 WAKE_VDC = 0.27     # top_wake's input, differential volts
@@ -149,14 +137,25 @@ def sine_figures(bench: str, rec: dict, vdd: float, work: Path) -> list:
     first = WARMUP + LATENCY
     if len(dout) < first + n:
         raise PostError(f"record has {len(dout)} periods; {first + n} are needed")
+    invalid = np.nonzero(valid[first:first + n] == 0)[0]
+    if len(invalid):
+        raise PostError(f"{len(invalid)} of the {n} recorded samples are not VALID, the first at period "
+                        f"{WARMUP + invalid[0]}: the record starts inside the logic's wake count")
     codes = dout[first:first + n]
     f = spectrum.measure(codes, n, m)
     p = mean_power(rec, vdd, WARMUP * period, (WARMUP + n) * period)
     (work / "codes.txt").write_text("\n".join(str(c) for c in codes) + "\n")
     return [("sndr_db", f.sndr_db), ("sfdr_db", f.sfdr_db), ("power_mw", p * 1e3)], \
         f"note: {bench}: ENOB {f.enob:.2f}, HD3 {f.hd3_dbc:.1f} dBc, carrier {f.amplitude:.1f} codes; " \
-        f"VALID high on {int(valid[first:first + n].sum())} of the {n} recorded samples (the record starts " \
-        f"{WARMUP - PD_PERIODS} periods after PD release, inside the logic's 40-period wake count)"
+        f"{n} VALID samples from period {WARMUP}, {WARMUP - PD_PERIODS} periods after PD release"
+
+
+def first_settled(values: np.ndarray, settled: float) -> int:
+    """Index of the first value within 1 LSB of settled that stays so; -1 if the last one is not."""
+    bad = np.nonzero(np.abs(values - settled) > 1)[0]
+    if len(bad) == 0:
+        return 0
+    return -1 if bad[-1] == len(values) - 1 else int(bad[-1] + 1)
 
 
 def wake_figures(rec: dict, vdd: float, work: Path) -> list:
@@ -167,30 +166,37 @@ def wake_figures(rec: dict, vdd: float, work: Path) -> list:
     if len(rel) != 1:
         raise PostError(f"expected one PD release, found {len(rel)}")
     t_rel = float(rel[0])
+
     # idle current: the last 6 periods before release, after the latches have been set
     sel = (t > t_rel - 6 * period) & (t < t_rel - 2e-9)
     if sel.sum() < 10:
         raise PostError("no power-down window before the release")
     i_pd = -time_mean(rec["i(vdd)"], t, sel)
-    after = tr > t_rel
-    if after.sum() < 16:
+
+    # rising edges after the release: edge j (from 1) carries the sample of cycle j - LATENCY
+    after = np.nonzero(tr > t_rel)[0]
+    if len(after) < 16:
         raise PostError("too few periods after the release")
     settled = float(np.median(dout[-8:]))
     ok = np.abs(dout - settled) <= 1
-    bad_after = np.nonzero(after & ~ok)[0]
-    j = bad_after[-1] + 1 if len(bad_after) else np.nonzero(after)[0][0]
-    if j >= len(dout) - 4:
+    j = first_settled(dout[after], settled)
+    if j < 0 or j >= len(after) - 4:
         raise PostError("DOUT does not settle within the record")
-    wake_ns = (tr[j] - t_rel) * 1e9
-    vidx = np.nonzero(valid & after)[0]
-    figs = [("i_pd_ua", i_pd * 1e6), ("wake_ns", wake_ns),
+    dout_ns = (tr[after[j]] - t_rel) * 1e9
+    first_good_cycle = j + 1 - LATENCY
+
+    vidx = np.nonzero(valid[after])[0]
+    if len(vidx) == 0:
+        raise PostError("VALID never rose within the record")
+    valid_ns = (tr[after[vidx[0]]] - t_rel) * 1e9
+    wake_ns = max(dout_ns, valid_ns)
+
+    figs = [("i_pd_ua", i_pd * 1e6), ("wake_ns", wake_ns), ("valid_ns", valid_ns),
+            ("first_good_cycle", float(first_good_cycle)),
             ("valid_bad", float(np.sum(valid.astype(bool) & ~ok))),
             ("code_err_lsb", abs(settled - WAKE_CODE))]
-    note = f"note: top_wake: settled code {settled:.0f} (ideal {WAKE_CODE:.1f})"
-    if len(vidx):
-        figs.append(("valid_ns", (tr[vidx[0]] - t_rel) * 1e9))
-    else:
-        note += "; VALID never rose within the record"
+    note = (f"note: top_wake: settled code {settled:.0f} (ideal {WAKE_CODE:.1f}); DOUT within 1 LSB "
+            f"{dout_ns:.1f} ns after release, first VALID sample from cycle {vidx[0] + 1 - LATENCY}")
     (work / "codes.txt").write_text("\n".join(f"{a} {b}" for a, b in zip(dout, valid)) + "\n")
     return figs, note
 

@@ -1,9 +1,5 @@
 ARMET whole converter on transistors: 32-sample coherent sine (M = 15, 9.375 MHz) at -0.5 dBFS
-* The analog macro with every block on transistors starts in power-down (PD high), as in use: PD falls
-* after 4 periods and the converter wakes (its CMFB wake refresh runs) for 12 periods before the record;
-* the decision words are captured at the logic's clock edges and replayed into rtl/armet_dec.sv (Icarus) by
-* the post script armet/post_top.py, which prints sndr_db, sfdr_db and power_mw (VDD and references).
-* Record: 4 periods in PD, 12 after release, 32 samples, 4 periods of pipeline latency.
+* Starts in power-down, as in use; armet/post_top.py replays the decisions into rtl/armet_dec.sv.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bootsw.sp
 .include ../spice/bias.sp
@@ -19,6 +15,8 @@ ARMET whole converter on transistors: 32-sample coherent sine (M = 15, 9.375 MHz
 .include ../spice/armet.sp
 .include lib/armet_bench.sp
 .param vdd=1.8
+* periods: 4 in PD, 12 after the release (a full-scale sine is within 1 LSB of its fit from cycle 11
+* at tt, top_sine), 32 recorded, 4 of latency
 .param fs=20e6 trel=200n nrec=32 mcyc=15 periods=52
 * -0.5 dBFS: 0.8 V * 10^(-0.5/20) = 0.7552 V differential peak, half on each side
 .param ain={0.8*10**(-0.5/20)/2} fin={mcyc/nrec*fs}

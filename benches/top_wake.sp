@@ -1,12 +1,5 @@
 ARMET wake-up from power-down on transistors: PD steady state with the clock running, then PD release, DC input
-* The analog macro on transistors starts in power-down (PD high from its operating point, the clock
-* running), stays there for 10 periods so that its latches are set and its idle current is taken from
-* the transient, then PD falls (1 ns edge through 1 kohm) at t = 500 ns. The input is a DC level of
-* +0.27 V differential (about code 171): every stage then carries a residue, so an OTA or CMFB that
-* is not yet working shows in the code. The post script armet/post_top.py replays the decisions into
-* rtl/armet_dec.sv and prints i_pd_ua (VDD current in PD; the bench bias current flows from ground and
-* is excluded), wake_ns (PD release until DOUT stays within 1 LSB of its settled code), valid_ns and
-* valid_bad (VALID samples more than 1 LSB from settled).
+* armet/post_top.py replays the decisions into rtl/armet_dec.sv and judges DOUT and VALID after the release.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bootsw.sp
 .include ../spice/bias.sp
@@ -22,8 +15,10 @@ ARMET wake-up from power-down on transistors: PD steady state with the clock run
 .include ../spice/armet.sp
 .include lib/armet_bench.sp
 .param vdd=1.8
-.param fs=20e6 trel=500n periods=62
-* DC input: +0.27 V differential about 0.9 V
+* periods: 10 in PD (latches set, idle current taken from the transient), 24 after the release: VALID
+* rises at edge WAKE_CYCLES + 6 and over ten VALID samples follow
+.param fs=20e6 trel=500n periods=34
+* DC input: +0.27 V differential about 0.9 V (about code 171), so a stage that is not yet working shows
 .param vdc=0.27
 VDD vdd 0 {vdd}
 VPD pds 0 pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)

@@ -1,25 +1,15 @@
 // armet_dec: digital error correction and stage alignment of ARMET.
-//
-// Each stage's comparators give a thermometer word; n_i is its count of ones (a bubble costs nothing):
-//   DOUT = 32*n1 + 16*n2 + 8*n3 + 4*n4 + n5,  n1 0..6, n2..n4 0..2, n5 0..7  -> 0..255, no clipping.
-// Capture edges (the words are held by the comparators' SR latches for a whole period):
-//   t1, t3, t5 on CLK's rising edge, t2, t4 on its falling edge. Sample k, taken at the end of CLK high
-//   in cycle k, has t1 at rise k+1, t2 at fall k+1.5, t3 at rise k+2, t4 at fall k+2.5, t5 at rise k+3;
-//   DOUT carries it from rise k+4.
-// Power-down:
-//   - pd sets the power-down flag asynchronously, so a pulse between two clock edges is never missed;
-//     its release is synchronised to clk by two flops (the only flops that keep their clock in PD).
-//   - The flag stops the logic's clock through the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp) and
-//     clears every in-flight sample's tag at once. The gate's latch is transparent only while clk is
-//     low, so PD rising in either half of the period stops the clock before the next rising edge: a
-//     word strobed on a phase that PD cut short is never captured, and DOUT holds the last sample whose
-//     parts were all captured before PD rose.
-//   - DOUT follows the pipeline on every gated clock; VALID marks the samples to use. VALID is low in PD
-//     and after reset, and after release stays low for WAKE_CYCLES clock cycles: the count covers the
-//     converter's 2 us wake-up limit at 20 MS/s, so no sample taken while bias, references or CMFB are
-//     still settling is marked valid.
+// The stages' thermometer words are counted, captured on their own clock edges, aligned and added into
+// DOUT, which carries sample k from rising edge k + 4. PD sets a power-down flag at once and releases it
+// through a two-flop synchroniser; the flag gates the logic's clock, holds DOUT and drops VALID. After
+// the release the wake count, the synchroniser and the pipeline hold VALID low until rising edge
+// WAKE_CYCLES + 6, which carries the sample of cycle WAKE_CYCLES + 2.
 module armet_dec #(
-    parameter int WAKE_CYCLES = 40
+    // First good cycle 6 at tt, ss_cold and ff_hot (top_wake, DC input, schematic), less 2, plus 2 of
+    // margin: the code error still falls about fourfold a cycle there (19, 5, then 1 LSB at cycles 4 to 6
+    // at tt). A full-scale sine takes longer: its samples are within 1 LSB of their fit from cycle 11
+    // (top_sine tt, schematic).
+    parameter int WAKE_CYCLES = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -48,6 +38,8 @@ module armet_dec #(
     wire pd_flag = pd_sync | pd;
 
     // ---------------------------------------------------------------- gated clock
+    // The gate's latch is transparent only while clk is low, so PD rising in either half of the period
+    // stops the clock before the next rising edge and no word of a cut-short phase is captured.
     logic gclk;
     sky130_fd_sc_hd__dlclkp_1 u_cg (.GCLK(gclk), .GATE(~pd_sync), .CLK(clk));
 

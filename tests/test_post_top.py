@@ -1,11 +1,6 @@
-"""The whole-converter post script on synthetic records: ideal stages timed as the macro's phases.
-
-Each stage decides as the plan's phase table says (S1 at the fall of CLK after sampling, S2 at the next
-rise, S3 the fall after, S4 the rise after, the flash at the fall after that) and holds its word for one
-period; the post script must find the edges, replay the words into rtl/armet_dec.sv and give the ideal
-converter's figures. Needs iverilog (the project's build installs it).
-"""
+"""The whole-converter post script on synthetic records of ideal stages timed as the macro's phases."""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +15,13 @@ VDD = 1.8
 FS = 20e6
 T = 1 / FS
 VREF = 0.8
+SINE_RELEASE = 205e-9    # the sine decks release PD just after their fourth rising edge
+WAKE_RELEASE = 510e-9    # top_wake's release, kept off a clock edge here
 
+
+def wake_cycles() -> int:
+    text = (ROOT / "rtl" / "armet_dec.sv").read_text()
+    return int(re.search(r"parameter int WAKE_CYCLES = (\d+)", text).group(1))
 
 
 def ideal_stage(v, thresholds, gain):
@@ -81,7 +82,7 @@ def sine(n, m, dbfs=-0.5):
 
 
 def test_ideal_pipeline_gives_ideal_sndr(tmp_path):
-    synth_record(tmp_path / "top.dat", sine(32, 15), 52)
+    synth_record(tmp_path / "top.dat", sine(32, 15), 52, pd_release=SINE_RELEASE)
     rc, figs, log = run_post(tmp_path, "top_sine")
     assert rc == 0, log
     ref = spectrum.measure(spectrum.ideal_codes(32, 15), 32, 15).sndr_db
@@ -91,7 +92,7 @@ def test_ideal_pipeline_gives_ideal_sndr(tmp_path):
 
 
 def test_half_amplitude_is_seen(tmp_path):
-    synth_record(tmp_path / "top.dat", sine(32, 15, dbfs=-6.52), 52)
+    synth_record(tmp_path / "top.dat", sine(32, 15, dbfs=-6.52), 52, pd_release=SINE_RELEASE)
     rc, figs, log = run_post(tmp_path, "top_sine")
     assert rc == 0, log
     full = spectrum.measure(spectrum.ideal_codes(32, 15), 32, 15).sndr_db
@@ -100,22 +101,89 @@ def test_half_amplitude_is_seen(tmp_path):
 
 def test_word_captured_on_the_wrong_edge_breaks_the_record(tmp_path):
     """S2's word arriving half a period late (a swapped edge) must cost the record its SNDR."""
-    synth_record(tmp_path / "top.dat", sine(32, 15), 52, shift_t2=True)
+    synth_record(tmp_path / "top.dat", sine(32, 15), 52, pd_release=SINE_RELEASE, shift_t2=True)
     rc, figs, log = run_post(tmp_path, "top_sine")
     assert rc == 0, log
     assert figs["sndr_db"] < 35
 
 
+def test_record_of_samples_not_valid_fails(tmp_path):
+    """PD released late enough that the record's first sample is still inside the wake count."""
+    late = (post_top.WARMUP - post_top.PD_PERIODS - wake_cycles() - 1) * T
+    synth_record(tmp_path / "top.dat", sine(32, 15), 52, pd_release=SINE_RELEASE + late)
+    rc, figs, log = run_post(tmp_path, "top_sine")
+    assert rc != 0 and not figs
+    assert "not VALID" in log
+
+
+def wake_record(path: Path, good_from_cycle: int, periods: int = 40):
+    """DC input of top_wake; samples of cycles before good_from_cycle (counted from the release) are wrong."""
+    first_after = int(WAKE_RELEASE / T) + 1
+    t_good = (first_after + good_from_cycle - 1 + 0.5) * T - 1e-12
+    synth_record(path, lambda ts: 0.27 if ts >= t_good else -0.7, periods, pd_release=WAKE_RELEASE)
+
+
+def edge_after_release_ns(j: int) -> float:
+    """Time of the j-th rising edge after the release, from the release."""
+    return ((int(WAKE_RELEASE / T) + j) * T - WAKE_RELEASE) * 1e9
+
+
 def test_wake_on_ideal_stages(tmp_path):
-    synth_record(tmp_path / "top.dat", lambda ts: 0.27, 62, pd_release=500e-9)
+    wake_record(tmp_path / "top.dat", 1)
     rc, figs, log = run_post(tmp_path, "top_wake")
     assert rc == 0, log
     assert figs["code_err_lsb"] <= 1
     assert figs["valid_bad"] == 0
-    # VALID waits for the 40-period count after the two-flop synchroniser
-    assert 40 * T * 1e9 <= figs["valid_ns"] <= 48 * T * 1e9
-    assert figs["wake_ns"] < figs["valid_ns"]
     assert figs["i_pd_ua"] == pytest.approx(1000, rel=1e-3)
+    # VALID rises WAKE_CYCLES + 6 edges after the release, well after the ideal stages' DOUT
+    w = wake_cycles()
+    assert figs["valid_ns"] == pytest.approx(edge_after_release_ns(w + 6))
+    assert figs["wake_ns"] == figs["valid_ns"]
+    assert figs["first_good_cycle"] <= 2
+
+
+def test_slow_wake_is_judged_by_dout(tmp_path):
+    w = wake_cycles()
+    good = w + 9
+    wake_record(tmp_path / "top.dat", good)
+    rc, figs, log = run_post(tmp_path, "top_wake")
+    assert rc == 0, log
+    assert figs["first_good_cycle"] == good
+    assert figs["wake_ns"] == pytest.approx(edge_after_release_ns(good + 4))
+    assert figs["wake_ns"] > figs["valid_ns"]
+    # the VALID samples of cycles w + 2 .. good - 1 are wrong
+    assert figs["valid_bad"] == good - (w + 2)
+
+
+def test_fast_wake_is_judged_by_valid(tmp_path):
+    wake_record(tmp_path / "top.dat", 3)
+    rc, figs, log = run_post(tmp_path, "top_wake")
+    assert rc == 0, log
+    assert figs["first_good_cycle"] == 3
+    assert figs["wake_ns"] == figs["valid_ns"] > edge_after_release_ns(3 + 4)
+    assert figs["valid_bad"] == 0
+
+
+@pytest.mark.parametrize("case", ["no_release", "two_releases", "never_settles", "short"])
+def test_broken_wake_record_fails(tmp_path, case):
+    path = tmp_path / "top.dat"
+    if case == "no_release":
+        synth_record(path, lambda ts: 0.27, 40, pd_release=2e-6)
+    elif case == "never_settles":
+        synth_record(path, lambda ts: 0.27 + 0.3 * ((ts / T) % 3 - 1), 40, pd_release=WAKE_RELEASE)
+    elif case == "short":
+        synth_record(path, lambda ts: 0.27, 20, pd_release=WAKE_RELEASE)
+    else:
+        wake_record(path, 1)
+        lines = path.read_text().splitlines()
+        names = lines[0].split()
+        col = names.index("v(pds)")
+        rows = [r.split() for r in lines[1:]]
+        for r in rows[len(rows) // 2:len(rows) // 2 + 40]:
+            r[col] = f"{VDD:.6e}"
+        path.write_text("\n".join([lines[0]] + [" ".join(r) for r in rows]) + "\n")
+    rc, figs, log = run_post(tmp_path, "top_wake")
+    assert rc != 0 and not figs, log
 
 
 @pytest.mark.parametrize("content", [None, "time v(clk)\n", "time v(clk)\n1 2\nx y\n"])
