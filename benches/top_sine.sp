@@ -29,7 +29,8 @@ RINN inns vinn 50
 XTB vdd vinp vinn pds clk vcm
 + t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t2_0 t2_1 t3_0 t3_1 t4_0 t4_1 t5_0 t5_1 t5_2 t5_3 t5_4 t5_5 t5_6
 + armet_tb fs={fs}
-.options interp
+* KLU: 0.76 of the sparse solver's time, the same decision words (doc/design-notes.md)
+.options interp klu
 .tran 0.25n {periods/fs}
 .control
 set num_threads=1

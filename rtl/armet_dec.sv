@@ -5,11 +5,10 @@
 // the release the wake count, the synchroniser and the pipeline hold VALID low until rising edge
 // WAKE_CYCLES + 6, which carries the sample of cycle WAKE_CYCLES + 2.
 module armet_dec #(
-    // First good cycle 6 at tt, ss_cold and ff_hot (top_wake, DC input, schematic), less 2, plus 2 of
-    // margin: the code error still falls about fourfold a cycle there (19, 5, then 1 LSB at cycles 4 to 6
-    // at tt). A full-scale sine takes longer: its samples are within 1 LSB of their fit from cycle 11
-    // (top_sine tt, schematic).
-    parameter int WAKE_CYCLES = 6
+    // A full-scale sine is within 1 LSB of its fit from cycle 11 after release (top_sine tt, schematic); a
+    // DC input from cycle 6 at tt, ss_cold and ff_hot (top_wake). 11 less 2, plus 1 of margin, so that
+    // VALID marks only samples good for any input; the sine records start at cycle 12, the first VALID one.
+    parameter int WAKE_CYCLES = 10
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -112,6 +112,12 @@ plain ngspice decks in a designer's own run folder, as named.
   Whole records: top_sine at ss_cold, 2.6 us: 15.5 min wall (6.0 min/us, plain); top_sine at tt, 2.1 us,
   and top_wake at tt, 3.1 us, with other runs sharing the machine: about 9 and 10.6 min/us. The budget of
   3 min/us is not met; the figures stay recorded here and CI's time with them.
+  KLU, measured on the whole-converter transient (top_sine's deck at tt cut to 30 periods, PD released at
+  200 ns; three runs side by side on a machine otherwise lightly loaded): default sparse solver 522 s, KLU
+  395 s (0.76 of the time, 4.4 min/us), a tight reference (reltol 1e-4, 0.1 ns cap) 1212 s. KLU's decision
+  words equal the default's at all 25 clock edges after release, and both equal the reference's at every
+  edge from the first sample after the wake on (they differ from it at four edges inside the wake, whose
+  samples are never VALID). The transient decks now run on KLU; .noise keeps the sparse solver.
   CI (`bash .ci/run` on a clean clone, 8 cores, 2026-12-20): 63 min wall, 293 CPU-min; top_tt (6 us) took
   56.8 min wall, most of it beside seven other whole-converter runs: 9.5 min/us. The plan's aim of 30 min
   for CI is missed by the same cause.
