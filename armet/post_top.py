@@ -158,20 +158,34 @@ def first_settled(values: np.ndarray, settled: float) -> int:
     return -1 if bad[-1] == len(values) - 1 else int(bad[-1] + 1)
 
 
-def wake_figures(rec: dict, vdd: float, work: Path) -> list:
+def wake_figures(rec: dict, vdd: float, work: Path, power_up: bool = False) -> list:
+    """From PD release, or with power_up from the supply ramp's end (VDD at 99 % of its value)."""
     tr, lines, period = words(rec, vdd)
-    dout, valid = replay(lines, work)
     t = rec["time"]
-    rel = crossings(t, rec["v(pds)"], vdd / 2, False)
-    if len(rel) != 1:
-        raise PostError(f"expected one PD release, found {len(rel)}")
+    if power_up:
+        if "v(vdd)" not in rec:
+            raise PostError("record has no v(vdd)")
+        rel = crossings(t, rec["v(vdd)"], 0.99 * vdd, True)[:1]
+        if len(rel) != 1 or np.any(rec["v(pds)"] > vdd / 2):
+            raise PostError("expected a supply ramp with PD low throughout")
+    else:
+        rel = crossings(t, rec["v(pds)"], vdd / 2, False)
+        if len(rel) != 1:
+            raise PostError(f"expected one PD release, found {len(rel)}")
     t_rel = float(rel[0])
+    if power_up:
+        # the logic is held as by a power-on reset until the supply is up; the analog macro is enabled
+        # (PD low) from the start of the ramp
+        lines = [ln[:-1] + ("1" if edge < t_rel else ln[-1]) for ln, edge in zip(lines, tr)]
+    dout, valid = replay(lines, work)
 
     # idle current: the last 6 periods before release, after the latches have been set
-    sel = (t > t_rel - 6 * period) & (t < t_rel - 2e-9)
-    if sel.sum() < 10:
-        raise PostError("no power-down window before the release")
-    i_pd = -time_mean(rec["i(vdd)"], t, sel)
+    figs = []
+    if not power_up:
+        sel = (t > t_rel - 6 * period) & (t < t_rel - 2e-9)
+        if sel.sum() < 10:
+            raise PostError("no power-down window before the release")
+        figs.append(("i_pd_ua", -time_mean(rec["i(vdd)"], t, sel) * 1e6))
 
     # rising edges after the release: edge j (from 1) carries the sample of cycle j - LATENCY
     after = np.nonzero(tr > t_rel)[0]
@@ -191,20 +205,21 @@ def wake_figures(rec: dict, vdd: float, work: Path) -> list:
     valid_ns = (tr[after[vidx[0]]] - t_rel) * 1e9
     wake_ns = max(dout_ns, valid_ns)
 
-    figs = [("i_pd_ua", i_pd * 1e6), ("wake_ns", wake_ns), ("valid_ns", valid_ns),
-            ("first_good_cycle", float(first_good_cycle)),
-            ("valid_bad", float(np.sum(valid.astype(bool) & ~ok))),
-            ("code_err_lsb", abs(settled - WAKE_CODE))]
-    note = (f"note: top_wake: settled code {settled:.0f} (ideal {WAKE_CODE:.1f}); DOUT within 1 LSB "
-            f"{dout_ns:.1f} ns after release, first VALID sample from cycle {vidx[0] + 1 - LATENCY}")
+    figs += [("wake_ns", wake_ns), ("valid_ns", valid_ns),
+             ("first_good_cycle", float(first_good_cycle)),
+             ("valid_bad", float(np.sum(valid.astype(bool) & ~ok))),
+             ("code_err_lsb", abs(settled - WAKE_CODE))]
+    start = "the supply ramp's end" if power_up else "release"
+    note = (f"note: settled code {settled:.0f} (ideal {WAKE_CODE:.1f}); DOUT within 1 LSB {dout_ns:.1f} ns "
+            f"after {start}, first VALID sample from cycle {vidx[0] + 1 - LATENCY}")
     (work / "codes.txt").write_text("\n".join(f"{a} {b}" for a, b in zip(dout, valid)) + "\n")
     return figs, note
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("top_tt", "top_sine", "top_wake"):
-        print("usage: python3 -m armet.post_top top_tt|top_sine|top_wake", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("top_tt", "top_sine", "top_wake", "top_wake_pu"):
+        print("usage: python3 -m armet.post_top top_tt|top_sine|top_wake|top_wake_pu", file=sys.stderr)
         return 2
     bench = argv[0]
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -215,8 +230,8 @@ def main(argv=None) -> int:
         return 2
     try:
         rec = read_wrdata(work / "top.dat")
-        if bench == "top_wake":
-            figs, note = wake_figures(rec, vdd, work)
+        if bench in ("top_wake", "top_wake_pu"):
+            figs, note = wake_figures(rec, vdd, work, power_up=bench == "top_wake_pu")
         else:
             figs, note = sine_figures(bench, rec, vdd, work)
     except (PostError, spectrum.RecordError) as e:

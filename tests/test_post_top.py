@@ -30,7 +30,7 @@ def ideal_stage(v, thresholds, gain):
     return bits, res
 
 
-def synth_record(path: Path, vin_of_t, periods: int, pd_release=None, shift_t2=False):
+def synth_record(path: Path, vin_of_t, periods: int, pd_release=None, shift_t2=False, vdd_ramp=None):
     dt = 0.25e-9
     t = np.arange(0, periods * T, dt)
     ph = (t % T)
@@ -58,6 +58,8 @@ def synth_record(path: Path, vin_of_t, periods: int, pd_release=None, shift_t2=F
             ("v(xtb.vrefp)", np.full_like(t, 1.3)), ("v(xtb.vrefn)", np.full_like(t, 0.5)),
             ("i(v.xtb.xrefp.vmp)", np.full_like(t, 50e-6)), ("i(v.xtb.xrefn.vmp)", np.full_like(t, -50e-6))]
     cols += [(f"v({n})", bits[n]) for n in post_top.BITS]
+    if vdd_ramp is not None:
+        cols.append(("v(vdd)", VDD * np.minimum(1.0, t / vdd_ramp)))
     with path.open("w") as f:
         f.write(" ".join(c[0] for c in cols) + "\n")
         np.savetxt(f, np.column_stack([c[1] for c in cols]), fmt="%.6e")
@@ -162,6 +164,32 @@ def test_fast_wake_is_judged_by_valid(tmp_path):
     assert figs["first_good_cycle"] == 3
     assert figs["wake_ns"] == figs["valid_ns"] > edge_after_release_ns(3 + 4)
     assert figs["valid_bad"] == 0
+
+
+def test_wake_from_power_up(tmp_path):
+    """A supply ramp with PD low: the wake counts from VDD at 99 %, the logic held until then."""
+    ramp = WAKE_RELEASE / 0.99
+    first_after = int(WAKE_RELEASE / T) + 1
+    t_good = (first_after + 3 - 1 + 0.5) * T - 1e-12
+    synth_record(tmp_path / "top.dat", lambda ts: 0.27 if ts >= t_good else -0.7, 40, vdd_ramp=ramp)
+    rc, figs, log = run_post(tmp_path, "top_wake_pu")
+    assert rc == 0, log
+    assert "i_pd_ua" not in figs
+    assert figs["first_good_cycle"] == 3
+    assert figs["valid_ns"] == pytest.approx(edge_after_release_ns(wake_cycles() + 6), abs=0.3)
+    assert figs["wake_ns"] == figs["valid_ns"]
+    assert figs["valid_bad"] == 0
+
+
+@pytest.mark.parametrize("case", ["no_ramp", "pd_pulse"])
+def test_broken_power_up_record_fails(tmp_path, case):
+    path = tmp_path / "top.dat"
+    if case == "no_ramp":
+        synth_record(path, lambda ts: 0.27, 40)
+    else:
+        synth_record(path, lambda ts: 0.27, 40, pd_release=WAKE_RELEASE, vdd_ramp=WAKE_RELEASE)
+    rc, figs, log = run_post(tmp_path, "top_wake_pu")
+    assert rc != 0 and not figs, log
 
 
 @pytest.mark.parametrize("case", ["no_release", "two_releases", "never_settles", "short"])
