@@ -77,6 +77,21 @@ plain ngspice decks in a designer's own run folder, as named.
 - **Ladder wake 111.6 ns at tt** with 0.5 pF a tap and 2 pF on VCM; 0.34 pF and 1 pF: 66.5 ns.
 - **pfet_01v8 leaks 47 nA/um at L = 0.15 at ff_hot** but 0.12 nA/um at L = 0.2 (plain .op of one device at ff_hot):
   every PMOS in cmp and clkgen is L = 0.2.
+- **Comparator offset at the outer tap settings over the budget.** cmp_offset at tt with 40 fixed-seed
+  samples: mean - 3 sigma -83 mV, mean + 3 sigma +69 mV at THP - THN = 0.6 V against the 59 mV that
+  armet/budget.py leaves for offset (the flash's 100 mV less 2.05 x 20 mV of common-mode error); the centre
+  setting gives -43..+41 mV. At the outer settings one input device a side carries the comparison, so the
+  pair's mismatch is not averaged over four devices. Attempts:
+  1. Input devices 6/0.3 (three times the area): -49..+32 mV with 16 samples, met; but top_sine at tt fell
+     from 50.0 dB to 45.7 dB on the extracted core (47.3 dB on the schematic against 48.7), SFDR 56.4 to
+     49.5 dB: the larger devices kick and load every stage's output. Reverted.
+  2. Input devices 4/0.3: -53..+42 mV with 16 samples, met with 6 mV to spare; top_sine at tt 48.0 dB on
+     the extracted core (SFDR 54.9 dB) against 50.0 dB with 2/0.3. Not kept.
+  The loss grows with the input devices' area, although each stage's strobe lands after its top plate
+  opens, so the kick should not reach a sample; the mechanism is not found yet (the taps' charge from the
+  larger gates, or the flash's systematic offset, 9 mV at ss_cold with 6/0.3 against 3.4 mV, are the next
+  things to look at). The row cmp_offset_outer stays in signoff/pending with the 2/0.3 figures.
+  Runs: cmp_offset tt (16 and 40 samples), top_sine tt, plain copies of the project with the cell changed.
 - **R9 threshold shift 2.05x, not 2x.** cmp_cm at every corner: at the 0.6 V setting the 0.6 V-gate device
   is off at all corners, so the comparator compares INP against THP alone; 20 mV of common-mode error
   costs 41 mV of the flash's 100 mV.
