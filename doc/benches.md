@@ -130,3 +130,57 @@ and the ladder start as they do on the chip. The output common mode is sampled 0
 cm_settle_ns is PD release to the end of the first amplify phase after which every sample stays within 10 mV
 of the last; cm_err_mv is the last sample minus VCM; preset_ns is PD release to the fall of PRE (end of the
 wake refresh boost). It runs outside CI, at ss_cold where a transmission gate's dead band is widest.
+
+## Whole converter: top_tt, top_sine, top_wake, top_wake_pu
+
+The analog macro (spice/armet.sp) with every block on transistors and the drawn cells extracted, with the
+bench sources of benches/lib/armet_bench.sp. Each deck starts in power-down, as the converter is used, and
+writes the clock, PD, supply current, reference pins and the 19 decision outputs to top.dat.
+armet/post_top.py takes t1, t3, t5 and PD at each rising edge of CLK and t2, t4 at the following falling
+edge (armet_dec's capture edges), replays them into rtl/armet_dec.sv under Icarus, and judges DOUT and
+VALID. The transients run on KLU with a 0.25 ns step cap.
+
+- top_tt and top_sine: coherent sines at -0.5 dBFS (100 samples, M = 49; 32 samples, M = 15). PD falls
+  after 4 periods; the record starts 12 periods after release, where VALID has risen, and every recorded
+  sample must be VALID. sndr_db and sfdr_db come from armet/spectrum.py; power_mw is the mean power from VDD
+  and the references over the record.
+- top_wake: 10 periods in power-down with the clock running (the latches are set and the idle current is
+  taken from the transient: i_pd_ua), then PD release with a DC input of +0.27 V (ideal code 171.2), so
+  that a stage that is not yet working shows in the code. wake_ns is the later of DOUT within 1 LSB of its
+  settled code (and staying there) and the first VALID sample; first_good_cycle, valid_bad (VALID samples
+  more than 1 LSB off) and code_err_lsb are printed too.
+- top_wake_pu (outside CI): the same input with VDD ramping from 0 in 1 us, PD low and the clock running
+  from the start; the logic is held as by a power-on reset until VDD reaches 99 %, from when wake_ns counts.
+
+## mdac1_step
+
+S1 (mdac1 with its six comparators, clkgen, bias and ladder) loaded by the real S2 (mdac2 with its two
+comparators), with steps of the differential input between -0.8 and +0.8 V and back, a zero-input sample
+for the offset, and a sample 1 mV from the +0.3 V threshold (R3). The residue is read when S2's top-plate
+switch turns off on P2E, so the comparators' kick is included as S2 holds it. The switch-off instant is
+where P2E falls through the gate voltage at which a copy of S2's reset switch, with its source on this
+corner's VCMI, carries 1/100 of its on current. The error of each sample is the residue minus
+4 VIN - 0.4 D (D from the comparators' actual decisions), less the zero-input offset, divided by 4 and
+given in LSB (residue_err_lsb, the worst sample). kick_mv is S1's largest move from that instant until P2
+starts to fall.
+
+## clkgen_phases
+
+clkgen with estimated phase loads; each strobe carries its comparators' CK gates (a copy of each cmp's tail
+NMOS and reset PMOS) plus 10 fF of wire. Over four cycles it prints strobe_after_off_ps (a strobe at VDD/2
+minus its stage's PxE through the reset switch's off level, defined as in mdac1_step, for S1-S4) and
+strobe_before_px_ps (Px at VDD/2 minus the strobe at VDD/2, S1-S4 and the flash), with the non-overlap,
+early-phase, skew, power-down and power figures.
+
+## sampler_hd3
+
+S1's sampling network per side: the bootstrap generator and the eight half units with their switches.
+Ten ramps at 20 mV/ns through 0.5-1.3 V, rising and falling, give the tracking delay (rise minus fall
+error over twice the slope) and its spread (track_spread_ns). A 100-sample record at 9.8 MHz gives HD3 from
+a DFT of the sampled charge, folded to bin 47 (hd3_below_db).
+
+## cmp_offset
+
+One comparator with the ladder's tap impedance. Twelve halvings of +-100 mV over single strobes from reset
+find the differential input at which the decision flips, at THP - THN = 0 (offset_mv) and 0.6 V
+(offset_outer_mv). The rows take 16 fixed-seed mismatch samples at tt and judge mean +- 3 sigma.
