@@ -10,7 +10,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all build gmid budget rtl layout top test pytest signoff pending clean
+.PHONY: all build gmid budget rtl layout layout-png top test pytest signoff pending clean
 
 all: build
 
@@ -37,6 +37,10 @@ layout: build/layout/.done
 build/layout/.done: $(wildcard layout/*.py)
 	$(PY) -m layout.mdac1
 	@touch $@
+
+# doc/mdac1_layout.png is generated from the drawn core by layout/plot.py
+layout-png: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/mdac1.gds -rd out=doc/mdac1_layout.png -rd width=900
 
 top: build
 	signoff sim signoff/armet.toml top_tt --corner tt

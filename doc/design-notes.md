@@ -60,12 +60,58 @@ plain ngspice decks in a designer's own run folder, as named.
 - **mdac1_step read 0.484 LSB at tt.** The residue was taken at P2E's 0.9 V crossing and caught a kick of
   8-14 mV at S1's output from S2's comparators, which strobe on the same edge. Fix in the bench: the
   residue is taken 0.3 ns before that edge, and the kick is printed apart (kick_mv 8.7 at tt, 5.7 at
-  ss_cold). The kick itself is open: part of it can reach S2's sample before its top plate opens (up to
-  about 0.35 LSB input-referred); strobing a few hundred ps after PSE falls, or an input stage that
-  isolates the kick, would remove it.
+  ss_cold). That reading hid the kick from S2's sample (review D1), and is replaced below.
+- **S2's comparators kicked S2's sample (D1).** Their strobe P2EB reached the comparators' threshold about
+  30 ps before P2E turned S2's top-plate switch off. Fix: each stage's comparators strobe from one inverter
+  driven by that stage's own early phase (S1: 2/4, S2-S4: 1/2, flash: 2.3/4.6), which lands after the
+  switch is off and before the phase ends at every corner and crossing (clkgen_phases: 251-412 ps after,
+  68-177 ps before); mdac1_step reads the residue when S2's switch turns off, kick included. Schematic,
+  no mismatch: 0.212 / 0.186 / 0.251 LSB at tt / ss_cold / ff_hot, kick 12.1 / 10.7 / 9.6 mV. Runs:
+  clkgen_phases, mdac1_step at the three corners.
+- **mdac1_step's kick read 184 mV** with a 1 ns window after the switch-off instant: P2 falls about 0.35 ns
+  after it, and S1 leaves amplify inside the window. Fix: the window ends when P2 starts to fall. Run:
+  plain mdac1_step tt.
 - **mdac1_step at ss_cold printed D = 0 and residue about 0 for every sample.** A 1.7 V timing threshold
   lay inside the ripple of the 1.71 V-high P2E, so edge counts slipped. Fix: the 0.9 V crossing less
   0.3 ns.
+
+## Layout
+
+Runs are `signoff run signoff/mdac1.toml --only drc,lvs` (or ota1.toml), `signoff extract`, and the
+extracted benches, each on the cell named.
+
+- **Extracted ota1 drew 0.815 mW against 0.916 mW, GBW 368 MHz.** The fingers had been split at widths of
+  the layout's choosing (MP6 as 16 x 7.5 um); the kit's models are binned by finger width. Fix: the
+  schematic's finger widths (MP6 8 x 15, MPT 2 x 3 x 14, MN5 2 x 8.5). Run: ota1_loop tt, extracted.
+- **ota1's CM phase margin 58.2 deg at tt.** Node X ran from the left edge to the centre and up a 45 um
+  column beside VC (22.6 fF, 6.1 fF of it to VC). Fix: MPI beside the pair and MNPX beside MND, X down to
+  12.8 fF; 61.2 deg. The rest of the loss against the schematic (68.1 deg) is IB-to-output coupling (about
+  3 deg) and output wiring. Run: ota1_loop tt, extracted.
+- **ota1's GBW 5 % under the schematic's.** Magic finds about 11 fF of met4-to-met3 capacitance across each
+  Miller capacitor, in the generator's own capacitor cell. Not changed: 397 MHz at tt against 350 MHz.
+- **DRC psdm.1, via.1a, via.1a_b, met2.2, met4.2.** NMOS cells 0.3 um apart (the generator's implant reaches
+  the cell edge: 0.4 um now); via centres on a half grid gave 0.145 um cuts (grid.via snaps them); drops of
+  one net closer than a via pitch overlapped their cuts (joined on met2 with one via); a 0.4 um wire leaving a
+  0.5 um pad left a notch (0.5 um wires). Run: drc.
+- **LVS: a generator's VDD n-well floating.** The CMFB bank's VDD rail got shorter when MPD and MPI moved;
+  the rail now reaches the generator's VDD. Run: lvs ota1.
+- **mdac1 LVS: T shorted to TB, met2 spacing in a DAC slice.** The NMOS and PMOS rows put drops of different
+  nets on the same x in the shared channel. Fix: one 2.6 um column grid, the shorter row half a column
+  over, and drops closer than 0.4 um refused by the script. Run: lvs mdac1.
+- **mdac1 LVS: VSS rails joined only through the substrate.** Lines at the row ends now join every rail.
+- **capm.11 and capm.2b near the MIM array.** Metal3 must stay 1.34 um from a capacitor's bottom plate:
+  plates 1.14 um apart where capm edges face, fan-out levels start 1.6 um under the array. Run: drc.
+- **mdac1 LVS shorts VINN-PAB and VDD-GSN, VSS-VCMI.** The generators' met2 crossed the row-end lines at
+  their via stacks, and a met1 joint to a shield crossed full-width tracks. Fix: the generators got their own
+  lines, joined on met4; the reset switches became a mirrored pair of one-switch banks. Run: lvs mdac1.
+- **Cs/Cf 2.970 in the cross-coupled quad, 2.9936 with the top-plate path over some units' own tracks.**
+  Extracted mdac1_step at tt read 0.262 LSB against 0.112 on the schematic; a fit showed the DAC weight 0.22 %
+  and the gain 0.12 % low. Fix: each side on two rows joined along its own row gap, the path on met4 only
+  between facing plates and on met5 over every strip side and channel. Cs/Cf 2.9998 / 3.0001; 0.196 LSB at tt.
+  Run: mdac1_step tt, extracted (the deck before it read the residue at the top plate's opening).
+- **Wire loads in the extracted core.** GSP/GSN carry about 55 fF against the 40 fF the 400 fF boot capacitor
+  was sized for, VOUTN 92 fF and VOUTP 80 fF, PA 172 fF. mdac1_step meets its row at every corner with them;
+  watched, not changed.
 
 ## Comparator, ladder and clocks
 
@@ -92,12 +138,26 @@ plain ngspice decks in a designer's own run folder, as named.
   larger gates, or the flash's systematic offset, 9 mV at ss_cold with 6/0.3 against 3.4 mV, are the next
   things to look at). The row cmp_offset_outer stays in signoff/pending with the 2/0.3 figures.
   Runs: cmp_offset tt (16 and 40 samples), top_sine tt, plain copies of the project with the cell changed.
+- **An instance multiplier did not reach the comparators' devices.** One cmp instance at m = 6 put S1's
+  strobe 201 ps before P1 instead of 125 ps with six separate cells: the kit's MOS are subcircuits with their
+  own mult. Fix: separate instances. Run: plain clkgen_phases tt.
+- **S3's strobe landed 28 ps after S1's at ss_cold** with 0.84/1.68 inverters for S2-S4: the fixed 10 fF of
+  wire weighs more on a small inverter. Fix: 1/2; the worst strobe_before_px at ss_cold went from 96.8 to
+  120.1 ps. Run: clkgen_phases ss_cold.
+- **clkgen_phases took 25 min with 19 real comparator cells** at its 5 ps step. Fix: each strobe is loaded by
+  copies of its comparators' CK gates (tail NMOS and reset PMOS) and 10 fF of wire; 3 min, edges within 3 ps
+  of the real cells'. Run: plain clkgen_phases tt.
 - **R9 threshold shift 2.05x, not 2x.** cmp_cm at every corner: at the 0.6 V setting the 0.6 V-gate device
   is off at all corners, so the comparator compares INP against THP alone; 20 mV of common-mode error
   costs 41 mV of the flash's 100 mV.
 
 ## Whole converter
 
+- **top_sine at tt gave 45.5 dB with the record starting at the first VALID sample (cycle 8, WAKE_CYCLES
+  6).** Samples of cycles 6-10 after release were 1.1-1.7 LSB off a sine fitted to the later ones; a DC
+  input is within 1 LSB from cycle 6, but a full-scale swing settles later. Fix: records start 12 cycles
+  after release, and WAKE_CYCLES is 10 (11 less 2, plus 1), so VALID marks only samples good for any input;
+  wake_ns is then set by VALID, 799.75 ns. Runs: top_sine tt, top_wake at the three corners (schematic).
 - **Noise's sampling term left out the top plates' parasitics (D3).** noise.sp took 2kT/Ctot from the MIM
   values alone. Fix: each stage's top-plate capacitance Ctp comes from the netlist, by a differential AC probe
   at 100 MHz with the top-plate switch open, and vn^2 = 2kT Ctp/Ctot^2. At ff_hot on the schematic (no wire
