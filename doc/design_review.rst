@@ -106,3 +106,78 @@ Severity: *serious* breaks a row of the specification or the function at some co
      - serious
      - the logic's power-down current from the flow's netlist is to be added to i_pd_ua
      - open (pd_current_dec in signoff/pending); the analog macro alone draws 0.34 uA at ff_hot (top_wake)
+
+.. list-table:: Review of the first cut
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - tt: S2's comparators strobed about 30 ps before S2's top-plate switch opened, and mdac1_step read the
+       residue 0.3 ns before that edge, so their 8.7 mV kick on S2's sample was never judged
+     - serious
+     - one strobe inverter per stage on its own early phase, after the top plate opens and before the phase
+       ends; mdac1_step reads S1's output when S2's switch turns off, kick included (kick_mv printed)
+     - clkgen_phases at every corner and crossing (own rows strobe_after_off, strobe_before_px: 251-412 ps and
+       68-177 ps); mdac1_step at every corner on the extracted core (mdac1.toml)
+   * - D2
+     - VALID rose 46 periods after release while wake_ns was read from DOUT alone
+     - serious
+     - wake_ns is the later of DOUT settled and the first VALID sample; WAKE_CYCLES from the measured wake
+       (see E4); top_wake 36 periods instead of 62
+     - top_wake at every corner (wake, wake_valid, wake_code); tests/test_post_top.py
+   * - D3
+     - ff_hot: the sampling noise from the MIM values alone left out the OTA's gate, the wiring and the
+       switch junction
+     - serious
+     - each stage's top-plate capacitance from the netlist by an AC probe with the top plate open;
+       vn^2 = 2 kT Ctp / Ctot^2
+     - noise at 85 C, every corner, on the extracted core: Ctp 428.5 fF against Ctot 342.6 fF for S1, total
+       360.1 uVrms at ff_hot (364.0 on the schematic)
+   * - D4
+     - mdac1 was no listed cell, so no layout key could reach it; benches set inner nodes by hierarchical
+       name, which ngspice silently detaches after extraction
+     - serious
+     - mdac1 listed with its layout key; every node a bench sets is a port of mdac1-3 and ota1-3; the loop and
+       noise benches check the operating point they forced and print no figure when it is off
+     - every signoff run (mdac1, ota1 extracted in armet.toml); forced_op_bad printed by ota1/2/3_loop and noise
+   * - D5
+     - the 100-sample record cannot resolve 2 dB by itself
+     - serious
+     - recorded here; the model takes stage offsets and gains from the block runs and compares codes sample by
+       sample (the model's part of the specification, still open)
+     - an ideal 8-bit quantiser of top_tt's sine (phase 0) gives 48.5 to 50.4 dB as its offset moves over
+       +-0.5 LSB (armet/spectrum.py); model rows in signoff/pending
+   * - E1
+     - noise read the nulling resistor's noise by its schematic name, which extraction renumbers
+     - serious
+     - the resistor check moved to its own bench on the kit's device
+     - poly_noise at every corner (own row poly_noise: ratio 1.00)
+   * - E2
+     - the drawn OTA's stability would never be checked, hidden in mdac1's flat extraction
+     - serious
+     - ota1 drawn as its own cell inside mdac1, with its layout key and signoff/ota1.toml
+     - ota1_loop on the extracted OTA at every corner (ota1.toml): 81.2-87.9 deg
+   * - E3
+     - CI took 63 min, top_tt alone 57 min, with the drawn core still to come
+     - serious
+     - the whole-converter transients on KLU (0.76 of the time, the same decision words as the sparse
+       solver and, after the wake, as a tight reference); top_wake shortened; the drawn cells' configurations
+       run beside armet.toml on a share of the cores
+     - CI's wall time, recorded in the README and doc/design-notes.md
+   * - E4
+     - the wake count formula counted the logic's latency twice
+     - serious
+     - WAKE_CYCLES = first good cycle - 2 + margin, with the first good cycle of a full-scale sine (11 at tt,
+       top_sine) rather than of the DC input (6 at every corner, printed by top_wake): WAKE_CYCLES = 10; the
+       records hold VALID samples only
+     - top_wake's first_good_cycle; top_tt and top_sine fail if a recorded sample is not VALID
+   * - E5
+     - two inverters from PxEB, or one bank for three stages, strobe after Px falls at ss_cold
+     - serious
+     - one inverter per stage on PxE, sized for its own comparators
+     - clkgen_phases at every corner and crossing (own rows)
