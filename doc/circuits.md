@@ -81,3 +81,16 @@ A StrongARM latch with a differential-difference NMOS input (INP against INN, TH
 source node), reset to VDD while CK is low. Each regeneration node drives one small inverter only, so both
 carry equal loads. A NOR SR latch holds Q through reset, and RDY rises once the StrongARM has decided and
 the latch agrees.
+
+## Clock generator (clkgen)
+
+P1 is CLK high and P2 CLK low, made non-overlapping by two cross-coupled NORs that take the loaded P1 and P2
+back, so the non-overlap holds on the real edges. PxE rises with Px and falls about 0.3 ns before it, for
+bottom-plate sampling. PD enters at the first gate, a NAND whose CLK device sits next to VSS, so that a
+running clock moves no charge from VDD in power-down, when every phase is held low.
+
+Each stage's comparators strobe from their own inverter driven by that stage's early phase (STB1-STB4 for
+S1-S4, STBF for the flash, which compares at the end of S4's amplify phase). The strobe therefore rises
+after the stage's top-plate switch has opened, so the comparators' kick never reaches the sample, and before
+its sampling phase ends (clkgen_phases prints both margins). In power-down every strobe is held high, as the
+comparators expect.
