@@ -196,3 +196,50 @@ extracted benches, each on the cell named.
   CI (`bash .ci/run` on a clean clone, 8 cores, 2026-12-20): 63 min wall, 293 CPU-min; top_tt (6 us) took
   56.8 min wall, most of it beside seven other whole-converter runs: 9.5 min/us. The plan's aim of 30 min
   for CI is missed by the same cause.
+
+## Crossings
+
+Each block's shortest bench at the specification's crossings, once, outside CI, on the netlists of this
+commit (the drawn cells extracted): `signoff sim signoff/crossings/armet.toml BENCH --corner X`, where
+ss_cold_rclow is ss, 1.71 V, -40 C with res and cap low (passives against transistors), ff_hot_lowv is ff,
+1.71 V, 85 C, ss_hot is ss, 1.71 V, 85 C and ff_cold is ff, 1.89 V, -40 C, the last two with res and cap
+high. The noise bench runs each at 85 C, as its row does. Every row held; bias_start needed its bench
+mended (Gear, under Bias and OTAs above), and that case is now an own row.
+
+| bench (block) | ss_cold_rclow | ff_hot_lowv | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bias_start t_start_ns (bias) | 140.0 | 136.5 | 150.5 | 134.6 |
+| ota1_loop pm / cm_pm deg (ota1, extracted) | 83.3 / 58.8 | 81.2 / 57.7 | 84.7 / 61.8 | 87.8 / 66.4 |
+| ota1_loop gbw_mhz, gain_db | 508, 64.7 | 403, 60.6 | 315, 60.7 | 412, 65.0 |
+| ota2_loop pm / cm_pm deg (ota2) | 80.2 / 65.9 | 78.7 / 65.7 | 82.9 / 70.2 | 87.8 / 75.9 |
+| ota3_loop pm / cm_pm deg (ota3) | 78.9 / 67.4 | 77.4 / 66.8 | 81.1 / 71.2 | 85.5 / 76.7 |
+| cmfb_start cm_settle_ns, cm_err_mv (ota1 wake) | 399, 2.1 | 349, -1.8 | 449, -1.4 | 399, -0.9 |
+| cmp_cm thr_shift_mv, t_dec_ns (cmp) | 102.3, 1.46 | 103.1, 0.87 | 102.6, 1.28 | 102.9, 0.76 |
+| ladder_wake t_wake_ns, tap_err_mv (ladder) | 49.2, 4.2 | 52.1, 4.4 | 87.0, 4.1 | 83.2, 1.8 |
+| clkgen_phases strobe after off / before px ps (clkgen) | 412 / 120 | 320 / 150 | 394 / 177 | 251 / 68 |
+| clkgen_phases nonoverlap_ns, early_ns | 1.11, 0.47 | 0.79, 0.39 | 1.02, 0.49 | 0.67, 0.28 |
+| sampler_hd3 hd3_below_db, track_spread_ns (bootsw, switches) | 111.6, 0.0044 | 115.8, 0.0027 | 99.9, 0.0065 | 111.0, 0.0013 |
+| mdac1_step residue_err_lsb, kick_mv (mdac1, extracted) | 0.243, 9.7 | 0.277, 14.5 | 0.215, 6.3 | 0.197, 9.5 |
+| noise vn_in_uv at 85 C (extracted core) | 361.3 | 360.7 | 314.1 | 313.1 |
+
+The early phase leads by 0.28 ns at ff_cold, under the plan's 0.3 ns; the strobe margins, which are what
+it serves, hold there. cmp_cm, ladder_wake, cmfb_start and the OTA loops of ota2 and ota3 are not in CI;
+the rest are.
+
+## Wake-up from power-up
+
+top_wake_pu (outside CI): VDD ramps from 0 in 1 us with PD low and the clock running, DC input +0.27 V, the
+logic held as by a power-on reset until VDD reaches 99 %. `signoff sim signoff/crossings/armet.toml
+top_wake_pu --corner tt,ss_cold,ff_hot`, extracted core:
+
+| corner | wake_ns | first_good_cycle | valid_bad | settled code |
+|---|---|---|---|---|
+| tt | 760.25 | 9 | 0 | 173 |
+| ss_cold | 760.25 | 8 | 0 | 172 |
+| ff_hot | 760.25 | 12 | 0 | 173 |
+
+VALID sets the figure at every corner. At ff_hot the first good cycle equals the first VALID one (12), so
+WAKE_CYCLES has no margin left from power-up. After the ramp the code drifts down by 3 to 5 LSB over about
+1 us (tt: 176 at cycle 2 to 172 at cycle 22) and is still moving when the record ends; the wake from the PD
+steady state shows no such drift. The slow node is not found yet.
+
