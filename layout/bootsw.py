@@ -1,9 +1,4 @@
-"""bootsw: the bootstrap gate generator, drawn (spice/bootsw.sp).
-
-NMOS in a row on a VSS rail, PMOS in a row under their wells' rails, one channel of met1 tracks between the
-rows, met2 drops from every terminal to its track, the 400 fF boot capacitor beside the rows.
-"""
-from pathlib import Path
+"""bootsw: the bootstrap gate generator, drawn (spice/bootsw.sp)."""
 
 import gdstk
 
@@ -176,18 +171,3 @@ def draw(devices: dict, name: str = "bootsw", labels: bool = True, pins: dict = 
         port(cell, M1, *box, net)
         pins[net] = box
     return cell
-
-
-def build(out: Path, work: Path) -> Path:
-    devices = grid.generate(specs(), work)
-    lib = gdstk.Library("bootsw")
-    cell = draw(devices)
-    lib.add(cell, *grid.library_cells(devices))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    return out
-
-
-if __name__ == "__main__":
-    root = Path(__file__).resolve().parent.parent
-    print(build(root / "build" / "layout" / "bootsw.gds", root / "build" / "layout" / "bootsw_devices"))

@@ -1,8 +1,4 @@
-"""Drawing grid of the stage-1 core: the kit's device cells from Magic's generators, wires, vias and pins.
-
-Every transistor and capacitor is a cell that Magic's sky130 generators draw (magic::gencell); this module only
-runs Magic, reads the cells back with gdstk, and draws the metal that joins them on a fixed grid.
-"""
+"""Drawing grid of the stage-1 core: device cells from Magic's sky130 generators, and wires, vias and pins."""
 import math
 import os
 import subprocess
@@ -214,15 +210,6 @@ def generate(specs: dict, work: Path) -> dict:
     if missing:
         raise RuntimeError(f"magic drew no cell for {sorted(missing)}")
     return out
-
-
-def library_cells(devices: dict) -> list:
-    """Every generated cell and its own subcells, once, for writing into a GDS library."""
-    seen = {}
-    for dev in devices.values():
-        for c in [dev.cell] + dev.cell.dependencies(True):
-            seen[c.name] = c
-    return list(seen.values())
 
 
 # ---------------------------------------------------------------- placement

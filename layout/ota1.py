@@ -1,7 +1,6 @@
 """ota1: the stage-1 OTA with its CMFB, wake timer and bootstrap generators, drawn (spice/ota1.sp)."""
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import gdstk
 
@@ -708,18 +707,3 @@ def draw(devices: dict, name: str = "ota1", labels: bool = True, pins: dict = No
     finish_bank(cell, core)
     finish_bank(cell, cmfb)
     return cell
-
-
-def build(out: Path, work: Path) -> Path:
-    devices = grid.generate(dict(specs(), **bootsw.specs()), work)
-    lib = gdstk.Library("ota1")
-    cell = draw(devices)
-    lib.add(cell, *cell.dependencies(True))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    return out
-
-
-if __name__ == "__main__":
-    root = Path(__file__).resolve().parent.parent
-    print(build(root / "build" / "layout" / "ota1.gds", root / "build" / "layout" / "ota1_devices"))
