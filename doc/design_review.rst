@@ -168,7 +168,7 @@ Severity: *serious* breaks a row of the specification or the function at some co
      - the whole-converter transients on KLU (0.76 of the time, the same decision words as the sparse
        solver and, after the wake, as a tight reference); top_wake shortened; the drawn cells' configurations
        run beside armet.toml on a share of the cores
-     - CI's wall time, recorded in the README and doc/design-notes.md
+     - CI's wall time: 39.9 min on 8 cores with the drawn core extracted (README, doc/design-notes.md)
    * - E4
      - the wake count formula counted the logic's latency twice
      - serious

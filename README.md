@@ -11,74 +11,91 @@ limits are in ../shared/specification.md and signoff/armet.limits.toml; the plan
 ../shared/architecture.md.
 
 ```
- CLK ─► clkgen ─► P1 P1E P2 P2E (+bars)              IBIAS ─► bias ─► IB1..IB4, VCMI
- PD  ─┘                                                VREFP/VREFN ─► ladder ─► TAP1..15, VCM
+ CLK ─► clkgen ─► P1 P1E P2 P2E (+bars), STB1..STB4 STBF   IBIAS ─► bias ─► IB1..IB4, VCMI
+ PD  ─┘                                                       VREFP/VREFN ─► ladder ─► TAP1..15, VCM
  VINP/N ─► [S1 mdac1 2.5b, 6 cmp] ─► [S2 mdac2 1.5b, 2 cmp] ─► [S3 mdac3, 2 cmp] ─► [S4 mdac3, 2 cmp] ─► [flash 7 cmp]
                T1[5:0]                   T2[1:0]                 T3[1:0]             T4[1:0]              T5[6:0]
                └────────────────────────────────────► armet_dec ─► DOUT[7:0], VALID
  DOUT = 32 n1 + 16 n2 + 8 n3 + 4 n4 + n5   (n = ones in each stage's word; 0..255, mid-scale 128)
 ```
 
+The stage-1 core (mdac1 with its OTA ota1, bootstrap generators, switches, DAC gating and a common-centroid
+MIM array) is drawn by layout/mdac1.py from the kit's device generators, DRC and LVS clean, and every bench
+that holds it simulates its C-only extraction (doc/layout.md). The other blocks are simulated from their
+SPICE netlists with estimated wire loads.
+
 ## Results
 
-Every locked row of signoff/armet.limits.toml, with the run that made its figure and whether it comes from
-the schematic, the model or an extracted layout. Rows not met or not built stand in signoff/pending with their reason.
+Every figure below is from CI's run on a clean clone (`bash .ci/run` with ../shared beside it and an empty
+HOME, 2026-12-21; folders build/signoff/CONFIG/spec/BENCH/CORNER), worst over the three
+locked corners (tt; ss_cold = ss, 1.71 V, -40 C; ff_hot = ff, 1.89 V, 85 C). "Extracted" means that the
+bench holds the drawn core or OTA as extracted, with the other blocks from their schematics.
 
-Unless a row says otherwise, every figure below is from CI's `signoff run signoff/armet.toml` (`make test`
-on a clean clone, 2026-12-20; folders build/signoff/armet/spec/BENCH/CORNER), worst over the three locked
-corners (tt; ss_cold = ss, 1.71 V, -40 C; ff_hot = ff, 1.89 V, 85 C), from the schematic.
-
-| row | limit | figure (worst, where) | bench | source |
+| row (locked) | limit | figure (worst, where) | bench, configuration | source |
 |---|---|---|---|---|
-| function_tt: SNDR, whole converter, 100-sample sine at 9.8 MHz, typical | >= 43 dB | 49.38 dB (SFDR 56.75 dB, ENOB 7.91) | top_tt, tt | schematic |
-| function: SNDR, whole converter, 32-sample sine at 9.375 MHz, every corner | >= 43 dB | 48.33 dB at ff_hot (48.65 tt, 49.88 ss_cold; SFDR 51.6 / 53.3 / 54.8) | top_sine | schematic |
-| power: active power at 20 MS/s, VDD and references, typical | <= 12 mW | 2.31 mW | top_tt, tt | schematic |
-| wake: PD release until DOUT within 1 LSB of settled, DC input | <= 2000 ns | 499.75 ns at every corner | top_wake | schematic |
-| wake_stretch (stretch) | <= 500 ns | 499.75 ns (met by one clock edge) | top_wake | schematic |
-| pd_current: VDD current in PD, clock running | <= 10 uA | 0.339 uA at ff_hot (analog macro; the logic's share is pending: pd_current_dec) | top_wake | schematic |
-| residue_error: stage-1 residue at the end of amplify, input-referred, offset-corrected | <= 0.5 LSB | 0.228 LSB, worst of 8 fixed-seed mismatch samples at tt | mdac1_step | schematic (extracted: pending, stage1_layout) |
-| noise: input-referred thermal noise at 85 C, .noise estimate | <= 400 uVrms | 346 uVrms at ff_hot (324 tt, 306 ss_cold) | noise | schematic (extracted: pending) |
-| ota1_pm / ota1_cm_pm | >= 60 / >= 45 deg | 80.6 / 63.4 deg at ff_hot | ota1_loop | schematic |
-| ota2_pm / ota2_cm_pm | >= 60 / >= 45 deg | 76.4 / 64.5 deg at ff_hot | ota2_loop | schematic |
-| ota3_pm / ota3_cm_pm | >= 60 / >= 45 deg | 74.6 / 64.5 deg at ff_hot | ota3_loop | schematic |
-| bias_startup: supply ramp and PD release to every bias current within 2 % | <= 1000 ns | 144.6 ns at ss_cold | bias_start | schematic |
-| sndr: SNDR near Nyquist, worst corner, 32 mismatch draws | >= 43 dB | pending: the model is not built | - | model |
-| sndr_stretch (stretch) | >= 46 dB | pending: the model is not built | - | model |
-| sfdr: same condition | >= 50 dB | pending: the model is not built | - | model |
-| model_agreement: model against transistors, same 100-sample sine | <= 2 dB | pending: the model is not built | - | model |
-| dec_bench, dec_reset | 0 failures, 0 unknown outputs | pending: the logic's bench and reset test are not built | - | logic |
-| dec_route, dec_setup, dec_hold | 0 violations, slack >= 0 ns | pending: the logic's flow is not built | - | logic |
+| function_tt: SNDR, 100-sample sine at 9.8 MHz, tt | >= 43 dB | 49.43 dB (SFDR 57.4 dB, ENOB 7.92) | top_tt, armet | extracted |
+| function: SNDR, 32-sample sine at 9.375 MHz | >= 43 dB | 49.91 dB at ss_cold (49.98 tt, 49.99 ff_hot; SFDR 56.7 / 56.4 / 56.0 dB) | top_sine, armet | extracted |
+| power at 20 MS/s, VDD and references, tt | <= 12 mW | 2.40 mW | top_tt, armet | extracted |
+| wake: PD release to DOUT settled and VALID | <= 2000 ns | 799.75 ns at every corner (VALID sets it; DOUT settled at 550 / 550 / 500 ns) | top_wake, armet | extracted |
+| wake_stretch (stretch) | <= 500 ns | 799.75 ns, missed (gates nothing) | top_wake, armet | extracted |
+| pd_current: VDD current in PD, clock running | <= 10 uA | 0.338 uA at ff_hot (analog macro; the logic's share is pending) | top_wake, armet | extracted |
+| residue_error, 8 mismatch samples at tt | <= 0.5 LSB | 0.267 LSB | mdac1_step, armet | extracted |
+| residue_error, every corner, drawn core | <= 0.5 LSB | 0.270 LSB at ff_hot (0.221 tt, 0.196 ss_cold) | mdac1_step, mdac1 | extracted |
+| noise at 85 C, .noise estimate | <= 400 uVrms | 360.1 uVrms at ff_hot (334.8 tt, 314.1 ss_cold) | noise, armet | extracted |
+| ota1_pm / ota1_cm_pm | >= 60 / >= 45 deg | 81.2 / 58.2 deg at ff_hot | ota1_loop, armet and ota1 | extracted |
+| ota2_pm / ota2_cm_pm | >= 60 / >= 45 deg | 77.6 / 65.3 deg at ff_hot | ota2_loop, armet | schematic |
+| ota3_pm / ota3_cm_pm | >= 60 / >= 45 deg | 76.1 / 65.9 deg at ff_hot | ota3_loop, armet | schematic |
+| bias_startup | <= 1000 ns | 143.6 ns at ss_cold | bias_start, armet | schematic |
+| sndr, sfdr, sndr_stretch, model_agreement | | pending: the model is not built | - | model |
+| dec_bench, dec_reset, dec_route, dec_setup, dec_hold | | pending: the logic's bench, reset test and flow are not built | - | logic |
 
-The project's own rows (signoff/armet.toml), from the same run: sampler_hd3 (R4) HD3 105.1 dB below the
-carrier at ss_cold (limit >= 60 dB); sampler_track (R4) 0.0062 ns tracking-delay spread (<= 0.1 ns);
-wake_valid (C1) 0 VALID samples off by more than 1 LSB; wake_code (C2) settled code within 0.2 LSB of the
-ideal 171.2 (<= 4 LSB).
+The project's own rows, from the same run:
+
+| row | limit | figure (worst) | bench |
+|---|---|---|---|
+| sampler_hd3, sampler_track (R4) | >= 60 dB, <= 0.1 ns | 103.0 dB, 0.0049 ns at ss_cold | sampler_hd3 |
+| strobe_after_off, strobe_before_px (D1, E5) | >= 0 ps | 292.6 ps at ff_hot, 120.1 ps at ss_cold | clkgen_phases |
+| wake_valid, wake_code (C1, C2) | 0, <= 4 LSB | 0 and 0.2 LSB at every corner | top_wake |
+| bias_startup_cold (a crossing) | <= 1000 ns | 143.6 ns at ss_cold, -40 C | bias_start |
+| poly_noise (E1) | 0.9 to 1.1 | 1.00 at every corner | poly_noise |
+| cmp_offset, centre taps, 3 sigma of 16 samples | +-59 mV | -41.5 to +44.1 mV | cmp_offset |
+| cmp_offset_outer, outer taps | +-59 mV | -69.9 to +64.9 mV: unmet, in signoff/pending | cmp_offset |
+
+The drawn cells' own configurations: signoff/mdac1.toml and signoff/ota1.toml both end SIGNOFF PASS (DRC,
+LVS, extraction and their locked rows; mdac1's planted layout fault is caught by LVS). Areas: mdac1
+24,279 um2, ota1 7,127 um2, bootsw 518 um2. armet.toml ends SIGNOFF OPEN: everything that fails there is
+on signoff/pending.
 
 ![top_tt spectrum](doc/top_tt_spectrum.png)
 
-doc/top_tt_spectrum.png is drawn by armet/plot_spectrum.py from the codes of CI's top_tt run;
-doc/gmid.png by `python3 -m armet.gmid --plot doc/gmid.png`.
-
-The figures' runs and what each measures are in doc/design-notes.md; the review findings with their
-runs are in doc/design-review.md; the budget (armet/budget.py) prints its lines with `make budget`.
+doc/top_tt_spectrum.png is drawn by armet/plot_spectrum.py from the codes of CI's top_tt run,
+doc/mdac1_layout.png by `make layout-png`, doc/gmid.png by `python3 -m armet.gmid --plot doc/gmid.png`.
+Outside CI, each block's shortest bench was run at the specification's crossings and the wake-up from
+power-up at every corner (doc/design-notes.md, "Crossings" and "Wake-up from power-up"). Every design
+failure met on the way, with the run that showed it, is in doc/design-notes.md; the review table is
+doc/design_review.rst, the benches' methods doc/benches.md, the blocks' workings doc/circuits.md; the
+budget (armet/budget.py) prints its lines with `make budget`.
 
 ## Tools
 
-The project needs, on PATH: ngspice (45), Icarus Verilog (iverilog, vvp), Python 3.11 with the packages
-of requirements.txt, the SKY130 kit under $PDK_ROOT (sky130A), and `signoff`, the sign-off command of
+The project needs, on PATH: ngspice (45), Icarus Verilog (iverilog, vvp), Magic, netgen and KLayout,
+Python 3.11 with the packages of requirements.txt (gdstk among them), the SKY130 kit under $PDK_ROOT
+(sky130A), and `signoff`, the sign-off command of
 this machine, which judges every figure against the locked limits. Its last line is the verdict: only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## Two commands on a fresh machine
 
-    bash .ci/run  # the tests: installs what is missing (apt: ngspice, iverilog, make; pip: requirements.txt), then `make test`
+    bash .ci/run  # the tests: installs what is missing (apt: ngspice, iverilog, make, netgen-lvs, klayout; pip: requirements.txt), then `make test`
     make top      # the main job: the whole converter on transistors at typical, prints SNDR, writes build/top_tt_spectrum.png
 
 Run the first one first on a fresh machine: it installs what the second needs. `make test` (build,
 pytest, `signoff run` on every configuration in signoff/, then the pending list) is the test command that
-CI runs through .ci/run. Other targets: `make gmid` (gm/ID tables in build/gmid), `make budget`,
-`make rtl`, `make pytest`. The whole `make test` took 63 minutes on this machine's 8 cores (the whole
-converter's benches dominate it: doc/design-notes.md, simulation speed).
+CI runs through .ci/run; armet.toml runs on all cores but two, and the drawn cells' configurations beside
+it on those two. Other targets: `make gmid` (gm/ID tables in build/gmid), `make budget`, `make rtl`,
+`make layout` (the drawn cells in build/layout), `make pytest`. The whole CI run took 40 minutes on this
+machine's 8 cores, top_tt's 6 us transient being the longest path (doc/design-notes.md, simulation
+speed). `signoff sim signoff/crossings/armet.toml BENCH --corner X` runs a bench at the crossings.
 
 ## Layout of the project
 
@@ -88,6 +105,7 @@ converter's benches dominate it: doc/design-notes.md, simulation speed).
 | benches/ | plain ngspice decks, one a bench; benches/lib holds the bench sources around the macro |
 | rtl/ | armet_dec.sv (correction, alignment, power-down) and its replay bench |
 | armet/ | Python: gm/ID tables, the budget, the spectrum measurement, the benches' post script |
-| signoff/ | armet.toml (cells, benches), the locked limits, pending |
-| tests/ | pytest; own inputs in tests/cases |
-| doc/ | design notes, the review table, plots |
+| layout/ | gdstk scripts of the drawn cells (grid, bootsw, ota1, mdac1) and the layout picture's script |
+| signoff/ | armet.toml (cells, benches), mdac1.toml and ota1.toml (the drawn cells), the locked limits, pending; crossings/ (outside CI) |
+| tests/ | pytest; own inputs in tests/cases, planted faults in tests/faults |
+| doc/ | design notes, review table, benches, circuits, layout, plots |

@@ -196,6 +196,13 @@ extracted benches, each on the cell named.
   CI (`bash .ci/run` on a clean clone, 8 cores, 2026-12-20): 63 min wall, 293 CPU-min; top_tt (6 us) took
   56.8 min wall, most of it beside seven other whole-converter runs: 9.5 min/us. The plan's aim of 30 min
   for CI is missed by the same cause.
+  CI with the drawn core extracted (2026-12-21, clean clone, 8 cores): 39.9 min wall. signoff runs the
+  benches in the order of the locked rows, so top_tt started 8.5 min into armet.toml's run, after the
+  eight mismatch samples of mdac1_step and the noise runs, and took 31.2 min (5.2 min/us on KLU, beside
+  five other runs). mdac1.toml and ota1.toml ran beside it on two cores and were done after 16 min. The
+  levers: KLU (0.76 of the time), top_wake at 36 periods instead of 62, the drawn cells' configurations side
+  by side. The plan's 3 min/us is still missed; 30 min for CI would need top_tt to start first or to run
+  shorter, which the locked row order and the 100-sample record do not allow.
 
 ## Crossings
 
