@@ -10,11 +10,11 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all build gmid budget rtl layout layout-png top test pytest signoff pending clean
+.PHONY: all build gmid budget rtl model layout layout-png top test pytest signoff pending clean
 
 all: build
 
-build: gmid budget rtl layout
+build: gmid budget rtl model layout
 
 gmid: build/gmid/summary.txt
 build/gmid/summary.txt: armet/gmid.py armet/kit.py
@@ -31,6 +31,15 @@ build/rtl/replay.vvp: rtl/armet_dec.sv rtl/tb/armet_dec_replay.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=#0 -o $@ $(HD)/primitives.v $(HD)/sky130_fd_sc_hd.v \
 	  rtl/armet_dec.sv rtl/tb/armet_dec_replay.sv 2> build/rtl/iverilog.log || { cat build/rtl/iverilog.log; exit 1; }
+
+# the real-number model with armet_dec and the kit's clock-gate cell, verilated (about 20 s on 2 jobs)
+MODEL_SRC := rtl/armet_dec.sv model/armet_model.sv model/armet_model_top.sv
+model: build/model/armet_model
+build/model/armet_model: $(MODEL_SRC)
+	@mkdir -p build/model
+	verilator --binary --timing -j 2 -DFUNCTIONAL -DUNIT_DELAY=#0 --top-module armet_model_top \
+	  -Mdir build/model/obj -o ../armet_model $(HD)/primitives.v $(HD)/sky130_fd_sc_hd.v $(MODEL_SRC) \
+	  > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 
 # the drawn cells (GDS under build/layout, never committed)
 layout: build/layout/.done

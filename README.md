@@ -78,7 +78,8 @@ budget (armet/budget.py) prints its lines with `make budget`.
 
 ## Tools
 
-The project needs, on PATH: ngspice (45), Icarus Verilog (iverilog, vvp), Magic, netgen and KLayout,
+The project needs, on PATH: ngspice (45), Icarus Verilog (iverilog, vvp), Verilator (5.046 here: it must
+read the kit's UDP tables, which Debian's 5.032 refuses), Magic, netgen and KLayout,
 Python 3.11 with the packages of requirements.txt (gdstk among them), the SKY130 kit under $PDK_ROOT
 (sky130A), and `signoff`, the sign-off command of
 this machine, which judges every figure against the locked limits. Its last line is the verdict: only
@@ -93,7 +94,8 @@ Run the first one first on a fresh machine: it installs what the second needs. `
 pytest, `signoff run` on every configuration in signoff/, then the pending list) is the test command that
 CI runs through .ci/run; armet.toml runs on all cores but two, and the drawn cells' configurations beside
 it on those two. Other targets: `make gmid` (gm/ID tables in build/gmid), `make budget`, `make rtl`,
-`make layout` (the drawn cells in build/layout), `make pytest`. The whole CI run took 40 minutes on this
+`make layout` (the drawn cells in build/layout), `make model` (the real-number model, verilated into
+build/model), `make pytest`. The whole CI run took 40 minutes on this
 machine's 8 cores, top_tt's 6 us transient being the longest path (doc/design-notes.md, simulation
 speed). `signoff sim signoff/crossings/armet.toml BENCH --corner X` runs a bench at the crossings.
 
@@ -104,7 +106,8 @@ speed). `signoff sim signoff/crossings/armet.toml BENCH --corner X` runs a bench
 | spice/ | one block a file: bias, ota1-3, bootsw, mdac1-3, cmp, ladder, clkgen, and the top cell armet |
 | benches/ | plain ngspice decks, one a bench; benches/lib holds the bench sources around the macro |
 | rtl/ | armet_dec.sv (correction, alignment, power-down) and its replay bench |
-| armet/ | Python: gm/ID tables, the budget, the spectrum measurement, the benches' post script |
+| model/ | armet_model.sv (real-number model of the analog macro) and armet_model_top.sv (its long-record harness with armet_dec) |
+| armet/ | Python: gm/ID tables, the budget, the spectrum measurement, the benches' post script, the model's driver and the sine fit |
 | layout/ | gdstk scripts of the drawn cells (grid, bootsw, ota1, mdac1) and the layout picture's script |
 | signoff/ | armet.toml (cells, benches), mdac1.toml and ota1.toml (the drawn cells), the locked limits, pending; crossings/ (outside CI) |
 | tests/ | pytest; own inputs in tests/cases, planted faults in tests/faults |
