@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "armet_model"
 STAGES = 4
 STAGE_TERMS = ("ota_gain_db", "gbw_hz", "beta", "settle_s", "gain_other", "offset_v", "cmp_offset_v",
-               "cmp_sigma_v", "cap_sigma")
+               "cmp_sigma_v", "dac_error", "cap_sigma")
 PARAM_NAMES = (("fs_hz", "vref_v")
                + tuple(f"s{i}_{t}" for i in range(1, STAGES + 1) for t in STAGE_TERMS)
                + ("flash_cmp_offset_v", "flash_cmp_sigma_v", "noise_in_vrms", "wake_good_cycle"))

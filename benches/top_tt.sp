@@ -1,5 +1,6 @@
 ARMET whole converter on transistors: 100-sample coherent sine (M = 49, 9.8 MHz) at -0.5 dBFS
-* Starts in power-down, as in use; armet/post_top.py replays the decisions into rtl/armet_dec.sv.
+* Starts in power-down, as in use; armet/top_cmd.py runs it, replays the decisions into rtl/armet_dec.sv
+* and compares the model on the input sampled at each P1E fall.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bootsw.sp
 .include ../spice/bias.sp
@@ -36,11 +37,11 @@ XTB vdd vinp vinn pds clk vcm
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pds) i(vdd) v(xtb.vrefp) v(xtb.vrefn) i(v.xtb.xrefp.vmp) i(v.xtb.xrefn.vmp)
+save v(clk) v(pds) v(vinp) v(vinn) v(xtb.xdut.p1e) i(vdd) v(xtb.vrefp) v(xtb.vrefn) i(v.xtb.xrefp.vmp) i(v.xtb.xrefn.vmp)
 + v(t1_0) v(t1_1) v(t1_2) v(t1_3) v(t1_4) v(t1_5) v(t2_0) v(t2_1) v(t3_0) v(t3_1) v(t4_0) v(t4_1)
 + v(t5_0) v(t5_1) v(t5_2) v(t5_3) v(t5_4) v(t5_5) v(t5_6)
 run
-wrdata top.dat v(clk) v(pds) i(vdd) v(xtb.vrefp) v(xtb.vrefn) i(v.xtb.xrefp.vmp) i(v.xtb.xrefn.vmp)
+wrdata top.dat v(clk) v(pds) v(vinp) v(vinn) v(xtb.xdut.p1e) i(vdd) v(xtb.vrefp) v(xtb.vrefn) i(v.xtb.xrefp.vmp) i(v.xtb.xrefn.vmp)
 + v(t1_0) v(t1_1) v(t1_2) v(t1_3) v(t1_4) v(t1_5) v(t2_0) v(t2_1) v(t3_0) v(t3_1) v(t4_0) v(t4_1)
 + v(t5_0) v(t5_1) v(t5_2) v(t5_3) v(t5_4) v(t5_5) v(t5_6)
 .endc

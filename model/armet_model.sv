@@ -20,7 +20,7 @@ module armet_model (
     localparam real PI = 3.14159265358979323846;
 
     // ---------------------------------------------------------------- parameter file
-    localparam int STAGE_TERMS = 9;
+    localparam int STAGE_TERMS = 10;
     localparam int NAMES = 2 + STAGES * STAGE_TERMS + 4;
     string     param_name[NAMES];
     real       param_value[NAMES];
@@ -28,7 +28,7 @@ module armet_model (
 
     real fs_hz, vref_v, noise_in_vrms, wake_good_cycle;
     real ota_gain_db[1:STAGES], gbw_hz[1:STAGES], beta[1:STAGES], settle_s[1:STAGES];
-    real gain_other[1:STAGES], offset_v[1:STAGES], cap_sigma[1:STAGES];
+    real gain_other[1:STAGES], dac_error[1:STAGES], offset_v[1:STAGES], cap_sigma[1:STAGES];
     real cmp_offset_v[1:FLASH], cmp_sigma_v[1:FLASH];
 
     function automatic string stage_term(input int k);
@@ -41,6 +41,7 @@ module armet_model (
             5: return "offset_v";
             6: return "cmp_offset_v";
             7: return "cmp_sigma_v";
+            8: return "dac_error";
             default: return "cap_sigma";
         endcase
     endfunction
@@ -153,6 +154,7 @@ module armet_model (
             beta[i]         = value_of($sformatf("s%0d_beta", i));
             settle_s[i]     = value_of($sformatf("s%0d_settle_s", i));
             gain_other[i]   = value_of($sformatf("s%0d_gain_other", i));
+            dac_error[i]    = value_of($sformatf("s%0d_dac_error", i));
             offset_v[i]     = value_of($sformatf("s%0d_offset_v", i));
             cmp_offset_v[i] = value_of($sformatf("s%0d_cmp_offset_v", i));
             cmp_sigma_v[i]  = value_of($sformatf("s%0d_cmp_sigma_v", i));
@@ -284,7 +286,8 @@ module armet_model (
                     charge_dac += C_j * d_j;
                 end
             end
-            side_out[side] = polarity * (c_all * v_in / 2.0 - charge_dac * vref_v / 2.0) / c_f;
+            side_out[side] = polarity * (c_all * v_in / 2.0 - charge_dac * vref_v * (1.0 + dac_error[i]) / 2.0)
+                             / c_f;
         end
         vres = side_out[0] - side_out[1];
 

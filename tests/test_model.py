@@ -76,11 +76,12 @@ def reference_codes(p, v, sign=1.0):
 
     x = np.asarray(v, dtype=float)
     n1 = count(1, x)
-    x = (4 * x - (n1 - 3) * vref) * stage_gain(p, 1, sign) + sign * p["s1_offset_v"]
+    x = (4 * x - (n1 - 3) * vref * (1 + sign * p["s1_dac_error"])) * stage_gain(p, 1, sign) + sign * p["s1_offset_v"]
     code = 32 * n1
     for i, weight in ((2, 16), (3, 8), (4, 4)):
         n = count(i, x)
-        x = (2 * x - (n - 1) * vref) * stage_gain(p, i, sign) + sign * p[f"s{i}_offset_v"]
+        x = ((2 * x - (n - 1) * vref * (1 + sign * p[f"s{i}_dac_error"])) * stage_gain(p, i, sign)
+             + sign * p[f"s{i}_offset_v"])
         code = code + weight * n
     return code + count(5, x), closest
 
@@ -114,6 +115,8 @@ GAIN_CASES = {
     "s1_gain_other_up": {"s1_gain_other": 0.02},
     "s1_gain_other_down": {"s1_gain_other": -0.02},
     "s4_gain_other": {"s4_gain_other": -0.06},
+    "s1_dac_error": {"s1_dac_error": 0.01},
+    "s3_dac_error": {"s3_dac_error": -0.02},
     "s1_offset": {"s1_offset_v": 0.05},
     "s2_offset": {"s2_offset_v": -0.07},
     "s4_offset": {"s4_offset_v": 0.09},
