@@ -144,6 +144,14 @@ VALID. The transients run on KLU with a 0.25 ns step cap.
   after 4 periods; the record starts 12 periods after release, where VALID has risen, and every recorded
   sample must be VALID. sndr_db and sfdr_db come from armet/spectrum.py; power_mw is the mean power from VDD
   and the references over the record.
+- top_tt runs as a command (armet/top_cmd.py): the deck on transistors and, on a second thread, the
+  model's block runs at tt (below). The model, given tt's figures with no mismatch or noise (the transient
+  has neither), converts the input that S1 sampled (the differential input pins at P1E's fall, moved by one
+  aperture delay that is found on a 50 ps grid over +-2 ns as the one with the smallest RMS code
+  difference). Printed: model_sndr_db, model_gap_db (|model - transistors|), model_code_rms_lsb and
+  model_codes_differ (sample by sample), aperture_delay_ns, the model's SNDR over a +-0.5 LSB input offset
+  (the record's own resolution), and ideal_codes_differ and ideal_rms_lsb: the transistors' codes against
+  the ideal 8-bit quantiser of a four-parameter sine fitted to them (IEEE Std 1241).
 - top_wake: 10 periods in power-down with the clock running (the latches are set and the idle current is
   taken from the transient: i_pd_ua), then PD release with a DC input of +0.27 V (ideal code 171.2), so
   that a stage that is not yet working shows in the code. wake_ns is the later of DOUT within 1 LSB of its
@@ -184,3 +192,27 @@ a DFT of the sampled charge, folded to bin 47 (hd3_below_db).
 One comparator with the ladder's tap impedance. Twelve halvings of +-100 mV over single strobes from reset
 find the differential input at which the decision flips, at THP - THN = 0 (offset_mv) and 0.6 V
 (offset_outer_mv). The rows take 16 fixed-seed mismatch samples at tt and judge mean +- 3 sigma.
+
+## model
+
+A command bench (armet/model_bench.py) at each corner. It runs, with the corner's header and cells:
+ota1_loop, ota2_loop and ota3_loop (gain_db, gbw_mhz and beta of each OTA with its real load); mdac1_step
+and model/blocks/res_s2.sp and res_s3.sp, the same method for S2 (loaded by S3) and S3 (loaded by S4),
+whose residues are fitted to G vin - G (1 + dac_error) step D + offset; cmp_offset at the nominal corner
+and with 16 fixed-seed mismatch headers (the kit's own draws, MC_MM_SWITCH on) for the comparators'
+systematic offset and sigma at the centre and outer settings; noise (vn_in_uv at 85 C, an estimate);
+and the MIM half unit's sigma from the kit's matching coefficient (sw_mm_cmim) and the drawn size. The
+residue runs use KLU with a 0.25 ns step cap. gain_other is the measured gain over what finite gain and
+18 ns of linear settling explain. The model (model/armet_model.sv into rtl/armet_dec.sv, built by
+Verilator) then converts a 4096-sample sine of 2039 cycles at -0.5 dBFS on 32 seeds.
+
+| name | meaning |
+|---|---|
+| sndr_db, sfdr_db | the worst of the 32 seeds (the rows) |
+| sndr_mean_db, sndr_sigma_db, sfdr_mean_db, sfdr_sigma_db | the spread of the 32 seeds |
+| budget_sndr_db, budget_sfdr_db | armet/budget.py's one-sigma figures, for the spread beside them |
+| sN_gain_err, sN_dac_error, sN_offset_mv, sN_misfit_mv | the residue fit of S1-S3 |
+| cmp_sigma_mv, cmp_sigma_outer_mv, noise_in_uv | the comparator and noise figures the model takes |
+
+The parameter file goes to params_CORNER.txt in the run folder; `python3 -m armet.plot_model FILE PNG`
+sweeps the model's SNDR and SFDR over input frequency and amplitude from it.

@@ -250,3 +250,47 @@ WAKE_CYCLES has no margin left from power-up. After the ramp the code drifts dow
 1 us (tt: 176 at cycle 2 to 172 at cycle 22) and is still moving when the record ends; the wake from the PD
 steady state shows no such drift. The slow node is not found yet.
 
+
+## Model
+
+The model bench (armet/model_bench.py) runs ota1-3_loop, mdac1_step and the two residue decks of
+model/blocks, cmp_offset with 16 fixed-seed mismatch headers, and noise at the corner, then the Verilator
+model on 32 seeds. Figures below are from `signoff sim -j 3 --out build/signoff/model3 signoff/armet.toml
+model --corner tt,ss_cold,ff_hot` (extracted core, other blocks schematic).
+
+- **The block runs took longer than the long records.** mdac1_step on the extracted core took 18 min at tt
+  with the machine loaded, and noise 10 min; the model itself takes 2 s for 32 seeds. Fix: the residue
+  runs use KLU with a 0.25 ns step cap, and noise runs on a second thread. The residues of the fast runs
+  against the bench's 0.1 ns cap and sparse solver at tt: within 0.02 mV for S1 (nine samples, plain runs
+  of the composed decks side by side, 253 s against about 18 min), 8 uV for S2 and 4 uV for S3.
+- **S1's residue is not one straight line.** mdac1_step at tt: the samples at full scale (+-0.8 V, D = +-6)
+  sit within 0.05 LSB of the ideal line while those near the middle of each segment (D = +-4, +-6 with
+  |vin| = 0.3-0.5 V) are 0.14-0.22 LSB off, of opposite signs. A fit of gain and offset alone leaves that
+  as misfit. Cause: the DAC's steps come out 0.13-0.17 % short of the input path's (the reference droop and
+  the switches' charge), so the residue is G vin - G (1 + dac_error) Vref D / 8 + offset. Fix: the residue
+  fit takes the DAC's gain apart (s*_dac_error in the model), which leaves a misfit of 0.59 mV at S1's
+  output (0.02 LSB at the input) at tt and 1.9 mV at ff_hot.
+- **The model's codes at first lay 2.5 LSB RMS off the transistors'** (top_tt at tt, 91 of 100 codes
+  differing), alternating in sign from sample to sample with an envelope that vanishes where the sine's
+  slope does: a timing error. The input taken at P1E's fall is not the one S1 holds. The best agreement
+  is with the input 0.45 ns before that edge (the error is a constant delay of the sampling network, and
+  the crossing level of P1E from 0.9 to 1.3 V moved it by less than 0.1 ns). Fix: top_tt finds that one
+  delay on a 50 ps grid and prints it as aperture_delay_ns; with it 13 codes differ, by 1 LSB, RMS
+  0.36 LSB, and the SNDR gap is 0.49 dB (model 49.92 dB, transistors 49.43 dB). The record's own
+  resolution, the model's SNDR over a +-0.5 LSB input offset, is 49.0-49.9 dB. Run: the transistor part
+  of `signoff sim signoff/armet.toml top_tt --corner tt` with the model given tt's parameters from the
+  model bench above (armet/top_cmd.py's steps run by hand on that run's top.dat, since its block thread
+  had stopped on a false error match in a deck title, mended since).
+
+| corner | S1 gain err | S1 dac_error | cmp sigma, centre / outer | noise | SNDR worst / mean / sigma | SFDR worst / mean |
+|---|---|---|---|---|---|---|
+| tt | -0.42 % | -0.16 % | 14.3 / 22.5 mV | 334.8 uV | 47.48 / 48.71 / 0.35 dB | 62.44 / 65.50 dB |
+| ss_cold | -0.34 % | -0.15 % | 13.8 / 21.7 mV | 314.1 uV | 47.59 / 48.78 / 0.33 dB | 63.45 / 66.55 dB |
+| ff_hot | -0.76 % | -0.13 % | 14.5 / 23.1 mV | 360.1 uV | 47.33 / 48.57 / 0.37 dB | 60.39 / 62.66 dB |
+
+The budget's one-sigma figures are SFDR 67.9 dB and SNDR 49.3 dB; the model's mean SFDR lies 1.3-5.2 dB
+under the first, since the budget's a3 term counts capacitor mismatch and gain error alone while the model
+also holds the comparators' offsets (the flash's, with no redundancy behind it, cost about 1 dB of SNDR on
+the worst seeds) and the DAC's gain. noise runs at 85 C, the noise row's condition, at every corner, so
+the model's noise is pessimistic at tt and ss_cold. The model has no input-frequency term (the sampler's
+HD3 is 100 dB under the carrier in sampler_hd3), so its figures are flat with frequency.
