@@ -210,5 +210,10 @@ if ok > 0
 else
   echo "error: a clock edge was not found"
 end
+
+* waveforms for the datasheet's settling plot (armet/plot_residue.py)
+set wr_singlescale
+set wr_vecnames
+wrdata mdac1_step.dat v(s1p) v(s1n) v(vinp) v(vinn) v(p1e) v(p2e) v(p2)
 .endc
 .end

@@ -69,12 +69,14 @@ on signoff/pending.
 ![top_tt spectrum](doc/top_tt_spectrum.png)
 
 doc/top_tt_spectrum.png is drawn by armet/plot_spectrum.py from the codes of CI's top_tt run,
-doc/mdac1_layout.png by `make layout-png`, doc/gmid.png by `python3 -m armet.gmid --plot doc/gmid.png`.
+doc/mdac1_layout.png by `make layout-png`, doc/gmid.png by `python3 -m armet.gmid --plot doc/gmid.png`,
+and the datasheet's doc/top_wake_tt.png and doc/mdac1_step_tt.png by armet/plot_wake.py and
+armet/plot_residue.py from the runs that doc/datasheet.md names.
 Outside CI, each block's shortest bench was run at the specification's crossings and the wake-up from
 power-up at every corner (doc/design-notes.md, "Crossings" and "Wake-up from power-up"). Every design
-failure met on the way, with the run that showed it, is in doc/design-notes.md; the review table is
-doc/design_review.rst, the benches' methods doc/benches.md, the blocks' workings doc/circuits.md; the
-budget (armet/budget.py) prints its lines with `make budget`.
+failure met on the way, with the run that showed it, is in doc/design-notes.md; the datasheet is
+doc/datasheet.md, the review table doc/design_review.rst, the benches' methods doc/benches.md, the blocks'
+workings doc/circuits.md; the budget (armet/budget.py) prints its lines with `make budget`.
 
 ## Tools
 
@@ -104,7 +106,7 @@ speed). `signoff sim signoff/crossings/armet.toml BENCH --corner X` runs a bench
 | spice/ | one block a file: bias, ota1-3, bootsw, mdac1-3, cmp, ladder, clkgen, and the top cell armet |
 | benches/ | plain ngspice decks, one a bench; benches/lib holds the bench sources around the macro |
 | rtl/ | armet_dec.sv (correction, alignment, power-down) and its replay bench |
-| armet/ | Python: gm/ID tables, the budget, the spectrum measurement, the benches' post script |
+| armet/ | Python: gm/ID tables, the budget, the spectrum measurement, the benches' post script, the plots |
 | layout/ | gdstk scripts of the drawn cells (grid, bootsw, ota1, mdac1) and the layout picture's script |
 | signoff/ | armet.toml (cells, benches), mdac1.toml and ota1.toml (the drawn cells), the locked limits, pending; crossings/ (outside CI) |
 | tests/ | pytest; own inputs in tests/cases, planted faults in tests/faults |

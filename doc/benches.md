@@ -162,7 +162,8 @@ where P2E falls through the gate voltage at which a copy of S2's reset switch, w
 corner's VCMI, carries 1/100 of its on current. The error of each sample is the residue minus
 4 VIN - 0.4 D (D from the comparators' actual decisions), less the zero-input offset, divided by 4 and
 given in LSB (residue_err_lsb, the worst sample). kick_mv is S1's largest move from that instant until P2
-starts to fall.
+starts to fall. The deck also writes S1's outputs, the input and the phases to mdac1_step.dat, from which
+armet/plot_residue.py draws the datasheet's settling plot.
 
 ## clkgen_phases
 

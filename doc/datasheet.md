@@ -1,0 +1,264 @@
+# ARMET datasheet
+
+ARMET is an 8-bit, 20 MS/s pipelined analog-to-digital converter, a hard macro on SKY130 built from 1.8 V
+devices only, with a power-down pin. It digitises the receive-power and eye-monitor signals of an
+optical-link transceiver. A 2.5-bit first stage and three 1.5-bit stages (flip-around, bottom-plate-sampled
+MDACs on MIM capacitors) feed a 3-bit flash, and a correction block (rtl/armet_dec.sv) aligns the stages'
+decisions and adds them into an 8-bit code with a VALID flag. The converter runs from one 1.8 V supply,
+two references of 1.3 V and 0.5 V, a 20 uA bias current and a 20 MHz clock, and draws 2.4 mW at typical.
+
+## Pins
+
+The analog macro (spice/armet.sp) hands its 19 decision lines T1 to T5 to the correction logic
+(rtl/armet_dec.sv) inside ARMET, so they are not pins of the converter. CLK, PD, RST_N, DOUT and VALID are
+the logic's clk, pd, rst_n, dout and valid; CLK and PD also reach the analog macro.
+
+| pin | direction | level or range | function |
+|---|---|---|---|
+| VDD | supply | 1.71 to 1.89 V | supply of the analog macro and the logic |
+| VSS | ground | 0 V | |
+| VINP, VINN | analog input | 0.5 to 1.3 V each, common mode 0.9 V; full scale 1.6 Vpp differential | converter input. Each side tracks into 0.4 pF of sampling capacitance while CLK is high, beside six comparator inputs and about 30 fF of wiring |
+| VREFP | analog input | 1.3 V | top reference. It needs board decoupling (100 nF in every bench) and carries the ladder's 62.5 uA and the DACs' switched charge |
+| VREFN | analog input | 0.5 V | bottom reference, decoupled likewise |
+| IBIAS | current input | 20 uA into the pin, which sits at 0.75 to 0.83 V (DS10 to DS12) | master bias current of the OTAs and VCMI |
+| VCM | analog output | 0.9 V, midway between VREFP and VREFN, 4 kohm source | common-mode reference for the input driver. Each microampere drawn moves it by 4 mV, and in power-down it rises to VREFP |
+| CLK | input | CMOS at VDD, 20 MHz, 50 % duty | sample clock |
+| PD | input | CMOS at VDD, high for power-down | cuts the bias, opens the ladder and stops the phases and the logic's clock, asynchronously |
+| RST_N | input | CMOS at VDD, low for reset | resets the logic (DOUT to 0, VALID low); its release starts the same wake count as a PD release |
+| DOUT[7:0] | output | CMOS at VDD | straight binary code, 128 at zero input |
+| VALID | output | CMOS at VDD | high while DOUT carries a sample that is good for any input |
+
+Every figure below was taken with the benches' sources of doc/benches.md: the input through 50 ohm per
+side, CLK with 0.5 ns edges through 50 ohm, PD through 1 kohm with 1 ns edges, IBIAS from an ideal source
+with 10 Mohm and 2 pF, and the references through 10 ohm, the board's 100 nF and the package.
+
+## Operating conditions and transfer function
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.71 | 1.8 | 1.89 | V |
+| temperature | -40 | 27 | 85 | C |
+| sample rate (CLK) | | 20 | | MS/s |
+
+ARMET was designed and simulated at 20 MS/s only. For a differential input Vd = VINP - VINN between
+-0.8 and +0.8 V the ideal code is the integer part of 128 + Vd / 6.25 mV, clipped to 0 and 255
+(1 LSB = 6.25 mV). The stages' thermometer words give DOUT = 32 n1 + 16 n2 + 8 n3 + 4 n4 + n5, where n is
+the number of ones in each stage's word. Because of the stages' redundancy, a comparator may be off by up
+to 100 mV in stage 1 and 200 mV in stages 2 to 4 without an error in the code. The flash has no redundancy
+behind it and tolerates 100 mV, half its 200 mV step.
+
+## Timing
+
+The first stage tracks the input while CLK is high and samples it on CLK's falling edge, when the early
+phase P1E opens the switch on the sampling capacitors' top plates. Stages 1 and 3 sample
+while CLK is high and amplify while it is low, stages 2 and 4 the reverse, and the flash compares at the
+end of CLK high. The logic captures each stage's decisions on the clock edge that follows it:
+
+| decision lines | captured on | sample k arrives at the adder on |
+|---|---|---|
+| T1 (stage 1) | CLK rising | rising edge k + 1 |
+| T2 (stage 2) | CLK falling | falling edge k + 1, retimed to rising edge k + 2 |
+| T3 (stage 3) | CLK rising | rising edge k + 2 |
+| T4 (stage 4) | CLK falling | falling edge k + 2, retimed to rising edge k + 3 |
+| T5 (flash) | CLK rising | rising edge k + 3 |
+
+Sample k is the input at the falling edge of period k, the period that starts with rising edge k. DOUT
+carries sample k from rising edge k + 4 on, so the latency is 3.5 clock periods (175 ns) from the sampling
+edge. DOUT and VALID change only after CLK's rising edges, apart from VALID's fall on PD. A receiver
+clocked by CLK can take them on the falling edge, half a period later. The logic's clock-to-output delay,
+which that half period must cover, will come from its flow, which is not run yet.
+
+**Power-down entry.** PD acts at once, in either half of the clock period. The clock generator holds every
+phase low from its first gate, the bias, OTAs and ladder turn off, and every comparator strobe is held
+high. The logic's power-down flag is set asynchronously, so VALID falls at once; its clock gate stops the
+logic's clock before the next rising edge, so no word of a phase that PD cut short is captured. DOUT keeps
+its last code. CLK may keep running in power-down, and the power-down current below was measured so. The
+logic's own bench, which is to cover PD at several clock phases, is not built yet.
+
+**Release and wake count.** After PD falls, the flag is released through a two-flop synchroniser on CLK's
+rising edges, and a wake count of WAKE_CYCLES = 10 rising edges follows before samples are marked good.
+VALID rises on rising edge WAKE_CYCLES + 6 = 16 after the release, with the sample of cycle
+WAKE_CYCLES + 2 = 12 (cycle 1 starts at the first rising edge after the release). That is 15 to 16 clock
+periods after PD falls, 750 to 800 ns at 20 MHz, depending on where in the period the release falls
+(799.75 ns in top_wake, whose release falls just after a rising edge).
+WAKE_CYCLES is set by a full-scale sine, which is within 1 LSB of its fit from cycle 11. A DC input
+settles earlier (DOUT within 1 LSB 550 ns after release at tt), but VALID does not rise before edge 16.
+The wake count needs a running clock. Releasing RST_N starts the same sequence.
+
+## Operation
+
+In normal use VDD, the references, IBIAS and CLK are applied, and PD and RST_N are released. ARMET then
+samples the input on every falling edge of CLK and delivers one code per period, marked by VALID, 3.5
+periods later. The first stage's comparators decide on the input directly while its MDAC samples it. Its
+residue, four times the input less the DAC's reference steps, is resolved by the later stages during the
+following half periods, and the logic adds the five words once all of them are in.
+
+In power-down the analog macro draws less than 0.4 uA from VDD, and the references only leakage, as the
+ladder is open. On release the bias, the ladder and the OTAs' common-mode loops restart from their
+discharged state. Each OTA boosts its common-mode refresh for the first 400 to 500 ns after release, and a
+DC input is within 1 LSB of its final code after 500 to 550 ns, well before VALID rises.
+
+Wake-up from a supply ramp, with PD held low and the logic in reset until VDD is up, takes the same
+sequence: VALID rose 760 ns after VDD reached 99 % at every corner (top_wake_pu, extracted, outside CI).
+After a ramp, however, the code drifted down by 3 to 5 LSB over about 1 us and was still moving when the
+record ended. The node responsible is not found yet, and a PD release shows no such drift
+(doc/design-notes.md, "Wake-up from power-up").
+
+## Characteristics
+
+Each figure is given over the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and
+capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). Typical is tt, and min and max
+are the lowest and highest of the three, with the corner in brackets. "Extracted" means that the bench holds
+the drawn stage-1 core (mdac1 with ota1 and its bootstrap generators) as its C-only extraction and the other
+blocks as schematics with estimated wire loads. "Schematic" means that no drawn cell is in the bench. The
+run column names the bench and either CI, the run on a clean clone of 2026-12-21 that the README's tables
+come from (folders build/signoff/CONFIG/spec/BENCH/CORNER), or one of the runs DS1 to DS12 listed at the
+end of this page.
+
+### Converter dynamics from the model: not yet in
+
+**The real-number model is not built yet. The figures of this table and the plot that belongs here
+(SNDR, SFDR and ENOB against input frequency and against amplitude, at each corner) will come from its
+runs. Nothing in this subsection is an estimate, and every cell stays empty until the model's runs
+exist.**
+
+| figure | condition | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| SNDR | 4096 samples, M = 2039 (9.956 MHz), -0.5 dBFS, worst of 32 fixed-seed mismatch draws | not yet in | not yet in | not yet in | dB | model | |
+| SFDR | same | not yet in | not yet in | not yet in | dB | model | |
+| ENOB | same | not yet in | not yet in | not yet in | bit | model | |
+| SNDR, SFDR, ENOB | against input frequency, -0.5 dBFS | not yet in | not yet in | not yet in | | model | |
+| SNDR, SFDR, ENOB | against amplitude, 9.956 MHz | not yet in | not yet in | not yet in | | model | |
+| spread of SNDR and SFDR | 32 fixed seeds, compared with the budget | not yet in | not yet in | not yet in | dB | model | |
+| model against transistors | SNDR on top_tt's 100-sample sine at tt | | not yet in | | dB | model | |
+
+*Plot slot: SNDR, SFDR and ENOB against input frequency and amplitude (model). Not yet in.*
+
+### Converter dynamics on transistors
+
+| figure | condition | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| SNDR | 100 samples, M = 49 (9.8 MHz), -0.5 dBFS | | 49.43 | | dB | extracted | top_tt, CI (tt only) |
+| SFDR | same | | 57.4 | | dB | extracted | top_tt, CI |
+| ENOB | same, (SNDR - 1.76) / 6.02 | | 7.92 | | bit | extracted | top_tt, CI |
+| SNDR | 32 samples, M = 15 (9.375 MHz), -0.5 dBFS | 49.91 (ss_cold) | 49.98 | 49.99 (ff_hot) | dB | extracted | top_sine, CI and DS7 to DS9 |
+| SFDR | same | 56.0 (ff_hot) | 56.4 | 56.7 (ss_cold) | dB | extracted | top_sine, CI and DS7 to DS9 |
+| ENOB | same | 8.00 (ss_cold) | 8.01 | 8.01 (ff_hot) | bit | extracted | top_sine, CI and DS7 to DS9 |
+
+These records are short. They show that the whole converter works on transistors at every corner, but
+they do not resolve its accuracy: an ideal 8-bit quantiser on top_tt's sine gives 48.5 to 50.4 dB as its
+offset moves over +-0.5 LSB, so a record of 32 or 100 samples can read above the ideal converter's 49.4 dB
+at -0.5 dBFS, as top_sine's ENOB of 8.0 does. The resolved figures are the model's. Every sample of both
+records is VALID.
+
+![top_tt spectrum](top_tt_spectrum.png)
+
+top_tt's record from CI's run at tt (extracted), drawn by armet/plot_spectrum.py from that run's codes.txt.
+
+### Power
+
+| figure | condition | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| active power, VDD and references | 20 MS/s, 100-sample sine | | 2.40 | | mW | extracted | top_tt, CI (tt only) |
+| active power, VDD and references | 20 MS/s, 32-sample sine | 2.22 (ss_cold) | 2.40 | 2.60 (ff_hot) | mW | extracted | top_sine, DS7 to DS9 |
+| VDD current in power-down | clock running, bench bias current excluded, analog macro alone | 0.0141 (ss_cold) | 0.0204 | 0.338 (ff_hot) | uA | extracted | top_wake, DS1 to DS3 (ff_hot also CI) |
+
+Active power is the mean over the record from VDD and both reference pins. The power-down current is the
+mean over the last six periods before release. Over the same window the reference pins drew about 10 pA
+each at tt and ss_cold and at most 0.3 nA at ff_hot (read from top.dat of DS1 to DS3). The logic's own
+power-down current (its synchroniser, clock gate and clock input keep toggling) is not in the figure yet,
+because it needs the logic's netlist from the flow. About 0.7 uA of the 10 uA limit is set aside for it.
+
+### Wake-up
+
+| figure | condition | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| wake-up: PD release to DOUT within 1 LSB of settled and VALID | DC input +0.27 V, from the PD steady state | 799.75 | 799.75 | 799.75 | ns | extracted | top_wake, CI and DS1 to DS3 |
+| PD release to DOUT within 1 LSB of settled | same | 499.8 (ff_hot) | 549.8 | 549.8 (tt, ss_cold) | ns | extracted | top_wake, CI and DS1 to DS3 |
+| first cycle within 1 LSB | same | 6 (ff_hot) | 7 | 7 (tt, ss_cold) | cycle | extracted | top_wake, DS1 to DS3 |
+| VALID samples more than 1 LSB off | same | 0 | 0 | 0 | | extracted | top_wake, CI and DS1 to DS3 |
+
+VALID sets the wake-up figure at every corner, and the 500 ns stretch goal is missed.
+
+![wake-up at tt](top_wake_tt.png)
+
+DOUT and VALID after each rising edge of CLK from PD release, in top_wake at tt (DS1, extracted), drawn by
+armet/plot_wake.py from the run's top.dat and the codes.txt that armet/post_top.py wrote. DOUT reads 0 at
+first because the bench starts in power-down from reset, and it carries the stages' first words from the
+fourth edge on.
+
+### Noise, residue error and offsets
+
+| figure | condition | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| input-referred thermal noise | 85 C at each corner's process and supply, an estimate from .noise and kT/C | 314.1 (ss_cold) | 334.8 | 360.1 (ff_hot) | uVrms | extracted | noise, CI |
+| stage-1 residue error at the end of amplify, input-referred | steps between -0.8 and +0.8 V, offset removed, nominal devices, worst sample | 0.196 (ss_cold) | 0.221 | 0.270 (ff_hot) | LSB | extracted | mdac1_step (mdac1.toml), CI and DS4 to DS6 |
+| stage-1 residue error, same | worst of 8 mismatch samples at tt | | 0.267 | | LSB | extracted | mdac1_step (armet.toml), CI |
+| stage-1 offset, input-referred | zero input, nominal devices | 0.051 (ss_cold) | 0.062 | 0.062 (tt) | mV | extracted | mdac1_step (mdac1.toml), DS4 to DS6 |
+| converter code error at +0.27 V | settled code 171 against the ideal 171.2, nominal devices | 0.2 | 0.2 | 0.2 | LSB | extracted | top_wake, CI and DS1 to DS3 |
+| comparator offset, centre tap setting | mean - 3 sigma to mean + 3 sigma, 16 mismatch samples at tt | -41.5 | | +44.1 | mV | schematic | cmp_offset, CI |
+| comparator offset, outer tap setting (THP - THN = 0.6 V) | same | -69.9 | | +64.9 | mV | schematic | cmp_offset, CI |
+
+The design has no trim, so every offset is untrimmed. The noise is far under the quantisation noise of an
+8-bit converter with this full scale (1.80 mVrms), and the benches' sources are noiseless, so it is the
+converter's own. The converter's offset was measured with nominal devices only: the settled code of
+top_wake's DC input lies within the code's own resolution of its ideal value at every corner. Its spread
+over mismatch is a figure of the model. A comparator's offset does not reach the code while it stays within
+the tolerances given under the transfer function. Of the flash's 100 mV the budget leaves 59 mV to offset,
+and the outer tap setting exceeds it (an unmet row in signoff/pending, with the attempts in
+doc/design-notes.md).
+
+![stage-1 residue settling at tt](mdac1_step_tt.png)
+
+Stage 1's differential output through a sampling phase (grey) and the amplify phase that follows, for
+mdac1_step's step from -0.8 V to +0.8 V, with its error against the ideal residue referred to the input and
+the 0.5 LSB limit. The red line is the read instant, when stage 2's top-plate switch opens; after it, stage
+2's comparators kick and the phase ends. From mdac1_step at tt on the drawn core (DS4, extracted), drawn by
+armet/plot_residue.py from the run's mdac1_step.dat and run.log.
+
+### Area
+
+| part | area | unit | how |
+|---|---|---|---|
+| stage-1 core mdac1 (ota1, four bootstrap generators, switches, DAC gating, MIM array) | 24,279 | um2 | drawn, 199.3 x 121.8 um (signoff's DRC of mdac1.toml) |
+| of which ota1 | 7,127 | um2 | drawn, 63.7 x 111.9 um (ota1.toml) |
+| stages 2 to 4 (mdac2, two mdac3) | 34,000 to 47,000 | um2 | estimated from the drawn core, see below |
+| 19 comparators, clock generator, bias | 35,000 to 70,000 | um2 | estimated from the drawn core, see below |
+| ladder with its decoupling and snubber | 55,000 | um2 | estimated: the netlist's 54,219 um2 of MIM capacitors, 51,200 um2 of them the VREFP-VREFN decoupling and its snubber |
+| correction logic | 4,000 | um2 | estimated: 44 flip-flops at 25 um2, a clock gate and as much again in adders, at 60 % utilisation |
+| ARMET | 0.15 to 0.20 | mm2 | the sum, before the wiring between blocks |
+
+Only the stage-1 core is drawn. The other analog blocks are estimated at the drawn core's own density: its
+24,279 um2 hold 267 transistors with 749 um of total gate width, that is 91 um2 per transistor or 32 um2 per
+micrometre of gate width. Stages 2 to 4 hold 513 transistors with 1,040 um of gate width, and the
+comparators, clock generator and bias 774 transistors with 1,081 um; the two densities give the low and high
+ends of each range. The comparators' and the clock drivers' devices are small, so their real area is likely
+nearer the low end. The estimate places the decoupling capacitors beside the other blocks, not over them.
+
+## Runs
+
+CI's run made every figure marked CI. The runs DS1 to DS12 were made for this page on the commit that adds
+it, one bench at one corner at a time on one core, after `make layout`, each with `signoff sim CONFIG BENCH --corner CORNER`.
+signoff empties a bench's folder build/signoff/CONFIG.sim.BENCH/spec/BENCH/CORNER on its next run, so each
+run's folder was copied to build/datasheet/CONFIG.BENCH/CORNER, where the plot scripts read it. Every figure
+that CI also made came out the same to its printed digits.
+
+| run | configuration, bench, corner | figures | time |
+|---|---|---|---|
+| DS1 | armet, top_wake, tt | i_pd_ua 0.0204, wake_ns 799.75, first_good_cycle 7, valid_bad 0, code_err_lsb 0.2, DOUT within 1 LSB 549.8 ns after release | 9.0 min |
+| DS2 | armet, top_wake, ss_cold | i_pd_ua 0.0141, wake_ns 799.75, first_good_cycle 7, valid_bad 0, code_err_lsb 0.2, DOUT within 1 LSB 549.8 ns after release | 10.6 min |
+| DS3 | armet, top_wake, ff_hot | i_pd_ua 0.338, wake_ns 799.75, first_good_cycle 6, valid_bad 0, code_err_lsb 0.2, DOUT within 1 LSB 499.8 ns after release | 8.7 min |
+| DS4 | mdac1, mdac1_step, tt | residue_err_lsb 0.2214, offset_mv 0.0625, kick_mv 7.99 | 10.6 min |
+| DS5 | mdac1, mdac1_step, ss_cold | residue_err_lsb 0.1964, offset_mv 0.0515, kick_mv 9.34 | 6.6 min |
+| DS6 | mdac1, mdac1_step, ff_hot | residue_err_lsb 0.2695, offset_mv 0.0527, kick_mv 11.44 | 7.9 min |
+| DS7 | armet, top_sine, tt | sndr_db 49.978, sfdr_db 56.425, power_mw 2.402, ENOB 8.01 | 17.2 min |
+| DS8 | armet, top_sine, ss_cold | sndr_db 49.905, sfdr_db 56.745, power_mw 2.216, ENOB 8.00 | 15.5 min |
+| DS9 | armet, top_sine, ff_hot | sndr_db 49.989, sfdr_db 55.998, power_mw 2.605, ENOB 8.01 | 16.1 min |
+| DS10 | armet, bias_start, tt | ibias_v 0.791, vcmi_v 0.459, t_start_ns 141.0 (schematic) | 3 s |
+| DS11 | armet, bias_start, ss_cold | ibias_v 0.834, vcmi_v 0.229, t_start_ns 143.6 (schematic) | 2 s |
+| DS12 | armet, bias_start, ff_hot | ibias_v 0.754, vcmi_v 0.691, t_start_ns 136.1 (schematic) | 3 s |
+
+The plots are redrawn from those folders with
+
+    python3 -m armet.plot_wake build/datasheet/armet.top_wake/tt doc/top_wake_tt.png
+    python3 -m armet.plot_residue build/datasheet/mdac1.mdac1_step/tt doc/mdac1_step_tt.png
