@@ -10,7 +10,8 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all build gmid budget rtl layout layout-png top test pytest signoff pending clean
+.PHONY: all build gmid budget rtl layout layout-png top test pytest signoff pending clean \
+	dec-bench dec-reset dec-flow
 
 all: build
 
@@ -31,6 +32,34 @@ build/rtl/replay.vvp: rtl/armet_dec.sv rtl/tb/armet_dec_replay.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=#0 -o $@ $(HD)/primitives.v $(HD)/sky130_fd_sc_hd.v \
 	  rtl/armet_dec.sv rtl/tb/armet_dec_replay.sv 2> build/rtl/iverilog.log || { cat build/rtl/iverilog.log; exit 1; }
+
+# the logic's bench around the model (one run for each parameter file), its reset test on the RTL and on
+# the flow's synthesised netlist, and its flow; each prints its figure, and a run that can't finish fails
+MODEL ?= $(or $(ARMET_MODEL),model/armet_model.sv)
+DEC_DIR = $(or $(SIGNOFF_DIR),build/dec)
+DEC_PARAMS := $(sort $(wildcard tests/cases/dec_*.params))
+KIT_SIM = iverilog -g2012 -DFUNCTIONAL $(HD)/primitives.v $(HD)/sky130_fd_sc_hd.v
+
+dec-bench:
+	@mkdir -p $(DEC_DIR)
+	@test -f $(MODEL) || { echo "dec-bench: no model at $(MODEL)" >&2; exit 1; }
+	@test -n "$(DEC_PARAMS)" || { echo "dec-bench: no tests/cases/dec_*.params" >&2; exit 1; }
+	@$(KIT_SIM) -DUNIT_DELAY=#0 -s armet_dec_tb -o $(DEC_DIR)/dec_bench.vvp rtl/armet_dec.sv $(MODEL) \
+	  rtl/tb/armet_dec_tb.sv 2> $(DEC_DIR)/dec_bench_iverilog.log || { cat $(DEC_DIR)/dec_bench_iverilog.log; exit 1; }
+	@total=0; for p in $(DEC_PARAMS); do \
+	  log=$(DEC_DIR)/dec_bench_$$(basename $$p .params).log; \
+	  vvp -n $(DEC_DIR)/dec_bench.vvp +params=$$p +seed=1 > $$log 2>&1 || { cat $$log; echo "dec-bench: $$p did not finish" >&2; exit 1; }; \
+	  n=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log); \
+	  test $$(grep -c '^failures = ' $$log) -eq 1 && test -n "$$n" || { cat $$log; echo "dec-bench: no failure count in $$log" >&2; exit 1; }; \
+	  grep -E '^(FAIL|dec_bench:)' $$log | sed "s|^|$$(basename $$p .params): |"; \
+	  total=$$((total + n)); done; \
+	echo "failures = $$total"
+
+dec-reset:
+	$(PY) flow/reset_test.py --out $(DEC_DIR)
+
+dec-flow:
+	$(PY) flow/run.py
 
 # the drawn cells (GDS under build/layout, never committed)
 layout: build/layout/.done

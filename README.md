@@ -93,7 +93,9 @@ Run the first one first on a fresh machine: it installs what the second needs. `
 pytest, `signoff run` on every configuration in signoff/, then the pending list) is the test command that
 CI runs through .ci/run; armet.toml runs on all cores but two, and the drawn cells' configurations beside
 it on those two. Other targets: `make gmid` (gm/ID tables in build/gmid), `make budget`, `make rtl`,
-`make layout` (the drawn cells in build/layout), `make pytest`. The whole CI run took 40 minutes on this
+`make layout` (the drawn cells in build/layout), `make pytest`, and for the logic `make dec-bench` (the bench
+around the model; ARMET_MODEL=FILE names another model file), `make dec-reset` and `make dec-flow` (about 4
+minutes on 2 cores; `python3 flow/run.py --update` also rewrites spice/armet_dec.sp from the routed netlist). The whole CI run took 40 minutes on this
 machine's 8 cores, top_tt's 6 us transient being the longest path (doc/design-notes.md, simulation
 speed). `signoff sim signoff/crossings/armet.toml BENCH --corner X` runs a bench at the crossings.
 
@@ -101,9 +103,10 @@ speed). `signoff sim signoff/crossings/armet.toml BENCH --corner X` runs a bench
 
 | folder | what |
 |---|---|
-| spice/ | one block a file: bias, ota1-3, bootsw, mdac1-3, cmp, ladder, clkgen, and the top cell armet |
+| spice/ | one block a file: bias, ota1-3, bootsw, mdac1-3, cmp, ladder, clkgen, the top cell armet, and armet_dec (the routed logic as kit cells, generated) |
 | benches/ | plain ngspice decks, one a bench; benches/lib holds the bench sources around the macro |
-| rtl/ | armet_dec.sv (correction, alignment, power-down) and its replay bench |
+| rtl/ | armet_dec.sv (correction, alignment, power-down), its replay bench, its self-checking bench around the model and its reset test |
+| flow/ | the logic through ORFS (sky130hd): configuration, SDC, run script with its own slow and fast timing, reset test runner, SPICE view writer |
 | armet/ | Python: gm/ID tables, the budget, the spectrum measurement, the benches' post script |
 | layout/ | gdstk scripts of the drawn cells (grid, bootsw, ota1, mdac1) and the layout picture's script |
 | signoff/ | armet.toml (cells, benches), mdac1.toml and ota1.toml (the drawn cells), the locked limits, pending; crossings/ (outside CI) |
