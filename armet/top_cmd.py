@@ -1,5 +1,6 @@
-"""top_tt as a command: the whole converter on transistors at signoff's corner, then the model given the
-same corner's block runs, on the same 100 input samples."""
+"""top_tt and top_wake as commands. top_tt: the whole converter on transistors at signoff's corner, then
+the model given the same corner's block runs, on the same 100 input samples. top_wake: the wake-up deck,
+with the routed logic's power-down current (benches/dec_pd.sp) added to the analog macro's."""
 import os
 import subprocess
 import sys
@@ -13,15 +14,15 @@ from armet import blocks, model, model_params, post_top, sinefit, spectrum
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def transistor_run(work: Path) -> None:
+def transistor_run(bench: str, work: Path) -> None:
     header, netlist = blocks.signoff_env()
-    text = blocks.compose(ROOT / "benches" / "top_tt.sp", header, netlist)
-    (work / "top_tt.sp").write_text(text)
-    with open(work / "top_tt.log", "w") as log:
-        proc = subprocess.run(["ngspice", "-b", "top_tt.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+    text = blocks.compose(ROOT / "benches" / f"{bench}.sp", header, netlist)
+    (work / f"{bench}.sp").write_text(text)
+    with open(work / f"{bench}.log", "w") as log:
+        proc = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
                               timeout=150 * 60)
     if proc.returncode != 0:
-        raise blocks.BlockError(f"top_tt: ngspice exited {proc.returncode} (log {work / 'top_tt.log'})")
+        raise blocks.BlockError(f"{bench}: ngspice exited {proc.returncode} (log {work / f'{bench}.log'})")
 
 
 def sampled_inputs(rec: dict, vdd: float, n: int, delay_s: float = 0.0) -> np.ndarray:
@@ -56,12 +57,38 @@ def aligned(params: dict, rec: dict, vdd: float, codes: np.ndarray, work: Path) 
     return best[1], best[2]
 
 
-def main() -> int:
+def logic_pd_current(work: Path) -> float:
+    header, netlist = blocks.signoff_env()
+    figures, _ = blocks.run_deck(blocks.compose(ROOT / "benches" / "dec_pd.sp", header, netlist),
+                                 work / "dec_pd", "dec_pd", 3600)
+    return blocks.need(figures, "i_pd_dec_ua", "dec_pd.sp")
+
+
+def wake(work: Path, vdd: float) -> int:
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        spice = pool.submit(transistor_run, "top_wake", work)
+        logic = pool.submit(logic_pd_current, work)
+        spice.result()
+        i_logic = logic.result()
+    figs, note = post_top.wake_figures(post_top.read_wrdata(work / "top.dat"), vdd, work)
+    for name, v in figs:
+        if name == "i_pd_ua":
+            print(f"i_pd_analog_ua = {v:.6g}")
+            print(f"i_pd_dec_ua = {i_logic:.6g}")
+            v += i_logic
+        print(f"{name} = {v:.6g}")
+    print(note + "; i_pd_ua is the analog macro's VDD current plus the routed logic's (benches/dec_pd.sp)")
+    return 0
+
+
+def main(bench: str) -> int:
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
+    if bench == "top_wake":
+        return wake(work, vdd)
     n, m = post_top.RECORDS["top_tt"]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        spice = pool.submit(transistor_run, work)
+        spice = pool.submit(transistor_run, "top_tt", work)
         blockrun = pool.submit(model_params.from_blocks, work / "blocks")
         spice.result()
         params, _ = blockrun.result()
@@ -98,8 +125,11 @@ def main() -> int:
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("top_tt", "top_wake"):
+        print("usage: python3 -m armet.top_cmd top_tt|top_wake", file=sys.stderr)
+        sys.exit(2)
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1]))
     except (blocks.BlockError, post_top.PostError, spectrum.RecordError, model.ModelError,
             sinefit.SineFitError) as e:
         print(f"top_tt: {e}", file=sys.stderr)
