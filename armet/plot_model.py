@@ -50,9 +50,6 @@ def plot(data: dict, title: str, path: Path) -> None:
     axes[0].axhline(43, color="k", lw=0.8, ls=":")
     axes[1].axhline(43, color="k", lw=0.8, ls=":")
     axes[0].legend(fontsize=7, loc="lower left")
-    # ENOB on the right-hand axis of the frequency plot
-    enob = axes[0].secondary_yaxis("right", functions=(lambda d: (d - 1.76) / 6.02, lambda b: b * 6.02 + 1.76))
-    enob.set_ylabel("ENOB (bits)")
     fig.suptitle(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(path)

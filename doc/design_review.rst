@@ -99,13 +99,17 @@ Severity: *serious* breaks a row of the specification or the function at some co
      - on entry to PD the logic marked broken samples valid
      - serious
      - PD clears every sample's tag at once and stops the logic's clock through the kit's clock-gate cell
-     - replay tests only; the logic's bench with PD at several clock phases is open (dec_bench in
-       signoff/pending)
+     - dec_bench (rtl/tb/armet_dec_tb.sv around the model): PD entry and release 1 ns from each edge and in
+       mid-phase, short PD pulses and PD during the wake count, with the model's phases stopping at once; no
+       broken sample is marked VALID (failures 0); the planted fault dec_s4_early is caught by it
    * - C5
      - the power-down row leaves out the logic, which shares the 10 uA limit
      - serious
-     - the logic's power-down current from the flow's netlist is to be added to i_pd_ua
-     - open (pd_current_dec in signoff/pending); the analog macro alone draws 0.34 uA at ff_hot (top_wake)
+     - the flow's routed netlist as kit cells (spice/armet_dec.sp) in power-down with CLK running
+       (benches/dec_pd.sp) runs beside top_wake, and its VDD current is added to i_pd_ua; the flow's clock
+       tree is built on the gated clock alone, since a tree on CLK kept 11.1 uA switching in power-down
+     - top_wake at every corner (pd_current): the logic draws 0.97 uA at ff, 85 C, 1.89 V, the analog
+       macro 0.34 uA
 
 .. list-table:: Review of the first cut
    :header-rows: 1
@@ -148,10 +152,11 @@ Severity: *serious* breaks a row of the specification or the function at some co
    * - D5
      - the 100-sample record cannot resolve 2 dB by itself
      - serious
-     - recorded here; the model takes stage offsets and gains from the block runs and compares codes sample by
-       sample (the model's part of the specification, still open)
-     - an ideal 8-bit quantiser of top_tt's sine (phase 0) gives 48.5 to 50.4 dB as its offset moves over
-       +-0.5 LSB (armet/spectrum.py); model rows in signoff/pending
+     - the model takes each stage's gain, DAC gain and offset from residue runs at the corner; top_tt
+       compares the model's codes with the transistors' sample by sample and prints the model's SNDR over a
+       +-0.5 LSB input offset
+     - top_tt tt (model_agreement, own row model_codes): SNDR gap 0.49 dB, RMS code difference 0.36 LSB,
+       13 of 100 codes differ by 1 LSB; the model's SNDR on that record spans 49.0-49.9 dB over +-0.5 LSB
    * - E1
      - noise read the nulling resistor's noise by its schematic name, which extraction renumbers
      - serious

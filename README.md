@@ -26,8 +26,11 @@ SPICE netlists with estimated wire loads.
 
 ## Results
 
-Every figure below is from CI's run on a clean clone (`bash .ci/run` with ../shared beside it and an empty
-HOME, 2026-12-21; folders build/signoff/CONFIG/spec/BENCH/CORNER), worst over the three
+Every transistor figure below is from CI's run on a clean clone (`bash .ci/run` with ../shared beside it
+and an empty HOME, 2026-12-21; folders build/signoff/CONFIG/spec/BENCH/CORNER). The model's and the logic's
+figures are from the runs named: M1 `signoff sim -j 3 --out build/signoff/model3 signoff/armet.toml model
+--corner tt,ss_cold,ff_hot`, T1 `signoff sim signoff/armet.toml top_tt --corner tt`, L1 `signoff sim
+signoff/armet.toml dec_flow dec_bench dec_reset`. Figures are worst over the three
 locked corners (tt; ss_cold = ss, 1.71 V, -40 C; ff_hot = ff, 1.89 V, 85 C). "Extracted" means that the
 bench holds the drawn core or OTA as extracted, with the other blocks from their schematics.
 
@@ -46,8 +49,12 @@ bench holds the drawn core or OTA as extracted, with the other blocks from their
 | ota2_pm / ota2_cm_pm | >= 60 / >= 45 deg | 77.6 / 65.3 deg at ff_hot | ota2_loop, armet | schematic |
 | ota3_pm / ota3_cm_pm | >= 60 / >= 45 deg | 76.1 / 65.9 deg at ff_hot | ota3_loop, armet | schematic |
 | bias_startup | <= 1000 ns | 143.6 ns at ss_cold | bias_start, armet | schematic |
-| sndr, sfdr, sndr_stretch, model_agreement | | pending: the model is not built | - | model |
-| dec_bench, dec_reset, dec_route, dec_setup, dec_hold | | pending: the logic's bench, reset test and flow are not built | - | logic |
+| sndr: 4096-sample sine at 9.956 MHz, -0.5 dBFS, worst of 32 seeds | >= 43 dB (stretch 46) | 47.33 dB at ff_hot (47.48 tt, 47.59 ss_cold) | model, armet (run M1) | model |
+| sfdr: same | >= 50 dB | 60.39 dB at ff_hot (62.44 tt, 63.45 ss_cold) | model, armet (run M1) | model |
+| model_agreement: SNDR gap on top_tt's record, tt | <= 2 dB | 0.49 dB (model 49.92 dB) | top_tt, armet (run T1) | model and extracted |
+| dec_bench: failed checks of the logic's bench around the model | 0 | 0 | dec_bench, armet (run L1) | logic |
+| dec_reset: unknown outputs after reset | 0 | 0 | dec_reset, armet (run L1) | logic |
+| dec_route / dec_setup / dec_hold: routed logic, slow and fast, 5 % derate | 0, >= 0, >= 0 ns | 0 violations, 15.58 ns, 0.20 ns | dec_flow, armet (run L1) | logic |
 
 The project's own rows, from the same run:
 
@@ -60,6 +67,8 @@ The project's own rows, from the same run:
 | poly_noise (E1) | 0.9 to 1.1 | 1.00 at every corner | poly_noise |
 | cmp_offset, centre taps, 3 sigma of 16 samples | +-59 mV | -41.5 to +44.1 mV | cmp_offset |
 | cmp_offset_outer, outer taps | +-59 mV | -69.9 to +64.9 mV: unmet, in signoff/pending | cmp_offset |
+| model_codes (D5): RMS code difference, model against transistors, top_tt's record | <= 0.5 LSB | 0.36 LSB, 13 of 100 codes differ by 1 (run T1) | top_tt |
+| dec_electrical, dec_reset_routed: routed logic's slew, capacitance and fanout; reset test on the routed netlist | 0, 0 | 0, 0 (run L1) | dec_flow |
 
 The drawn cells' own configurations: signoff/mdac1.toml and signoff/ota1.toml both end SIGNOFF PASS (DRC,
 LVS, extraction and their locked rows; mdac1's planted layout fault is caught by LVS). Areas: mdac1

@@ -65,15 +65,18 @@ end of CLK high. The logic captures each stage's decisions on the clock edge tha
 Sample k is the input at the falling edge of period k, the period that starts with rising edge k. DOUT
 carries sample k from rising edge k + 4 on, so the latency is 3.5 clock periods (175 ns) from the sampling
 edge. DOUT and VALID change only after CLK's rising edges, apart from VALID's fall on PD. A receiver
-clocked by CLK can take them on the falling edge, half a period later. The logic's clock-to-output delay,
-which that half period must cover, will come from its flow, which is not run yet.
+clocked by CLK can take them on the falling edge, half a period later. The routed logic meets its
+timing with the outputs constrained to be valid 10 ns before the next rising edge (flow/armet_dec.sdc):
+15.58 ns of setup slack at the slow corner and 0.20 ns of hold slack at the fast one, with a 5 % derate
+(dec_flow).
 
 **Power-down entry.** PD acts at once, in either half of the clock period. The clock generator holds every
 phase low from its first gate, the bias, OTAs and ladder turn off, and every comparator strobe is held
 high. The logic's power-down flag is set asynchronously, so VALID falls at once; its clock gate stops the
 logic's clock before the next rising edge, so no word of a phase that PD cut short is captured. DOUT keeps
 its last code. CLK may keep running in power-down, and the power-down current below was measured so. The
-logic's own bench, which is to cover PD at several clock phases, is not built yet.
+logic's bench (rtl/tb/armet_dec_tb.sv, dec_bench) enters PD near each clock edge and in mid-phase with the
+model's phases stopping at once, and finds no broken sample marked VALID.
 
 **Release and wake count.** After PD falls, the flag is released through a two-flop synchroniser on CLK's
 rising edges, and a wake count of WAKE_CYCLES = 10 rising edges follows before samples are marked good.
@@ -115,24 +118,42 @@ run column names the bench and either CI, the run on a clean clone of 2026-12-21
 come from (folders build/signoff/CONFIG/spec/BENCH/CORNER), or one of the runs DS1 to DS12 listed at the
 end of this page.
 
-### Converter dynamics from the model: not yet in
+### Converter dynamics from the model
 
-**The real-number model is not built yet. The figures of this table and the plot that belongs here
-(SNDR, SFDR and ENOB against input frequency and against amplitude, at each corner) will come from its
-runs. Nothing in this subsection is an estimate, and every cell stays empty until the model's runs
-exist.**
+These figures come from the real-number model (model/armet_model.sv driving rtl/armet_dec.sv, built with
+Verilator), given each corner's figures from block runs at that corner on the extracted core and the
+schematic blocks: the OTAs' gain, GBW and feedback factor, each stage's residue gain, DAC gain and offset,
+the comparators' offset and its spread over the kit's mismatch, the MIM mismatch from the kit's matching
+coefficient, and the input noise from .noise at 85 C (an estimate). Each corner's converter is drawn 32
+times with fixed seeds (capacitor and comparator mismatch, noise). Run M1: `signoff sim -j 3 --out
+build/signoff/model3 signoff/armet.toml model --corner tt,ss_cold,ff_hot`.
 
 | figure | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| SNDR | 4096 samples, M = 2039 (9.956 MHz), -0.5 dBFS, worst of 32 fixed-seed mismatch draws | not yet in | not yet in | not yet in | dB | model | |
-| SFDR | same | not yet in | not yet in | not yet in | dB | model | |
-| ENOB | same | not yet in | not yet in | not yet in | bit | model | |
-| SNDR, SFDR, ENOB | against input frequency, -0.5 dBFS | not yet in | not yet in | not yet in | | model | |
-| SNDR, SFDR, ENOB | against amplitude, 9.956 MHz | not yet in | not yet in | not yet in | | model | |
-| spread of SNDR and SFDR | 32 fixed seeds, compared with the budget | not yet in | not yet in | not yet in | dB | model | |
-| model against transistors | SNDR on top_tt's 100-sample sine at tt | | not yet in | | dB | model | |
+| SNDR | 4096 samples, M = 2039 (9.956 MHz), -0.5 dBFS, worst of 32 seeds | 47.33 (ff_hot) | 47.48 | 47.59 (ss_cold) | dB | model | M1 |
+| SNDR | same, mean of 32 seeds | 48.57 (ff_hot) | 48.71 | 48.78 (ss_cold) | dB | model | M1 |
+| SNDR spread | same, one sigma over 32 seeds | 0.33 (ss_cold) | 0.35 | 0.37 (ff_hot) | dB | model | M1 |
+| SFDR | same, worst of 32 seeds | 60.39 (ff_hot) | 62.44 | 63.45 (ss_cold) | dB | model | M1 |
+| SFDR | same, mean of 32 seeds | 62.66 (ff_hot) | 65.50 | 66.55 (ss_cold) | dB | model | M1 |
+| ENOB | worst seed, (SNDR - 1.76) / 6.02 | 7.57 (ff_hot) | 7.59 | 7.61 (ss_cold) | bit | model | M1 |
+| model against transistors | SNDR gap on top_tt's 100-sample sine at tt | | 0.49 | | dB | model | top_tt, T1 |
+| model against transistors | RMS code difference, sample by sample, same record | | 0.36 | | LSB | model | top_tt, T1 |
 
-*Plot slot: SNDR, SFDR and ENOB against input frequency and amplitude (model). Not yet in.*
+The budget's one-sigma figures (armet/budget.py) are SNDR 49.3 dB and SFDR 67.9 dB. The model's SFDR lies
+lower because it also holds the comparators' offsets and the DAC's gain error, which the budget's
+third-harmonic term leaves out. T1 is `signoff sim signoff/armet.toml top_tt --corner tt`, which runs the
+transistors and, beside them, the model's block runs at tt; the model converts the input that S1 sampled
+with one aperture delay aligned (0.45 ns before P1E's fall), 13 of the 100 codes differ by 1 LSB, and the
+model's SNDR on that record moves between 49.0 and 49.9 dB as the input moves over +-0.5 LSB.
+
+![model against input frequency and amplitude](model_sndr_ff_hot.png)
+
+SNDR and SFDR against input frequency (-0.5 dBFS) and against amplitude (9.956 MHz) at ff_hot, the worst
+corner, mean and worst of 8 seeds (`python3 -m armet.plot_model build/signoff/model3/spec/model/ff_hot/params_ff_hot.txt
+doc/model_sndr_ff_hot.png --seeds 8`, from run M1's parameter file). The model holds no term that depends on
+the input frequency: the sampler's distortion is 100 dB under the carrier on transistors (sampler_hd3), so
+the curves are flat with frequency by construction. The SNDR at small amplitude follows the quantisation and
+noise floor, 6 dB per 6 dB.
 
 ### Converter dynamics on transistors
 
@@ -148,7 +169,7 @@ exist.**
 These records are short. They show that the whole converter works on transistors at every corner, but
 they do not resolve its accuracy: an ideal 8-bit quantiser on top_tt's sine gives 48.5 to 50.4 dB as its
 offset moves over +-0.5 LSB, so a record of 32 or 100 samples can read above the ideal converter's 49.4 dB
-at -0.5 dBFS, as top_sine's ENOB of 8.0 does. The resolved figures are the model's. Every sample of both
+at -0.5 dBFS, as top_sine's ENOB of 8.0 does. The resolved figures are the model's, above. Every sample of both
 records is VALID.
 
 ![top_tt spectrum](top_tt_spectrum.png)
