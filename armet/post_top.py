@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from armet import spectrum
+from armet import sinefit, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = {"top_tt": (100, 49), "top_sine": (32, 15)}
@@ -145,7 +145,10 @@ def sine_figures(bench: str, rec: dict, vdd: float, work: Path) -> list:
     f = spectrum.measure(codes, n, m)
     p = mean_power(rec, vdd, WARMUP * period, (WARMUP + n) * period)
     (work / "codes.txt").write_text("\n".join(str(c) for c in codes) + "\n")
-    return [("sndr_db", f.sndr_db), ("sfdr_db", f.sfdr_db), ("power_mw", p * 1e3)], \
+    # the transistors' own error: codes against the ideal quantiser of the fitted sine (IEEE Std 1241)
+    ideal = sinefit.code_errors(codes, m / n)
+    return [("sndr_db", f.sndr_db), ("sfdr_db", f.sfdr_db), ("power_mw", p * 1e3),
+            ("ideal_codes_differ", ideal.count), ("ideal_rms_lsb", ideal.rms_lsb)], \
         f"note: {bench}: ENOB {f.enob:.2f}, HD3 {f.hd3_dbc:.1f} dBc, carrier {f.amplitude:.1f} codes; " \
         f"{n} VALID samples from period {WARMUP}, {WARMUP - PD_PERIODS} periods after PD release"
 
@@ -234,7 +237,7 @@ def main(argv=None) -> int:
             figs, note = wake_figures(rec, vdd, work, power_up=bench == "top_wake_pu")
         else:
             figs, note = sine_figures(bench, rec, vdd, work)
-    except (PostError, spectrum.RecordError) as e:
+    except (PostError, spectrum.RecordError, sinefit.SineFitError) as e:
         print(f"post_top: {bench}: {e}", file=sys.stderr)
         return 1
     for name, v in figs:

@@ -116,11 +116,6 @@ def main(bench: str) -> int:
     # the record's own resolution: the model's SNDR as the input moves over +-0.5 LSB
     sweep = sinefit.offset_sweep_sndr(nominal, vin, m, work=work / "sweep")
     print(f"note: model SNDR over a +-0.5 LSB input offset: {sweep.low:.2f} to {sweep.high:.2f} dB")
-
-    # the transistors' own error: codes against the ideal quantiser of the fitted sine
-    ideal = sinefit.code_errors(codes, m / n)
-    print(f"ideal_codes_differ = {ideal.count}")
-    print(f"ideal_rms_lsb = {ideal.rms_lsb:.6g}")
     return 0
 
 

@@ -62,8 +62,8 @@ Severity: *serious* breaks a row of the specification or the function at some co
        phase short
      - serious
      - armet_dec gates its clock with the kit's clock-gate cell, holds DOUT, drops VALID until refilled
-     - top_wake's valid_bad; the logic's own bench and the flow's power report are still open (dec_bench,
-       pd_current_dec in signoff/pending)
+     - top_wake's valid_bad; the logic's bench (dec_bench, PD entry at several clock phases) and the
+       routed logic's power-down current in top_wake's i_pd_ua (C5)
    * - R9
      - the differential-difference comparator doubles a common-mode error at the outer taps
      - minor
@@ -108,8 +108,8 @@ Severity: *serious* breaks a row of the specification or the function at some co
      - the flow's routed netlist as kit cells (spice/armet_dec.sp) in power-down with CLK running
        (benches/dec_pd.sp) runs beside top_wake, and its VDD current is added to i_pd_ua; the flow's clock
        tree is built on the gated clock alone, since a tree on CLK kept 11.1 uA switching in power-down
-     - top_wake at every corner (pd_current): the logic draws 0.97 uA at ff, 85 C, 1.89 V, the analog
-       macro 0.34 uA
+     - top_wake at every corner (pd_current): at ff_hot the logic draws 0.966 uA and the analog macro
+       0.338 uA, i_pd_ua 1.304 uA (top_wake ff_hot, extracted core)
 
 .. list-table:: Review of the first cut
    :header-rows: 1

@@ -10,9 +10,9 @@ XMT   S   CK  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 * ---- differential-difference input, four equal devices; when the low-side input of a branch is nearly off
 * (outer taps at ss_cold) a common-mode difference delta moves the threshold by up to 2*delta (R9).
 * W/L = 2/0.3: area 0.6 um2 for about 6 mV sigma(Vt) each. It meets the 59 mV offset budget at the centre
-* setting but not at the outer ones (cmp_offset, tt); 4/0.3 and 6/0.3 met it there and cost top_sine 2 and
-* 4 dB at tt (doc/design-notes.md). L = 0.3 for the lower threshold (0.74 V at ss_cold against 0.82 V at
-* L = 0.15), since the taps reach down to 0.55 V.
+* setting but not at the outer ones (cmp_offset, tt); 4/0.3 and 6/0.3 met it there but cost top_sine 2 and
+* 4 dB at tt, and 4/0.3 at the outer settings alone doubled top_tt's code error (doc/design-notes.md).
+* L = 0.3 for the lower threshold (0.74 V at ss_cold against 0.82 V at L = 0.15): the taps reach 0.55 V.
 XM1   XL  INP S   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2   XL  THN S   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3   XR  INN S   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

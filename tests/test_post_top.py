@@ -91,6 +91,9 @@ def test_ideal_pipeline_gives_ideal_sndr(tmp_path):
     assert figs["sndr_db"] > 45 and abs(figs["sndr_db"] - ref) < 4, log
     # VDD 1 mA at 1.8 V plus 50 uA through 0.8 V of ladder: 1.84 mW
     assert figs["power_mw"] == pytest.approx(1.8 + 0.05 * 1.3 - 0.05 * 0.5, rel=1e-3)
+    # ideal stages: the 32-sample fit itself leaves 3 codes one LSB off its ideal quantiser (0.306 LSB RMS),
+    # the record's own floor for this figure
+    assert figs["ideal_codes_differ"] == 3 and figs["ideal_rms_lsb"] == pytest.approx(0.306, abs=1e-3), log
 
 
 def test_half_amplitude_is_seen(tmp_path):

@@ -143,15 +143,19 @@ VALID. The transients run on KLU with a 0.25 ns step cap.
 - top_tt and top_sine: coherent sines at -0.5 dBFS (100 samples, M = 49; 32 samples, M = 15). PD falls
   after 4 periods; the record starts 12 periods after release, where VALID has risen, and every recorded
   sample must be VALID. sndr_db and sfdr_db come from armet/spectrum.py; power_mw is the mean power from VDD
-  and the references over the record.
+  and the references over the record. ideal_codes_differ and ideal_rms_lsb compare the codes with the
+  ideal 8-bit quantiser of a four-parameter sine fitted to them (IEEE Std 1241): the transistors' own
+  error, which such a short record's SNDR hides (review finding D5). On 32 samples the fit itself moves
+  codes: ideal stages give 3 codes one LSB off (0.306 LSB RMS, tests/test_post_top.py), so top_sine's
+  figure is read against that floor. On top_tt's 100 samples (M = 49) the ideal quantiser of
+  armet/spectrum.py gives 5 codes off, 0.224 LSB RMS.
 - top_tt runs as a command (armet/top_cmd.py): the deck on transistors and, on a second thread, the
   model's block runs at tt (below). The model, given tt's figures with no mismatch or noise (the transient
   has neither), converts the input that S1 sampled (the differential input pins at P1E's fall, moved by one
   aperture delay that is found on a 50 ps grid over +-2 ns as the one with the smallest RMS code
   difference). Printed: model_sndr_db, model_gap_db (|model - transistors|), model_code_rms_lsb and
   model_codes_differ (sample by sample), aperture_delay_ns, the model's SNDR over a +-0.5 LSB input offset
-  (the record's own resolution), and ideal_codes_differ and ideal_rms_lsb: the transistors' codes against
-  the ideal 8-bit quantiser of a four-parameter sine fitted to them (IEEE Std 1241).
+  (the record's own resolution).
 - top_wake: 10 periods in power-down with the clock running (the latches are set and the idle current is
   taken from the transient: i_pd_ua), then PD release with a DC input of +0.27 V (ideal code 171.2), so
   that a stage that is not yet working shows in the code. wake_ns is the later of DOUT within 1 LSB of its

@@ -136,8 +136,20 @@ extracted benches, each on the cell named.
   The loss grows with the input devices' area, although each stage's strobe lands after its top plate
   opens, so the kick should not reach a sample; the mechanism is not found yet (the taps' charge from the
   larger gates, or the flash's systematic offset, 9 mV at ss_cold with 6/0.3 against 3.4 mV, are the next
-  things to look at). The row cmp_offset_outer stays in signoff/pending with the 2/0.3 figures.
+  things to look at).
   Runs: cmp_offset tt (16 and 40 samples), top_sine tt, plain copies of the project with the cell changed.
+  3. Input devices 4/0.3 only where one device a side carries the comparison (|THP - THN| >= 0.4 V: S1's
+     XC1_0 and XC1_5, the flash's XF0, XF1, XF5 and XF6; an instance parameter of cmp), 2/0.3 elsewhere;
+     cmp_offset measured the outer setting on a 4/0.3 instance. Outer offset -41.5..+39.9 mV with 16
+     samples, met. Since a 32-sample record's SNDR cannot resolve 2 dB (D5), the cost was judged on the
+     codes: top_sine tt 48.35 dB against 49.98 dB with 2/0.3 everywhere, two codes one LSB apart; top_tt
+     tt 48.96 dB against 49.43 dB, SFDR 57.49 against 57.39 dB, and 13 of 100 codes off the fitted sine's
+     ideal quantiser against 7 (0.361 against 0.265 LSB RMS; an ideal quantiser gives 5 and 0.224 LSB on
+     that record), spread over codes 7 to 248 rather than at one transition. The transistors' own code
+     error about doubles (0.28 against 0.14 LSB RMS above the record's floor), so 4/0.3 was not kept.
+     Runs: cmp_offset tt (16 samples), top_sine tt and top_tt tt on a copy with the change, top_sine tt on
+     an unchanged copy, all with the drawn core extracted.
+  After three attempts the row cmp_offset_outer stays in signoff/pending with the 2/0.3 figures.
 - **An instance multiplier did not reach the comparators' devices.** One cmp instance at m = 6 put S1's
   strobe 201 ps before P1 instead of 125 ps with six separate cells: the kit's MOS are subcircuits with their
   own mult. Fix: separate instances. Run: plain clkgen_phases tt.
@@ -250,6 +262,17 @@ WAKE_CYCLES has no margin left from power-up. After the ramp the code drifts dow
 1 us (tt: 176 at cycle 2 to 172 at cycle 22) and is still moving when the record ends; the wake from the PD
 steady state shows no such drift. The slow node is not found yet.
 
+
+## Logic
+
+- **A clock tree on CLK drew 11.1 uA in power-down** (benches/dec_pd.sp at ff_hot on the routed netlist
+  as kit cells, CLK running, PD high), against the 10 uA that the whole macro may draw. Cause: the stock
+  flow's CTS took the clock gate for a macro and balanced the synchroniser's branch against it with a
+  chain of clkbuf_8 that keeps switching in power-down. Fix: the tree is built on the gated clock alone
+  (flow/config.mk, CTS_ARGS), so CLK reaches the gate and the two synchroniser flops unbuffered: 0.97 uA
+  (dec_pd ff_hot, 370 s), and inside top_wake at ff_hot 0.966 uA beside the analog macro's 0.338 uA,
+  i_pd_ua 1.304 uA (top_wake ff_hot, extracted core). Hold slack stays 0.20 ns at the fast corner
+  (dec_flow).
 
 ## Model
 
