@@ -108,8 +108,8 @@ Severity: *serious* breaks a row of the specification or the function at some co
      - the flow's routed netlist as kit cells (spice/armet_dec.sp) in power-down with CLK running
        (benches/dec_pd.sp) runs beside top_wake, and its VDD current is added to i_pd_ua; the flow's clock
        tree is built on the gated clock alone, since a tree on CLK kept 11.1 uA switching in power-down
-     - top_wake at every corner (pd_current): at ff_hot the logic draws 0.966 uA and the analog macro
-       0.338 uA, i_pd_ua 1.304 uA (top_wake ff_hot, extracted core)
+     - top_wake at every corner in CI (pd_current): i_pd_ua 0.66 / 2.61 / 1.30 uA at tt / ss_cold /
+       ff_hot, of which the logic 0.64 / 2.60 / 0.97 uA (extracted core, routed logic as kit cells)
 
 .. list-table:: Review of the first cut
    :header-rows: 1

@@ -26,12 +26,9 @@ SPICE netlists with estimated wire loads.
 
 ## Results
 
-Every transistor figure below is from CI's run on a clean clone (`bash .ci/run` with ../shared beside it
-and an empty HOME, 2026-12-21; folders build/signoff/CONFIG/spec/BENCH/CORNER). The model's and the logic's
-figures are from the runs named: M1 `signoff sim -j 3 --out build/signoff/model3 signoff/armet.toml model
---corner tt,ss_cold,ff_hot`, T1 `signoff sim signoff/armet.toml top_tt --corner tt`, L1 `signoff sim
-signoff/armet.toml dec_flow dec_bench dec_reset`. Figures are worst over the three
-locked corners (tt; ss_cold = ss, 1.71 V, -40 C; ff_hot = ff, 1.89 V, 85 C). "Extracted" means that the
+Every figure below is from CI's run on a clean clone (`bash .ci/run` with ../shared beside it and an
+empty HOME, 2026-12-21, 56 min on 8 cores; folders build/signoff/CONFIG/spec/BENCH/CORNER). Figures are
+worst over the three locked corners (tt; ss_cold = ss, 1.71 V, -40 C; ff_hot = ff, 1.89 V, 85 C). "Extracted" means that the
 bench holds the drawn core or OTA as extracted, with the other blocks from their schematics.
 
 | row (locked) | limit | figure (worst, where) | bench, configuration | source |
@@ -41,7 +38,7 @@ bench holds the drawn core or OTA as extracted, with the other blocks from their
 | power at 20 MS/s, VDD and references, tt | <= 12 mW | 2.40 mW | top_tt, armet | extracted |
 | wake: PD release to DOUT settled and VALID | <= 2000 ns | 799.75 ns at every corner (VALID sets it; DOUT settled at 550 / 550 / 500 ns) | top_wake, armet | extracted |
 | wake_stretch (stretch) | <= 500 ns | 799.75 ns, missed (gates nothing) | top_wake, armet | extracted |
-| pd_current: VDD current in PD, clock running | <= 10 uA | 0.338 uA at ff_hot (analog macro; the logic's share is pending) | top_wake, armet | extracted |
+| pd_current: VDD current in PD, clock running | <= 10 uA | 2.61 uA at ss_cold (0.66 tt, 1.30 ff_hot): analog macro 0.014 / 0.020 / 0.338 uA and routed logic as kit cells 2.60 / 0.64 / 0.97 uA (ss_cold / tt / ff_hot) | top_wake, armet | extracted |
 | residue_error, 8 mismatch samples at tt | <= 0.5 LSB | 0.267 LSB | mdac1_step, armet | extracted |
 | residue_error, every corner, drawn core | <= 0.5 LSB | 0.270 LSB at ff_hot (0.221 tt, 0.196 ss_cold) | mdac1_step, mdac1 | extracted |
 | noise at 85 C, .noise estimate | <= 400 uVrms | 360.1 uVrms at ff_hot (334.8 tt, 314.1 ss_cold) | noise, armet | extracted |
@@ -49,12 +46,12 @@ bench holds the drawn core or OTA as extracted, with the other blocks from their
 | ota2_pm / ota2_cm_pm | >= 60 / >= 45 deg | 77.6 / 65.3 deg at ff_hot | ota2_loop, armet | schematic |
 | ota3_pm / ota3_cm_pm | >= 60 / >= 45 deg | 76.1 / 65.9 deg at ff_hot | ota3_loop, armet | schematic |
 | bias_startup | <= 1000 ns | 143.6 ns at ss_cold | bias_start, armet | schematic |
-| sndr: 4096-sample sine at 9.956 MHz, -0.5 dBFS, worst of 32 seeds | >= 43 dB (stretch 46) | 47.33 dB at ff_hot (47.48 tt, 47.59 ss_cold) | model, armet (run M1) | model |
-| sfdr: same | >= 50 dB | 60.39 dB at ff_hot (62.44 tt, 63.45 ss_cold) | model, armet (run M1) | model |
-| model_agreement: SNDR gap on top_tt's record, tt | <= 2 dB | 0.49 dB (model 49.92 dB) | top_tt, armet (run T1) | model and extracted |
-| dec_bench: failed checks of the logic's bench around the model | 0 | 0 | dec_bench, armet (run L1) | logic |
-| dec_reset: unknown outputs after reset | 0 | 0 | dec_reset, armet (run L1) | logic |
-| dec_route / dec_setup / dec_hold: routed logic, slow and fast, 5 % derate | 0, >= 0, >= 0 ns | 0 violations, 15.58 ns, 0.20 ns | dec_flow, armet (run L1) | logic |
+| sndr: 4096-sample sine at 9.956 MHz, -0.5 dBFS, worst of 32 seeds | >= 43 dB (stretch 46) | 47.33 dB at ff_hot (47.48 tt, 47.59 ss_cold) | model, armet | model |
+| sfdr: same | >= 50 dB | 60.39 dB at ff_hot (62.44 tt, 63.45 ss_cold) | model, armet | model |
+| model_agreement: SNDR gap on top_tt's record, tt | <= 2 dB | 0.49 dB (model 49.92 dB) | top_tt, armet | model and extracted |
+| dec_bench: failed checks of the logic's bench around the model | 0 | 0 | dec_bench, armet | logic |
+| dec_reset: unknown outputs after reset | 0 | 0 | dec_reset, armet | logic |
+| dec_route / dec_setup / dec_hold: routed logic, slow and fast, 5 % derate | 0, >= 0, >= 0 ns | 0 violations, 15.58 ns, 0.20 ns | dec_flow, armet | logic |
 
 The project's own rows, from the same run:
 
@@ -67,8 +64,8 @@ The project's own rows, from the same run:
 | poly_noise (E1) | 0.9 to 1.1 | 1.00 at every corner | poly_noise |
 | cmp_offset, centre taps, 3 sigma of 16 samples | +-59 mV | -41.5 to +44.1 mV | cmp_offset |
 | cmp_offset_outer, outer taps | +-59 mV | -69.9 to +64.9 mV: unmet, in signoff/pending | cmp_offset |
-| model_codes (D5): RMS code difference, model against transistors, top_tt's record | <= 0.5 LSB | 0.36 LSB, 13 of 100 codes differ by 1 (run T1) | top_tt |
-| dec_electrical, dec_reset_routed: routed logic's slew, capacitance and fanout; reset test on the routed netlist | 0, 0 | 0, 0 (run L1) | dec_flow |
+| model_codes (D5): RMS code difference, model against transistors, top_tt's record | <= 0.5 LSB | 0.36 LSB, 13 of 100 codes differ by 1 | top_tt |
+| dec_electrical, dec_reset_routed: routed logic's slew, capacitance and fanout; reset test on the routed netlist | 0, 0 | 0, 0 | dec_flow |
 
 The drawn cells' own configurations: signoff/mdac1.toml and signoff/ota1.toml both end SIGNOFF PASS (DRC,
 LVS, extraction and their locked rows; mdac1's planted layout fault is caught by LVS). Areas: mdac1
@@ -108,7 +105,7 @@ it on those two. Other targets: `make gmid` (gm/ID tables in build/gmid), `make 
 `make layout` (the drawn cells in build/layout), `make model` (the real-number model, verilated into
 build/model), `make pytest`, and for the logic `make dec-bench` (the bench around the model;
 ARMET_MODEL=FILE names another model file), `make dec-reset` and `make dec-flow` (about 4 minutes on 2
-cores; `python3 flow/run.py --update` also rewrites spice/armet_dec.sp from the routed netlist). The whole CI run took 40 minutes on this
+cores; `python3 flow/run.py --update` also rewrites spice/armet_dec.sp from the routed netlist). The whole CI run took 56 minutes on this
 machine's 8 cores, top_tt's 6 us transient being the longest path (doc/design-notes.md, simulation
 speed). `signoff sim signoff/crossings/armet.toml BENCH --corner X` runs a bench at the crossings.
 

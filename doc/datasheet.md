@@ -126,7 +126,8 @@ schematic blocks: the OTAs' gain, GBW and feedback factor, each stage's residue 
 the comparators' offset and its spread over the kit's mismatch, the MIM mismatch from the kit's matching
 coefficient, and the input noise from .noise at 85 C (an estimate). Each corner's converter is drawn 32
 times with fixed seeds (capacitor and comparator mismatch, noise). Run M1: `signoff sim -j 3 --out
-build/signoff/model3 signoff/armet.toml model --corner tt,ss_cold,ff_hot`.
+build/signoff/model3 signoff/armet.toml model --corner tt,ss_cold,ff_hot`; CI's model bench and its top_tt
+gave every figure of M1 and T1 below again to its printed digits.
 
 | figure | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
@@ -165,12 +166,16 @@ noise floor, 6 dB per 6 dB.
 | SNDR | 32 samples, M = 15 (9.375 MHz), -0.5 dBFS | 49.91 (ss_cold) | 49.98 | 49.99 (ff_hot) | dB | extracted | top_sine, CI and DS7 to DS9 |
 | SFDR | same | 56.0 (ff_hot) | 56.4 | 56.7 (ss_cold) | dB | extracted | top_sine, CI and DS7 to DS9 |
 | ENOB | same | 8.00 (ss_cold) | 8.01 | 8.01 (ff_hot) | bit | extracted | top_sine, CI and DS7 to DS9 |
+| codes off the fitted sine's ideal quantiser | 100 samples, as above (an ideal quantiser: 5, 0.224 LSB RMS) | | 7, 0.265 | | codes, LSB RMS | extracted | top_tt, CI |
+| codes off the fitted sine's ideal quantiser | 32 samples, as above (an ideal quantiser: 2 to 3, 0.25 to 0.31 LSB RMS) | 3, 0.306 (tt, ss_cold) | 3, 0.306 | 4, 0.354 (ff_hot) | codes, LSB RMS | extracted | top_sine, CI |
 
 These records are short. They show that the whole converter works on transistors at every corner, but
 they do not resolve its accuracy: an ideal 8-bit quantiser on top_tt's sine gives 48.5 to 50.4 dB as its
 offset moves over +-0.5 LSB, so a record of 32 or 100 samples can read above the ideal converter's 49.4 dB
-at -0.5 dBFS, as top_sine's ENOB of 8.0 does. The resolved figures are the model's, above. Every sample of both
-records is VALID.
+at -0.5 dBFS, as top_sine's ENOB of 8.0 does. The resolved figures are the model's, above. The codes'
+distance from the ideal quantiser of a four-parameter sine fitted to them (IEEE Std 1241) shows the
+transistors' own error: the fit itself leaves a few codes one LSB off even for an ideal quantiser (in
+brackets), and the transistors lie just above that floor. Every sample of both records is VALID.
 
 ![top_tt spectrum](top_tt_spectrum.png)
 
@@ -182,13 +187,18 @@ top_tt's record from CI's run at tt (extracted), drawn by armet/plot_spectrum.py
 |---|---|---|---|---|---|---|---|
 | active power, VDD and references | 20 MS/s, 100-sample sine | | 2.40 | | mW | extracted | top_tt, CI (tt only) |
 | active power, VDD and references | 20 MS/s, 32-sample sine | 2.22 (ss_cold) | 2.40 | 2.60 (ff_hot) | mW | extracted | top_sine, DS7 to DS9 |
-| VDD current in power-down | clock running, bench bias current excluded, analog macro alone | 0.0141 (ss_cold) | 0.0204 | 0.338 (ff_hot) | uA | extracted | top_wake, DS1 to DS3 (ff_hot also CI) |
+| VDD current in power-down | clock running, bench bias current excluded, analog macro and logic | 0.66 (tt) | 0.66 | 2.61 (ss_cold) | uA | extracted core, routed logic as kit cells | top_wake, CI |
+| of which the analog macro | same | 0.0141 (ss_cold) | 0.0204 | 0.338 (ff_hot) | uA | extracted | top_wake, CI and DS1 to DS3 |
+| of which the logic | same, benches/dec_pd.sp on spice/armet_dec.sp | 0.64 (tt) | 0.64 | 2.60 (ss_cold) | uA | routed logic as kit cells | top_wake, CI |
 
 Active power is the mean over the record from VDD and both reference pins. The power-down current is the
 mean over the last six periods before release. Over the same window the reference pins drew about 10 pA
-each at tt and ss_cold and at most 0.3 nA at ff_hot (read from top.dat of DS1 to DS3). The logic's own
-power-down current (its synchroniser, clock gate and clock input keep toggling) is not in the figure yet,
-because it needs the logic's netlist from the flow. About 0.7 uA of the 10 uA limit is set aside for it.
+each at tt and ss_cold and at most 0.3 nA at ff_hot (read from top.dat of DS1 to DS3). The logic's share
+is its routed netlist as kit cells (spice/armet_dec.sp, from the flow) in power-down with CLK running
+(benches/dec_pd.sp, the mean over four periods), simulated beside top_wake at the same corner: its
+synchroniser, clock gate and clock input keep toggling. At ss_cold 2.04 uA of it is static, in the flow's
+39 hold buffers, likely an artefact of the kit's high-threshold PMOS model at that corner
+(doc/design-notes.md, Logic).
 
 ### Wake-up
 
@@ -266,9 +276,9 @@ that CI also made came out the same to its printed digits.
 
 | run | configuration, bench, corner | figures | time |
 |---|---|---|---|
-| DS1 | armet, top_wake, tt | i_pd_ua 0.0204, wake_ns 799.75, first_good_cycle 7, valid_bad 0, code_err_lsb 0.2, DOUT within 1 LSB 549.8 ns after release | 9.0 min |
-| DS2 | armet, top_wake, ss_cold | i_pd_ua 0.0141, wake_ns 799.75, first_good_cycle 7, valid_bad 0, code_err_lsb 0.2, DOUT within 1 LSB 549.8 ns after release | 10.6 min |
-| DS3 | armet, top_wake, ff_hot | i_pd_ua 0.338, wake_ns 799.75, first_good_cycle 6, valid_bad 0, code_err_lsb 0.2, DOUT within 1 LSB 499.8 ns after release | 8.7 min |
+| DS1 | armet, top_wake, tt | i_pd_ua (analog macro alone at the time) 0.0204, wake_ns 799.75, first_good_cycle 7, valid_bad 0, code_err_lsb 0.2, DOUT within 1 LSB 549.8 ns after release | 9.0 min |
+| DS2 | armet, top_wake, ss_cold | i_pd_ua (analog) 0.0141, wake_ns 799.75, first_good_cycle 7, valid_bad 0, code_err_lsb 0.2, DOUT within 1 LSB 549.8 ns after release | 10.6 min |
+| DS3 | armet, top_wake, ff_hot | i_pd_ua (analog) 0.338, wake_ns 799.75, first_good_cycle 6, valid_bad 0, code_err_lsb 0.2, DOUT within 1 LSB 499.8 ns after release | 8.7 min |
 | DS4 | mdac1, mdac1_step, tt | residue_err_lsb 0.2214, offset_mv 0.0625, kick_mv 7.99 | 10.6 min |
 | DS5 | mdac1, mdac1_step, ss_cold | residue_err_lsb 0.1964, offset_mv 0.0515, kick_mv 9.34 | 6.6 min |
 | DS6 | mdac1, mdac1_step, ff_hot | residue_err_lsb 0.2695, offset_mv 0.0527, kick_mv 11.44 | 7.9 min |

@@ -215,6 +215,11 @@ extracted benches, each on the cell named.
   levers: KLU (0.76 of the time), top_wake at 36 periods instead of 62, the drawn cells' configurations side
   by side. The plan's 3 min/us is still missed; 30 min for CI would need top_tt to start first or to run
   shorter, which the locked row order and the 100-sample record do not allow.
+  CI with the model, the logic's bench, reset test and flow, and the routed logic in top_wake (2026-12-21,
+  clean clone, 8 cores, empty HOME): 56.3 min wall (3375 s). armet.toml's rows took 2538 s, top_tt (now
+  with the model's block runs beside the transient) again the longest path; the three planted faults
+  (792 s) ran beside its last 13 min, the longest of them mdac2_flip_wrong_output, which reruns the model
+  bench at three corners (13 min). mdac1.toml and ota1.toml ran beside armet.toml on two cores.
 
 ## Crossings
 
@@ -273,6 +278,15 @@ steady state shows no such drift. The slow node is not found yet.
   (dec_pd ff_hot, 370 s), and inside top_wake at ff_hot 0.966 uA beside the analog macro's 0.338 uA,
   i_pd_ua 1.304 uA (top_wake ff_hot, extracted core). Hold slack stays 0.20 ns at the fast corner
   (dec_flow).
+- **The logic draws most in power-down at ss_cold, not at ff_hot:** 2.60 uA against 0.97 uA (ff_hot) and
+  0.64 uA (tt), CI's top_wake. Most of it is static: the operating point of benches/dec_pd.sp at ss_cold
+  draws 2.04 uA (2.9 nA at tt, 27.6 nA at ff_hot), and `show m : id` on it puts 52 nA in each of the 39
+  hold buffers (sky130_fd_sc_hd__dlygate4sd3_1) that the flow inserted, against a few pA in any other
+  device. Their high-threshold PMOS bin at ss fails BSIM4's parameter check (Dsub and Pclm negative) unless
+  ngspice runs in its hsa compatibility mode, as signoff's runs do; a static current that rises at -40 C
+  points to that bin rather than to a path in the netlist. Not pursued: i_pd_ua stays 2.61 uA against
+  10 uA at ss_cold. Runs: CI's top_wake at the three corners; an operating point of the composed dec_pd
+  deck at ss_cold.
 
 ## Model
 
