@@ -24,14 +24,21 @@ def from_blocks(work: Path, comparator_seeds: int = 16) -> tuple[dict, dict]:
     header, netlist = blocks.signoff_env()
     printed = {}
 
-    # .noise of the extracted core takes as long as all the rest: it runs on a second thread
+    # two threads take the runs longest first as each comes free: .noise takes 3 to 11 min (the extracted
+    # core at tt the longest), S1's residue and the 17 comparator runs about 2.5 min each, S2's and S3's
+    # residues about 1.2 min, the OTA loops seconds
     with ThreadPoolExecutor(max_workers=2) as pool:
         noise_run = pool.submit(blocks.input_noise, header, netlist, work)
-        ota = {name: blocks.ota_loop(name, header, netlist, work) for name in ("ota1", "ota2", "ota3")}
-        residue = {s: blocks.residue_run(s, header, netlist, work) for s in (1, 2, 3)}
-        residue[4] = residue[3]
-        cmp = blocks.comparator_offsets(header, netlist, work, range(1, comparator_seeds + 1))
+        res_runs = {1: pool.submit(blocks.residue_run, 1, header, netlist, work)}
+        cmp_run = pool.submit(blocks.comparator_offsets, header, netlist, work, range(1, comparator_seeds + 1))
+        res_runs.update({s: pool.submit(blocks.residue_run, s, header, netlist, work) for s in (2, 3)})
+        ota_runs = {name: pool.submit(blocks.ota_loop, name, header, netlist, work)
+                    for name in ("ota1", "ota2", "ota3")}
         noise = noise_run.result()
+        residue = {s: r.result() for s, r in res_runs.items()}
+        cmp = cmp_run.result()
+        ota = {name: r.result() for name, r in ota_runs.items()}
+    residue[4] = residue[3]
 
     params = {"fs_hz": 20e6, "vref_v": 0.8}
     for s, (mdac, ota_name) in STAGES.items():

@@ -220,6 +220,12 @@ extracted benches, each on the cell named.
   with the model's block runs beside the transient) again the longest path; the three planted faults
   (792 s) ran beside its last 13 min, the longest of them mdac2_flip_wrong_output, which reruns the model
   bench at three corners (13 min). mdac1.toml and ota1.toml ran beside armet.toml on two cores.
+  A second clean-clone run of the same project (documents changed only) took 62.1 min (3727 s): rows 2772 s,
+  faults 913 s. signoff runs a fault's rows with -j 2, so the model bench ran two corners and then the
+  third, 7.8 min each, its second thread idle after .noise's 3 min while the first ran S1's to S3's residues
+  and the 17 comparator runs one after another (the block logs' times). Fix: the block runs go to two
+  threads that each take the next run as they come free (armet/model_params.py), so that a corner takes
+  about 5.5 min when .noise is short and .noise's own time (11.6 min at tt in CI's rows) when it is long.
 
 ## Crossings
 
