@@ -58,6 +58,9 @@ def compose(deck: Path, header: Path, netlist: Path, subst: dict | None = None) 
         for key, value in (subst or {}).items():
             line = line.replace(key, value)
         out.append(line)
+    missing = [key for key in (subst or {}) if key not in deck.read_text()]
+    if missing:
+        raise BlockError(f"{deck.name}: no text {missing[0]!r} to replace")
     return "\n".join(out) + "\n"
 
 
@@ -186,6 +189,73 @@ def comparator_offsets(header: Path, netlist: Path, work: Path, seeds: range) ->
         "sigma_outer_mv": float(np.std(outer, ddof=1)),
         "samples": len(centre),
     }
+
+
+# ---------------------------------------------------------------- timing of the sub-ADCs
+
+def info_values(lines: list, prefix: str, deck: str) -> list:
+    """The numbers of the one line that starts with prefix (ngspice quotes an echo that expands a vector)."""
+    texts = [line.strip().strip('"') for line in lines]
+    found = [text[len(prefix):] for text in texts if text.startswith(prefix)]
+    if len(found) != 1:
+        raise BlockError(f"{deck}: {len(found)} lines '{prefix}', expected one")
+    try:
+        values = [float(x) for x in found[0].split()]
+    except ValueError:
+        raise BlockError(f"{deck}: line '{prefix}' holds a word that is not a number") from None
+    if not values or not all(math.isfinite(v) for v in values):
+        raise BlockError(f"{deck}: line '{prefix}' holds no numbers or one that is not finite")
+    return values
+
+
+def strobe_delays(lines: list, deck: str = "clkgen_phases.sp") -> dict:
+    """Each sub-ADC's strobe after its top-plate switch is off, the latest of the deck's cycles, ps.
+
+    The deck prints the strobes of S1-S4 after their own switches and every strobe before its phase ends;
+    the flash has no top-plate switch of its own, so its strobe is taken after S3's, which the same early
+    phase P1E opens: (STB3 - off) + (P1 - STB3) - (P1 - STBF)."""
+    after = info_values(lines, "info: after off, ps (S1 S2 S3 S4 per cycle)", deck)
+    before = info_values(lines, "info: before px, ps (S1 S2 S3 S4 flash per cycle)", deck)
+    cycles = len(after) // 4
+    if len(after) != 4 * cycles or len(before) != 5 * cycles:
+        raise BlockError(f"{deck}: {len(after)} strobes after off and {len(before)} before the phase ends, "
+                         "expected 4 and 5 a cycle")
+    out = {f"s{i + 1}": max(after[4 * k + i] for k in range(cycles)) for i in range(4)}
+    out["flash"] = max(after[4 * k + 2] + before[5 * k + 2] - before[5 * k + 4] for k in range(cycles))
+    return out
+
+
+# one cycle, the reset switches' gate ramp 80 ns earlier, no power-down: under a minute
+STROBE_RUN = {"let whole = 1": "let whole = 0",
+              "pwl(0 {vdd} 100n {vdd} 300n 0)": "pwl(0 {vdd} 20n {vdd} 220n 0)"}
+
+
+def strobe_timing(header: Path, netlist: Path, work: Path) -> dict:
+    deck = ROOT / "benches" / "clkgen_phases.sp"
+    figures, lines = run_deck(compose(deck, header, netlist, STROBE_RUN), work, "clkgen_phases", 900)
+    if need(figures, "strobe_after_off_ps", deck.name) <= 0 or need(figures, "strobe_before_px_ps", deck.name) < 0:
+        raise BlockError(f"{deck.name}: a strobe lands outside its window")
+    return strobe_delays(lines, deck.name)
+
+
+def comparator_aperture(header: Path, netlist: Path, work: Path) -> dict:
+    """When the comparator reads a moving input after its strobe, and when it has decided, ps."""
+    deck = ROOT / "benches" / "cmp_aperture.sp"
+    figures, _ = run_deck(compose(deck, header, netlist), work, "cmp_aperture", 900)
+    return {"aperture_ps": need(figures, "aperture_ps", deck.name),
+            "decide_ps": need(figures, "decide_ps", deck.name)}
+
+
+def sampler_tracking(header: Path, netlist: Path, work: Path) -> dict:
+    """S1's input sampling network: its tracking delay (the time constant of a one-pole track, seconds),
+    the mean of the deck's five levels, from the ramps alone (about 10 s; the sine record is left out)."""
+    deck = ROOT / "benches" / "sampler_hd3.sp"
+    figures, _ = run_deck(compose(deck, header, netlist, {"let whole = 1": "let whole = 0"}), work,
+                          "sampler_hd3", 900)
+    taus = [need(figures, f"tau_p_{level}", deck.name) for level in ("05", "07", "09", "11", "13")]
+    if min(taus) <= 0:
+        raise BlockError(f"{deck.name}: a tracking delay is not positive: {taus}")
+    return {"tau_s": float(np.mean(taus)) * 1e-9, "spread_s": (max(taus) - min(taus)) * 1e-9}
 
 
 # ---------------------------------------------------------------- noise

@@ -1,4 +1,5 @@
-"""ARMET's budget: capacitors, noise, mismatch-limited SFDR, SNDR, OTA current and comparator offset.
+"""ARMET's budget: capacitors, noise, mismatch-limited SFDR, SNDR, OTA current and each sub-ADC's comparator
+error (offset, common-mode share and skew) against its redundancy.
 
 Equations from "Systematic Design for Optimization of High-Resolution Pipelined ADCs" (Taherzadeh-Sani,
 Lotfi, Shoaei), sections 2 to 4, with M_i = m_1 + ... + m_i, sC_i the relative mismatch of stage i's unit
@@ -27,8 +28,17 @@ _REQUIRED = {
     "kit": ("mim_density_ff_um2", "mim_match_pct_um"),
     "ota": ("dc_gain_db", "gbw_mhz", "noise_excess_f", "gamma", "gm_id", "second_stage_ratio",
             "nonoverlap_ns", "slew_share", "vdd"),
-    "comparator": ("energy_pj", "redundancy_mv", "flash_tolerance_mv", "cm_error_mv", "cm_shift_gain"),
+    "comparator": ("energy_pj", "redundancy_mv", "flash_tolerance_mv", "offset_3sigma_mv", "cm_error_mv",
+                   "cm_shift_gain"),
+    "timing": ("record_n", "record_m", "input_dbfs", "s1_thresholds_v", "track_delay_ps", "strobe_after_off_ps",
+               "aperture_ps"),
 }
+# inputs that must be above zero, not merely non-negative
+_POSITIVE = {"converter": ("fs_hz", "vfs_vpp"), "stages": ("m",), "kit": ("mim_density_ff_um2",),
+             "ota": ("gm_id", "vdd", "gbw_mhz"), "timing": ("record_n", "record_m")}
+# inputs that may be negative
+_SIGNED = {"converter": ("temp_c",), "timing": ("input_dbfs",)}
+ABSOLUTE_ZERO_C = -273.15
 
 
 def load_inputs(path=DEFAULT_INPUTS) -> dict:
@@ -61,20 +71,50 @@ def check_inputs(data: dict) -> None:
     if not isinstance(data["comparator"]["redundancy_mv"], list) or len(data["comparator"]["redundancy_mv"]) != n:
         raise BudgetError(f"budget input [comparator] redundancy_mv must be a list of {n} numbers, one per stage")
 
-    def num(sec, k, positive=True):
+    if not isinstance(data["timing"]["strobe_after_off_ps"], list) or len(data["timing"]["strobe_after_off_ps"]) != n + 1:
+        raise BudgetError(f"budget input [timing] strobe_after_off_ps must be a list of {n + 1} numbers, "
+                          "one per stage and the flash")
+    if not isinstance(data["timing"]["s1_thresholds_v"], list) or not data["timing"]["s1_thresholds_v"]:
+        raise BudgetError("budget input [timing] s1_thresholds_v must be a list of S1's thresholds")
+
+    def num(sec, k):
         v = data[sec][k]
         vals = v if isinstance(v, list) else [v]
         for x in vals:
             if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
                 raise BudgetError(f"budget input [{sec}] {k} is not a number: {x!r}")
-            if positive and x < 0:
+            if k in _POSITIVE.get(sec, ()) and x <= 0:
+                raise BudgetError(f"budget input [{sec}] {k} must be above zero: {x!r}")
+            if k not in _SIGNED.get(sec, ()) and x < 0:
                 raise BudgetError(f"budget input [{sec}] {k} is negative: {x!r}")
 
     for sec, keys in _REQUIRED.items():
         for k in keys:
-            num(sec, k, positive=(k != "temp_c"))
-    if data["converter"]["bits"] < 1 or data["converter"]["vfs_vpp"] <= 0:
-        raise BudgetError("budget input [converter]: bits and vfs_vpp must be positive")
+            num(sec, k)
+    cv = data["converter"]
+    cv["bits"] = whole(cv["bits"], "[converter] bits")
+    if cv["bits"] < 1:
+        raise BudgetError(f"budget input [converter] bits must be at least 1: {cv['bits']!r}")
+    if cv["temp_c"] < ABSOLUTE_ZERO_C:
+        raise BudgetError(f"budget input [converter] temp_c is below absolute zero: {cv['temp_c']!r}")
+    for k in ("record_n", "record_m"):
+        data["timing"][k] = whole(data["timing"][k], f"[timing] {k}")
+    data["stages"]["m"] = [whole(x, "[stages] m") for x in data["stages"]["m"]]
+    if data["ota"]["nonoverlap_ns"] * 1e-9 >= 0.5 / cv["fs_hz"]:
+        raise BudgetError("budget input [ota] nonoverlap_ns leaves nothing of a phase at this fs_hz")
+    if not 0 < data["ota"]["slew_share"] < 1:
+        raise BudgetError("budget input [ota] slew_share must lie between 0 and 1")
+    full_scale = cv["vfs_vpp"] / 2 * 10 ** (data["timing"]["input_dbfs"] / 20)
+    if any(v >= full_scale for v in data["timing"]["s1_thresholds_v"]):
+        raise BudgetError("budget input [timing] s1_thresholds_v must lie inside the sine's peak")
+
+
+def whole(x, what: str) -> int:
+    if isinstance(x, float) and x.is_integer():
+        return int(x)
+    if not isinstance(x, int):
+        raise BudgetError(f"budget input {what} must be a whole number: {x!r}")
+    return x
 
 
 # ---------------------------------------------------------------- equations
@@ -180,25 +220,78 @@ class Budget:
     p_dstr: float = 0.0
     ota_current_ma: float = 0.0
     power_mw: float = 0.0
-    cmp_allowance_mv: list = field(default_factory=list)   # per stage, then the flash
+    allowances: list = field(default_factory=list)   # per stage, then the flash
     cmp_offset_mv: float = 0.0
 
 
-def comparator_offset(inp: dict) -> tuple[float, list]:
-    """The 3-sigma offset limit of the comparators, mV, and each stage's allowance (the flash last).
+@dataclass
+class Allowance:
+    """One sub-ADC's comparator error against the redundancy behind it, mV (skew in ps, slope in mV/ns)."""
+    name: str
+    redundancy_mv: float
+    offset_mv: float
+    cm_mv: float
+    skew_ps: float
+    slope_mv_ns: float
+    skew_mv: float
 
-    Each residue stage's redundancy absorbs a comparator error up to redundancy_mv, and the flash, with no
-    redundancy behind it, up to half its step. A common-mode error between signal and taps moves a
-    differential-difference comparator's threshold by cm_shift_gain times that error (R9), so every
-    allowance loses that share. All comparators are one cell, so the tightest allowance is the limit.
+    @property
+    def margin_mv(self) -> float:
+        return self.redundancy_mv - self.offset_mv - self.cm_mv - self.skew_mv
+
+
+def sine_slope(amplitude_v: float, f_hz: float, level_v: float) -> float:
+    """Slope of a sine of this peak and frequency where it crosses level_v, V/s."""
+    return 2 * math.pi * f_hz * math.sqrt(max(amplitude_v ** 2 - level_v ** 2, 0.0))
+
+
+def settling_slope(swing_v: float, beta: float, gbw_hz: float, t_lin_s: float) -> float:
+    """Slope of a one-pole linear settling of swing_v after t_lin_s, V/s."""
+    tau = 1 / (2 * math.pi * beta * gbw_hz)
+    return swing_v / tau * math.exp(-t_lin_s / tau)
+
+
+def comparator_allowances(inp: dict, stages: list, t_lin_s: float) -> list:
+    """Each sub-ADC's comparator error budget: offset (3 sigma), common-mode share and skew.
+
+    A comparator reads its input later than its stage samples it. S1's comparators read the live input
+    after S1's sample, which lags the input by the sampler's tracking delay, so S1's skew is that delay plus
+    the strobe's lag behind the top-plate switch plus the comparator's own reading instant after its
+    strobe; the slope is the record's sine at each threshold, the worst taken. S2-S4 and the flash read the
+    previous stage's output near the end of its amplify phase, where it still moves by the tail of its
+    linear settling: the slope of a one-pole settling of the full residue swing after t_lin.
     """
-    c = inp["comparator"]
+    cv, c, tm = inp["converter"], inp["comparator"], inp["timing"]
+    n = len(inp["stages"]["m"])
     shift = c["cm_shift_gain"] * c["cm_error_mv"]
-    allowance = [r - shift for r in c["redundancy_mv"]] + [c["flash_tolerance_mv"] - shift]
-    limit = min(allowance)
-    if limit <= 0:
-        raise BudgetError(f"the common-mode share ({shift:.1f} mV) leaves no room for comparator offset")
-    return limit, allowance
+    f_in = tm["record_m"] / tm["record_n"] * cv["fs_hz"]
+    peak = cv["vfs_vpp"] / 2 * 10 ** (tm["input_dbfs"] / 20)
+    swing = cv["vfs_vpp"] / 2
+    out = []
+    for i in range(n + 1):
+        name = f"S{i + 1}" if i < n else "flash"
+        redundancy = c["redundancy_mv"][i] if i < n else c["flash_tolerance_mv"]
+        skew_ps = tm["strobe_after_off_ps"][i] + tm["aperture_ps"]
+        if i == 0:
+            skew_ps += tm["track_delay_ps"]
+            slope = max(sine_slope(peak, f_in, v) for v in tm["s1_thresholds_v"])
+        else:
+            before = stages[i - 1]
+            slope = settling_slope(swing, before.beta, inp["ota"]["gbw_mhz"][i - 1] * 1e6, t_lin_s)
+        slope_mv_ns = slope * 1e-6
+        out.append(Allowance(name, redundancy, c["offset_3sigma_mv"], shift, skew_ps, slope_mv_ns,
+                             slope_mv_ns * skew_ps * 1e-3))
+    return out
+
+
+def comparator_offset(allowances: list) -> float:
+    """The 3-sigma offset that the tightest sub-ADC leaves room for, mV: all comparators are one cell."""
+    return min(a.redundancy_mv - a.cm_mv - a.skew_mv for a in allowances)
+
+
+def shortfalls(allowances: list) -> list:
+    """The sub-ADCs whose terms overflow their redundancy, with the shortfall in mV."""
+    return [(a.name, -a.margin_mv) for a in allowances if a.margin_mv < 0]
 
 
 def stage_caps(s1_half_ff: float, inp: dict) -> list:
@@ -279,7 +372,8 @@ def evaluate(s1_half_ff: float, inp: dict) -> Budget:
     ncmp = sum(st["comparators"]) + st["flash_comparators"]
     p_cmp = ncmp * inp["comparator"]["energy_pj"] * 1e-12 * cv["fs_hz"]
     b.power_mw = (b.ota_current_ma * 1e-3 * ota["vdd"] + p_cmp) * 1e3
-    b.cmp_offset_mv, b.cmp_allowance_mv = comparator_offset(inp)
+    b.allowances = comparator_allowances(inp, b.stages, t_lin)
+    b.cmp_offset_mv = comparator_offset(b.allowances)
     return b
 
 
@@ -316,10 +410,17 @@ def report(b: Budget, inp: dict) -> str:
         f"sndr_db = {b.sndr_db:.2f}   (eq. 6-8; ideal {6.02 * cv['bits'] + 1.76:.2f})",
         f"ota_current_ma = {b.ota_current_ma:.3f}   (section 2: slewing and linear settling)",
         f"power_mw = {b.power_mw:.2f}   (OTAs and comparators)",
-        "cmp_allowance_mv = " + " ".join(f"{a:.1f}" for a in b.cmp_allowance_mv)
-        + "   (S1..S4 and the flash, after the common-mode share)",
-        f"cmp_offset_limit_mv = {b.cmp_offset_mv:.1f}   (3 sigma, the tightest allowance)",
+        "",
+        "sub-ADC  redundancy_mV  offset_3sigma_mV  cm_share_mV  skew_ps  slope_mV/ns  skew_mV  margin_mV",
     ]
+    for a in b.allowances:
+        lines.append(f"{a.name:7s} {a.redundancy_mv:14.1f} {a.offset_mv:17.1f} {a.cm_mv:12.1f} {a.skew_ps:8.1f} "
+                     f"{a.slope_mv_ns:12.4f} {a.skew_mv:8.2f} {a.margin_mv:10.2f}")
+    lines.append(f"cmp_offset_limit_mv = {b.cmp_offset_mv:.1f}   (3 sigma, the room the tightest sub-ADC leaves)")
+    short = shortfalls(b.allowances)
+    if short:
+        lines.append("cmp_shortfall: " + ", ".join(f"{name} {mv:.2f} mV" for name, mv in short)
+                     + "   (offset, common-mode share and skew overflow the redundancy)")
     return "\n".join(lines) + "\n"
 
 
@@ -331,6 +432,9 @@ def main(argv=None) -> int:
         b = pick(inp)
     except BudgetError as e:
         print(f"budget: error: {e}", file=sys.stderr)
+        return 2
+    except ArithmeticError as e:
+        print(f"budget: error: the inputs in {path} give no budget ({e})", file=sys.stderr)
         return 2
     print(report(b, inp), end="")
     return 0

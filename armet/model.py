@@ -3,6 +3,8 @@
 The parameter file holds one `name value` line for every name in PARAM_NAMES ('#' comments, SI units).
 run() feeds one record of differential input volts, one sample a clock cycle, and returns the codes of the
 VALID samples with code i belonging to input sample i; long_record() gives SNDR and SFDR per seed.
+S1's timing terms act on the input waveform, which only the driver holds: inputs() forms S1's sample
+through the sampler's one-pole track and the input at S1's comparators' reading instant.
 """
 import argparse
 import math
@@ -22,10 +24,11 @@ ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "armet_model"
 STAGES = 4
 STAGE_TERMS = ("ota_gain_db", "gbw_hz", "beta", "settle_s", "gain_other", "offset_v", "cmp_offset_v",
-               "cmp_sigma_v", "dac_error", "cap_sigma")
+               "cmp_sigma_v", "dac_error", "cap_sigma", "cmp_delay_s")
 PARAM_NAMES = (("fs_hz", "vref_v")
                + tuple(f"s{i}_{t}" for i in range(1, STAGES + 1) for t in STAGE_TERMS)
-               + ("flash_cmp_offset_v", "flash_cmp_sigma_v", "noise_in_vrms", "wake_good_cycle"))
+               + ("flash_cmp_offset_v", "flash_cmp_sigma_v", "flash_cmp_delay_s", "s1_track_tau_s", "noise_in_vrms",
+                  "wake_good_cycle"))
 BITS = 8
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
@@ -71,6 +74,10 @@ def check_params(params: Mapping) -> dict:
     for k in [f"s{i}_cmp_sigma_v" for i in range(1, STAGES + 1)] + ["flash_cmp_sigma_v"]:
         if out[k] < 0:
             raise ModelError(f"{k} is negative")
+    quarter = 1 / (4 * out["fs_hz"])
+    for k in [f"s{i}_cmp_delay_s" for i in range(1, STAGES + 1)] + ["flash_cmp_delay_s", "s1_track_tau_s"]:
+        if not 0 <= out[k] <= quarter:
+            raise ModelError(f"{k} must lie within a quarter period")
     return out
 
 
@@ -122,42 +129,82 @@ def build() -> Path:
     return BINARY
 
 
-def sine(n: int, m: int, dbfs: float = -0.5, phase: float = 0.3, vref: float = 0.8) -> np.ndarray:
-    """A coherent sine of M cycles in N samples, differential volts; 0 dBFS is a peak of vref."""
+def sine_wave(n: int, m: int, fs_hz: float, dbfs: float = -0.5, phase: float = 0.3, vref: float = 0.8):
+    """The coherent sine of M cycles in N samples at fs_hz as a function of time, differential volts."""
     if n < 1 or m < 0:
         raise ModelError(f"need N >= 1 and M >= 0, got N={n} M={m}")
-    return vref * 10 ** (dbfs / 20) * np.sin(2 * np.pi * m * np.arange(n) / n + phase)
+    amplitude = vref * 10 ** (dbfs / 20)
+    omega = 2 * np.pi * m / n * fs_hz
+    return lambda t: amplitude * np.sin(omega * np.asarray(t, dtype=float) + phase)
 
 
-def run(params, vin, seed: int = 1, work=None) -> np.ndarray:
-    """Codes of the record vin (volts, one sample a cycle), code i for sample i.
+def sine(n: int, m: int, dbfs: float = -0.5, phase: float = 0.3, vref: float = 0.8) -> np.ndarray:
+    """A coherent sine of M cycles in N samples, differential volts; 0 dBFS is a peak of vref."""
+    return sine_wave(n, m, 1.0, dbfs, phase, vref)(np.arange(n))
 
-    params is a parameter file or a mapping of every name; a file is handed to the model unread, so
-    that the model's own check judges it.
+
+# Gauss-Laguerre nodes for the one-pole track: 24 nodes hold a 10 MHz sine with tau up to 1 ns to 1e-12.
+LAGUERRE = np.polynomial.laguerre.laggauss(24)
+
+
+def tracked(wave, t, tau: float) -> np.ndarray:
+    """What a one-pole track of time constant tau holds at instants t: the integral of
+    wave(t - s) exp(-s / tau) / tau over s >= 0."""
+    t = np.asarray(t, dtype=float)
+    if tau == 0:
+        return np.asarray(wave(t), dtype=float)
+    nodes, weights = LAGUERRE
+    return sum(w * np.asarray(wave(t - tau * x), dtype=float) for x, w in zip(nodes, weights))
+
+
+def inputs(params, wave, t) -> tuple[np.ndarray, np.ndarray]:
+    """S1's two inputs at its sampling instants t (the top plates opening): the sample through the
+    sampler's track, and the live input at the comparators' reading instant."""
+    p = values_of(params)
+    t = np.asarray(t, dtype=float)
+    return tracked(wave, t, p["s1_track_tau_s"]), np.asarray(wave(t + p["s1_cmp_delay_s"]), dtype=float)
+
+
+def sine_inputs(params, n: int, m: int, dbfs: float = -0.5, phase: float = 0.3) -> tuple[np.ndarray, np.ndarray]:
+    """S1's two inputs for a coherent sine record sampled at the model's fs_hz."""
+    p = values_of(params)
+    wave = sine_wave(n, m, p["fs_hz"], dbfs, phase, p["vref_v"])
+    return inputs(p, wave, np.arange(n) / p["fs_hz"])
+
+
+def run(params, vin, seed: int = 1, work=None, vin_cmp=None) -> np.ndarray:
+    """Codes of the record vin (S1's samples, volts, one a cycle), code i for sample i.
+
+    vin_cmp is the input at S1's comparators' reading instant, one a cycle; without it they read vin, as
+    for a record that holds still between the two instants. params is a parameter file or a mapping of
+    every name; a file is handed to the model unread, so that the model's own check judges it.
     """
     if not BINARY.is_file():
         raise ModelError(f"the model is not built: {BINARY} is missing (make model)")
     x = np.asarray(vin, dtype=float)
     if x.ndim != 1 or len(x) == 0 or not np.all(np.isfinite(x)):
         raise ModelError("vin must be a non-empty one-dimensional record of finite volts")
+    xc = x if vin_cmp is None else np.asarray(vin_cmp, dtype=float)
+    if xc.shape != x.shape or not np.all(np.isfinite(xc)):
+        raise ModelError("vin_cmp must be a record of finite volts as long as vin")
     if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or not 0 <= seed < 2 ** 63:
         raise ModelError(f"seed must be an integer in [0, 2^63): {seed!r}")
     if work is None:
         with tempfile.TemporaryDirectory(prefix="armet_model_") as tmp:
-            return _run(params, x, int(seed), Path(tmp))
+            return _run(params, x, xc, int(seed), Path(tmp))
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    return _run(params, x, int(seed), work)
+    return _run(params, x, xc, int(seed), work)
 
 
-def _run(params, x: np.ndarray, seed: int, work: Path) -> np.ndarray:
+def _run(params, x: np.ndarray, xc: np.ndarray, seed: int, work: Path) -> np.ndarray:
     if isinstance(params, Mapping):
         params_path = write_params(params, work / "model.params")
     else:
         params_path = Path(params).resolve()
     vin_path = work / "vin.txt"
     out_path = work / "codes.txt"
-    np.savetxt(vin_path, x, fmt="%.17g")
+    np.savetxt(vin_path, np.column_stack([x, xc]), fmt="%.17g")
     out_path.unlink(missing_ok=True)
     done = subprocess.run([str(BINARY), f"+params={params_path}", f"+seed={seed}", f"+vin={vin_path}",
                            f"+out={out_path}"], cwd=work, capture_output=True, text=True)
@@ -191,10 +238,10 @@ def long_record(params, seeds, n: int = 4096, m: int = 2039, work=None, dbfs: fl
     seeds = list(seeds)
     if not seeds:
         raise ModelError("no seeds")
-    vin = sine(n, m, dbfs=dbfs, vref=values_of(params)["vref_v"])
+    vin, vin_cmp = sine_inputs(params, n, m, dbfs=dbfs)
     out = []
     for s in seeds:
-        codes = run(params, vin, seed=s, work=None if work is None else Path(work) / f"seed{s}")
+        codes = run(params, vin, seed=s, work=None if work is None else Path(work) / f"seed{s}", vin_cmp=vin_cmp)
         f = spectrum.measure(codes, n, m)
         out.append(SeedFigures(s, f.sndr_db, f.sfdr_db))
     return out

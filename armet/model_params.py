@@ -25,18 +25,25 @@ def from_blocks(work: Path, comparator_seeds: int = 16) -> tuple[dict, dict]:
     printed = {}
 
     # two threads take the runs longest first as each comes free: .noise takes 3 to 11 min (the extracted
-    # core at tt the longest), S1's residue and the 17 comparator runs about 2.5 min each, S2's and S3's
-    # residues about 1.2 min, the OTA loops seconds
+    # core at tt the longest), clkgen_phases about 3 min, S1's residue and the 17 comparator runs about
+    # 2.5 min each, the sampler 1.5 min, S2's and S3's residues about 1.2 min, the comparator's aperture
+    # 1 min, the OTA loops seconds
     with ThreadPoolExecutor(max_workers=2) as pool:
         noise_run = pool.submit(blocks.input_noise, header, netlist, work)
+        strobe_run = pool.submit(blocks.strobe_timing, header, netlist, work)
         res_runs = {1: pool.submit(blocks.residue_run, 1, header, netlist, work)}
         cmp_run = pool.submit(blocks.comparator_offsets, header, netlist, work, range(1, comparator_seeds + 1))
+        track_run = pool.submit(blocks.sampler_tracking, header, netlist, work)
         res_runs.update({s: pool.submit(blocks.residue_run, s, header, netlist, work) for s in (2, 3)})
+        aperture_run = pool.submit(blocks.comparator_aperture, header, netlist, work)
         ota_runs = {name: pool.submit(blocks.ota_loop, name, header, netlist, work)
                     for name in ("ota1", "ota2", "ota3")}
         noise = noise_run.result()
+        strobe = strobe_run.result()
         residue = {s: r.result() for s, r in res_runs.items()}
         cmp = cmp_run.result()
+        track = track_run.result()
+        aperture = aperture_run.result()
         ota = {name: r.result() for name, r in ota_runs.items()}
     residue[4] = residue[3]
 
@@ -56,6 +63,7 @@ def from_blocks(work: Path, comparator_seeds: int = 16) -> tuple[dict, dict]:
         params[p + "cmp_offset_v"] = cmp["centre_mv"] * 1e-3
         params[p + "cmp_sigma_v"] = cmp["sigma_centre_mv"] * 1e-3
         params[p + "cap_sigma"] = blocks.mim_sigma(mdac, netlist, header)
+        params[p + "cmp_delay_s"] = (strobe[f"s{s}"] + aperture["aperture_ps"]) * 1e-12
         if s < 4:
             printed[f"s{s}_gain_err"] = r["gain"] / ideal - 1
             printed[f"s{s}_dac_error"] = r["dac_error"]
@@ -64,11 +72,19 @@ def from_blocks(work: Path, comparator_seeds: int = 16) -> tuple[dict, dict]:
     # the flash compares at taps up to +-0.6 V: its worst comparators use one input device a side
     params["flash_cmp_offset_v"] = cmp["outer_mv"] * 1e-3
     params["flash_cmp_sigma_v"] = cmp["sigma_outer_mv"] * 1e-3
+    params["flash_cmp_delay_s"] = (strobe["flash"] + aperture["aperture_ps"]) * 1e-12
+    params["s1_track_tau_s"] = track["tau_s"]
     params["noise_in_vrms"] = noise["vn_in_v"]
     params["wake_good_cycle"] = 11
     printed["cmp_sigma_mv"] = cmp["sigma_centre_mv"]
     printed["cmp_sigma_outer_mv"] = cmp["sigma_outer_mv"]
     printed["noise_in_uv"] = noise["vn_in_v"] * 1e6
+    for name, ps in strobe.items():
+        printed[f"{name}_strobe_after_off_ps"] = ps
+    printed["cmp_aperture_ps"] = aperture["aperture_ps"]
+    printed["cmp_decide_ps"] = aperture["decide_ps"]
+    printed["track_tau_ps"] = track["tau_s"] * 1e12
+    printed["s1_skew_ps"] = (track["tau_s"] + params["s1_cmp_delay_s"]) * 1e12
     return params, printed
 
 

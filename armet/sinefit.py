@@ -116,19 +116,25 @@ class OffsetSweep:
         return float(self.sndr_db.max())
 
 
-def offset_sweep_sndr(params, vin, m: int, seed: int = 1, steps: int = 11, work=None) -> OffsetSweep:
+def offset_sweep_sndr(params, vin, m: int, seed: int = 1, steps: int = 11, work=None,
+                      vin_cmp=None) -> OffsetSweep:
     """The model's SNDR of the coherent record vin (M cycles) with the input moved over -0.5..+0.5 LSB.
 
     A short record's SNDR depends on where its samples fall against the code edges; the spread over one
-    LSB of offset is the resolution to which that record can compare two converters.
+    LSB of offset is the resolution to which that record can compare two converters. vin_cmp, S1's
+    comparators' input (model.run), moves with it.
     """
     x = _record(vin, 8)
+    xc = x if vin_cmp is None else _record(vin_cmp, 8)
+    if len(xc) != len(x):
+        raise SineFitError("vin_cmp must be as long as vin")
     if steps < 2:
         raise SineFitError("the sweep needs at least 2 steps")
     lsb = 2 * model.values_of(params)["vref_v"] / 2 ** model.BITS
     offsets = np.linspace(-0.5, 0.5, steps)
     sndr = []
     for k, off in enumerate(offsets):
-        codes = model.run(params, x + off * lsb, seed=seed, work=None if work is None else f"{work}/offset{k}")
+        codes = model.run(params, x + off * lsb, seed=seed, work=None if work is None else f"{work}/offset{k}",
+                          vin_cmp=xc + off * lsb)
         sndr.append(spectrum.measure(codes, len(x), m).sndr_db)
     return OffsetSweep(offsets, np.array(sndr))

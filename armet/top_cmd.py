@@ -25,36 +25,38 @@ def transistor_run(bench: str, work: Path) -> None:
         raise blocks.BlockError(f"{bench}: ngspice exited {proc.returncode} (log {work / f'{bench}.log'})")
 
 
-def sampled_inputs(rec: dict, vdd: float, n: int, delay_s: float = 0.0) -> np.ndarray:
-    """The differential input at S1's sampling instants (P1E falling, moved by delay_s) of the recorded
-    periods."""
+def sampled_inputs(params: dict, rec: dict, vdd: float, n: int, delay_s: float = 0.0):
+    """S1's two inputs for the model at the recorded periods' sampling instants (P1E falling, moved by
+    delay_s): the recorded pin voltage through the model's tracking, and at its comparators' instant."""
     t = rec["time"]
     tr, _, period = post_top.words(rec, vdd)
     p1e_fall = post_top.crossings(t, rec["v(xtb.xdut.p1e)"], vdd / 2, False)
     vid = rec["v(vinp)"] - rec["v(vinn)"]
-    out = np.empty(n)
+    instants = np.empty(n)
     for j in range(n):
         k = post_top.WARMUP + j
         inside = p1e_fall[(p1e_fall > tr[k]) & (p1e_fall < tr[k] + period)]
         if len(inside) != 1:
             raise post_top.PostError(f"period {k}: {len(inside)} falling edges of P1E")
-        out[j] = np.interp(inside[0] + delay_s, t, vid)
-    return out
+        instants[j] = inside[0] + delay_s
+    return model.inputs(params, lambda x: np.interp(x, t, vid), instants)
 
 
-def aligned(params: dict, rec: dict, vdd: float, codes: np.ndarray, work: Path) -> tuple[float, np.ndarray]:
-    """The sampling delay against P1E's fall at which the model's codes come closest to the transistors'.
+def aligned(params: dict, rec: dict, vdd: float, codes: np.ndarray, work: Path):
+    """The model's sampling instant against P1E's fall at which its codes come closest to the transistors'.
 
-    The model has no aperture delay; one constant delay moves every sample of the record alike and leaves
-    the SNDR as it is, so it is found here, once, on a 50 ps grid over +-2 ns."""
+    The model holds the sampler's tracking delay and its comparators' delays after the sample; what is
+    left is where the top plates open against P1E's crossing of VDD/2, one constant for the whole record,
+    which moves every sample alike and leaves the SNDR as it is. It is found here, once, on a 50 ps grid over
+    +-2 ns. Returns the delay and S1's two inputs at it."""
     best = None
     for delay in np.arange(-2.0, 2.0001, 0.05) * 1e-9:
-        vin = sampled_inputs(rec, vdd, len(codes), delay)
-        mcodes = model.run(params, vin, seed=1, work=work)
+        vin, vin_cmp = sampled_inputs(params, rec, vdd, len(codes), delay)
+        mcodes = model.run(params, vin, seed=1, work=work, vin_cmp=vin_cmp)
         rms = float(np.sqrt(np.mean((mcodes - codes) ** 2.0)))
         if best is None or rms < best[0] - 1e-12:
-            best = (rms, delay, vin)
-    return best[1], best[2]
+            best = (rms, delay, vin, vin_cmp)
+    return best[1], best[2], best[3]
 
 
 def logic_pd_current(work: Path) -> float:
@@ -103,18 +105,21 @@ def main(bench: str) -> int:
 
     # the converter that was simulated: nominal devices, and no noise since the transient has none
     nominal = model_params.nominal(params)
-    delay, vin = aligned(nominal, rec, vdd, codes, work / "model")
-    mcodes = model.run(nominal, vin, seed=1, work=work / "model")
+    delay, vin, vin_cmp = aligned(nominal, rec, vdd, codes, work / "model")
+    mcodes = model.run(nominal, vin, seed=1, work=work / "model", vin_cmp=vin_cmp)
     mf = spectrum.measure(mcodes, n, m)
     diff = mcodes.astype(float) - codes
     print(f"model_sndr_db = {mf.sndr_db:.6g}")
     print(f"model_gap_db = {abs(mf.sndr_db - sndr):.6g}")
     print(f"model_code_rms_lsb = {np.sqrt(np.mean(diff ** 2)):.6g}")
     print(f"model_codes_differ = {int(np.count_nonzero(diff))}")
-    print(f"aperture_delay_ns = {delay * 1e9:.6g}")
+    print(f"sample_instant_ns = {delay * 1e9:.6g}")
+    print(f"aperture_delay_ns = {(delay - nominal['s1_track_tau_s']) * 1e9:.6g}")
+    print("note: sample_instant_ns is where the model's top plates open against P1E's fall; aperture_delay_ns "
+          "is the instant of the input that its sample holds, after the sampler's tracking delay")
 
     # the record's own resolution: the model's SNDR as the input moves over +-0.5 LSB
-    sweep = sinefit.offset_sweep_sndr(nominal, vin, m, work=work / "sweep")
+    sweep = sinefit.offset_sweep_sndr(nominal, vin, m, work=work / "sweep", vin_cmp=vin_cmp)
     print(f"note: model SNDR over a +-0.5 LSB input offset: {sweep.low:.2f} to {sweep.high:.2f} dB")
     return 0
 

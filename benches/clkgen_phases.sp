@@ -87,18 +87,31 @@ XMR3 rd3 rgate rsrc 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 
 .control
 set num_threads=1
-tran 5p 610n
+* The model's strobe run sets whole = 0 and starts the gate ramp at 20 ns, at the same slope: one cycle and
+* no power-down, in a quarter of the time. Every cycle's strobes land within 0.1 ps of the first's.
+let whole = 1
+let cycles = 4
+let tstop = 610e-9
+let tvcmi = 300e-9
+let tion = 99e-9
+if whole = 0
+  let cycles = 1
+  let tstop = 150e-9
+  let tvcmi = 140e-9
+  let tion = 19e-9
+end
+tran 5p $&tstop
 let vv = v(vdd)
 let vh = vv[0] / 2
-meas tran vcmi0 find v(vcmi) at=300n
+meas tran vcmi0 find v(vcmi) at=$&tvcmi
 meas tran vcmie find v(vcmi) at=55n
-echo "info: VCMI $&vcmie V at 55 ns, $&vcmi0 V at 300 ns"
+echo "info: VCMI $&vcmie V at 55 ns, $&vcmi0 V at $&tvcmi s"
 
 * switch-off level of each reset switch: the gate voltage at which its current falls to 1/100 of its
 * value fully on
-meas tran ion1 find i(vr1) at=99n
-meas tran ion2 find i(vr2) at=99n
-meas tran ion3 find i(vr3) at=99n
+meas tran ion1 find i(vr1) at=$&tion
+meas tran ion2 find i(vr2) at=$&tion
+meas tran ion3 find i(vr3) at=$&tion
 let io1 = ion1 / 100
 let io2 = ion2 / 100
 let io3 = ion3 / 100
@@ -107,15 +120,15 @@ meas tran voff2 find v(rgate) when i(vr2)=$&io2 fall=1
 meas tran voff3 find v(rgate) when i(vr3)=$&io3 fall=1
 echo "info: switch-off levels S1 $&voff1 V, S2 $&voff2 V, S3 and S4 $&voff3 V"
 
-let no = vector(8)
-let ea = vector(8)
-let rs = vector(8)
-let bs = vector(16)
-let wa = vector(16)
-let wb = vector(20)
+let no = vector(2 * cycles)
+let ea = vector(2 * cycles)
+let rs = vector(2 * cycles)
+let bs = vector(4 * cycles)
+let wa = vector(4 * cycles)
+let wb = vector(5 * cycles)
 let k = 0
 * cycles with P1 rising near 62.5 + 50*i ns, i = 0..3
-while k < 4
+while k < cycles
   let t0 = 55n + k * 50n
   * P1 rise, P1E rise, P1B fall
   meas tran a1 when v(p1)=$&vh rise=1 td=$&t0
@@ -184,6 +197,7 @@ let wbps = wb * 1e12
 echo "info: after off, ps (S1 S2 S3 S4 per cycle) $&waps"
 echo "info: before px, ps (S1 S2 S3 S4 flash per cycle) $&wbps"
 
+if whole = 1
 * power-down: phases held low, bars and strobes held high
 meas tran m1 max v(p1) from=460n to=610n
 meas tran m2 max v(p2) from=460n to=610n
@@ -221,6 +235,7 @@ echo "pd_leak_ua = $&ileak"
 meas tran ia avg i(vdd) from=105n to=205n
 let pw = -ia * vv[0] * 1e6
 echo "power_uw = $&pw"
+end
 .endc
 
 .end

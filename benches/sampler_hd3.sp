@@ -118,7 +118,13 @@ end
 alter @vrp[pwl] = [ $&pwp ]
 alter @vrn[pwl] = [ $&pwn ]
 
-tran 0.1n 5.552u 0 0.05n
+* the model's tracking run sets whole = 0: the ramps alone, without the sine record
+let whole = 1
+let tstop = 5.552e-6
+if whole = 0
+  let tstop = 0.5e-6
+end
+tran 0.1n $&tstop 0 0.05n
 
 * sample of a side: its mean bottom-plate voltage less its top plate, at the sampling instant
 let vcp = (v(xp0.bp) + v(xp1.bp) + v(xp2.bp) + v(xp3.bp) + v(xp4.bp) + v(xp5.bp) + v(xp6.bp) + v(xp7.bp)) / 8 - v(tpp)
@@ -152,7 +158,9 @@ foreach lv 05 07 09 11 13
   echo "tau_p_$lv = $&tj"
   let j = j + 1
 end
+echo "track_spread_ns = $&track_spread_ns"
 
+if whole = 1
 * coherent record: 100 samples from 550 ns, carrier in bin 49, HD3 folded to bin 47
 let d = vector(100)
 let k = 0
@@ -176,6 +184,6 @@ let hd3_below_db = -hd3_dbc
 echo "amp_v = $&amp_v"
 echo "hd3_dbc = $&hd3_dbc"
 echo "hd3_below_db = $&hd3_below_db"
-echo "track_spread_ns = $&track_spread_ns"
+end
 .endc
 .end

@@ -1,6 +1,9 @@
 // armet_model: real-number model of ARMET's analog macro, from the input pins to the comparator words.
-// Each stage samples when its sampling phase ends, its comparators decide at that moment, and the residue
-// it amplifies in the next phase is what the following stage samples; the flash decides at the end of P1.
+// Each stage samples when its sampling phase ends and its comparators read their input a measured delay
+// later; the residue it amplifies in the next phase is what the following stage samples, and the flash
+// reads S4's output at the end of P1. S1 takes two inputs a cycle from its harness, which holds the input
+// waveform: its sample through the sampler's tracking (vin) and the input at its comparators' reading
+// instant (vin_cmp).
 // The residue is the charge equation of the flip-around MDAC with its drawn half units, scaled by the
 // OTA's finite gain, incomplete settling and other gain error ("Systematic Design for Optimization of
 // High-Resolution Pipelined ADCs", sections 2-4); mismatch and offsets are drawn once from +seed.
@@ -9,6 +12,7 @@ module armet_model (
     input  logic        clk,
     input  logic        pd,
     input  logic [63:0] vin,
+    input  logic [63:0] vin_cmp,
     output logic [5:0]  t1,
     output logic [1:0]  t2,
     output logic [1:0]  t3,
@@ -20,8 +24,8 @@ module armet_model (
     localparam real PI = 3.14159265358979323846;
 
     // ---------------------------------------------------------------- parameter file
-    localparam int STAGE_TERMS = 10;
-    localparam int NAMES = 2 + STAGES * STAGE_TERMS + 4;
+    localparam int STAGE_TERMS = 11;
+    localparam int NAMES = 2 + STAGES * STAGE_TERMS + 6;
     string     param_name[NAMES];
     real       param_value[NAMES];
     bit        param_seen[NAMES];
@@ -29,7 +33,8 @@ module armet_model (
     real fs_hz, vref_v, noise_in_vrms, wake_good_cycle;
     real ota_gain_db[1:STAGES], gbw_hz[1:STAGES], beta[1:STAGES], settle_s[1:STAGES];
     real gain_other[1:STAGES], dac_error[1:STAGES], offset_v[1:STAGES], cap_sigma[1:STAGES];
-    real cmp_offset_v[1:FLASH], cmp_sigma_v[1:FLASH];
+    real cmp_offset_v[1:FLASH], cmp_sigma_v[1:FLASH], cmp_delay_s[1:FLASH];
+    real track_tau_s;
 
     function automatic string stage_term(input int k);
         case (k)
@@ -42,7 +47,8 @@ module armet_model (
             6: return "cmp_offset_v";
             7: return "cmp_sigma_v";
             8: return "dac_error";
-            default: return "cap_sigma";
+            9: return "cap_sigma";
+            default: return "cmp_delay_s";
         endcase
     endfunction
 
@@ -110,8 +116,10 @@ module armet_model (
         for (int i = 1; i <= STAGES; i++)
             for (int j = 0; j < STAGE_TERMS; j++)
                 param_name[2 + (i - 1) * STAGE_TERMS + j] = $sformatf("s%0d_%s", i, stage_term(j));
-        param_name[NAMES - 4] = "flash_cmp_offset_v";
-        param_name[NAMES - 3] = "flash_cmp_sigma_v";
+        param_name[NAMES - 6] = "flash_cmp_offset_v";
+        param_name[NAMES - 5] = "flash_cmp_sigma_v";
+        param_name[NAMES - 4] = "flash_cmp_delay_s";
+        param_name[NAMES - 3] = "s1_track_tau_s";
         param_name[NAMES - 2] = "noise_in_vrms";
         param_name[NAMES - 1] = "wake_good_cycle";
         for (int n = 0; n < NAMES; n++) param_seen[n] = 1'b0;
@@ -159,9 +167,12 @@ module armet_model (
             cmp_offset_v[i] = value_of($sformatf("s%0d_cmp_offset_v", i));
             cmp_sigma_v[i]  = value_of($sformatf("s%0d_cmp_sigma_v", i));
             cap_sigma[i]    = value_of($sformatf("s%0d_cap_sigma", i));
+            cmp_delay_s[i]  = value_of($sformatf("s%0d_cmp_delay_s", i));
         end
         cmp_offset_v[FLASH] = value_of("flash_cmp_offset_v");
         cmp_sigma_v[FLASH] = value_of("flash_cmp_sigma_v");
+        cmp_delay_s[FLASH] = value_of("flash_cmp_delay_s");
+        track_tau_s = value_of("s1_track_tau_s");
 
         // values no circuit can have
         if (fs_hz <= 0 || vref_v <= 0) $fatal(1, "armet_model: %s: fs_hz and vref_v must be positive", path);
@@ -176,8 +187,13 @@ module armet_model (
             if (cap_sigma[i] < 0 || cap_sigma[i] > 0.1)
                 $fatal(1, "armet_model: %s: s%0d_cap_sigma must lie in [0, 0.1]", path, i);
         end
-        for (int i = 1; i <= FLASH; i++)
+        for (int i = 1; i <= FLASH; i++) begin
             if (cmp_sigma_v[i] < 0) $fatal(1, "armet_model: comparator sigma of stage %0d is negative", i);
+            if (cmp_delay_s[i] < 0 || cmp_delay_s[i] > 1.0 / (4.0 * fs_hz))
+                $fatal(1, "armet_model: %s: comparator delay of stage %0d must lie within a quarter period", path, i);
+        end
+        if (track_tau_s < 0 || track_tau_s > 1.0 / (4.0 * fs_hz))
+            $fatal(1, "armet_model: %s: s1_track_tau_s must lie within a quarter period", path);
     endtask
 
     // ---------------------------------------------------------------- random draws
@@ -266,10 +282,9 @@ module armet_model (
     // ---------------------------------------------------------------- residue of stage i
     // Each side samples its half of v_in on every half unit C_j and drives Cs half unit j to d_j Vref/2
     // (d_j = +1 or -1 from comparator j) in the amplify phase; the differential residue is the difference
-    // of the two sides' outputs.
+    // of the two sides' outputs, the value that the output settles towards.
     function automatic real mdac_residue(input int i, input real v_in, input logic [6:0] word);
-        real C_j, d_j, c_all, c_f, charge_dac, polarity, side_out[0:1], vres;
-        real A, GBW, t_settle;
+        real C_j, d_j, c_all, c_f, charge_dac, polarity, side_out[0:1];
 
         for (int side = 0; side < 2; side++) begin
             polarity = (side == 0) ? 1.0 : -1.0;
@@ -289,13 +304,24 @@ module armet_model (
             side_out[side] = polarity * (c_all * v_in / 2.0 - charge_dac * vref_v * (1.0 + dac_error[i]) / 2.0)
                              / c_f;
         end
-        vres = side_out[0] - side_out[1];
+        return side_out[0] - side_out[1];
+    endfunction
 
+    // stage i's output t seconds into its linear settling towards vres
+    function automatic real settled(input int i, input real vres, input real t);
+        real A;
         A = 10.0 ** (ota_gain_db[i] / 20.0);
-        GBW = gbw_hz[i];
-        t_settle = settle_s[i];
-        return vres * (1.0 - 1.0 / (A * beta[i])) * (1.0 - $exp(-2.0 * PI * GBW * beta[i] * t_settle))
+        return vres * (1.0 - 1.0 / (A * beta[i])) * (1.0 - $exp(-2.0 * PI * gbw_hz[i] * beta[i] * t))
                * (1.0 + gain_other[i]) + offset_v[i];
+    endfunction
+
+    // what the next stage samples, at the end of stage i's settling, and what its comparators read later
+    function automatic real held(input int i, input real vres);
+        return settled(i, vres, settle_s[i]);
+    endfunction
+
+    function automatic real read_late(input int i, input real vres);
+        return settled(i, vres, settle_s[i] + cmp_delay_s[i + 1]);
     endfunction
 
     // ---------------------------------------------------------------- wake-up
@@ -313,6 +339,7 @@ module armet_model (
     logic pd_q = 1'b1, p1_q = 1'b0, p2_q = 1'b0;
     bit   p1_whole = 1'b0, p2_whole = 1'b0;
     int   cycle = 0;
+    // each stage's residue before settling
     real  vres1 = 0.0, vres2 = 0.0, vres3 = 0.0, vres4 = 0.0;
     logic [6:0] word;
 
@@ -336,15 +363,15 @@ module armet_model (
         amp = whole ? wake(cycle) : 0.0;
 
         // S3 and the flash take the residues amplified in this P1
-        word = decide(3, amp * vres2);
+        word = decide(3, amp * read_late(2, vres2));
         t3 <= word[1:0];
-        vres3 = mdac_residue(3, amp * vres2, word);
-        word = decide(FLASH, amp * vres4);
+        vres3 = mdac_residue(3, amp * held(2, vres2), word);
+        word = decide(FLASH, amp * read_late(4, vres4));
         t5 <= word;
 
         // S1 samples the input, one noise draw a sample
         v1 = $bitstoreal(vin) + noise_in_vrms * next_noise();
-        word = decide(1, $bitstoreal(vin));
+        word = decide(1, $bitstoreal(vin_cmp));
         t1 <= word[5:0];
         vres1 = mdac_residue(1, whole ? v1 : 0.0, word);
     endtask
@@ -354,12 +381,12 @@ module armet_model (
         amp = whole ? wake(cycle) : 0.0;
 
         // S2 and S4 take the residues amplified in this P2
-        word = decide(2, amp * vres1);
+        word = decide(2, amp * read_late(1, vres1));
         t2 <= word[1:0];
-        vres2 = mdac_residue(2, amp * vres1, word);
-        word = decide(4, amp * vres3);
+        vres2 = mdac_residue(2, amp * held(1, vres1), word);
+        word = decide(4, amp * read_late(3, vres3));
         t4 <= word[1:0];
-        vres4 = mdac_residue(4, amp * vres3, word);
+        vres4 = mdac_residue(4, amp * held(3, vres3), word);
     endtask
 
     always @(posedge clk or negedge clk or posedge pd or negedge pd) begin

@@ -1,5 +1,6 @@
-// Long-record harness: armet_model into armet_dec at 20 MHz, one input sample a cycle from +vin, the
-// codes of the VALID samples to +out with line i the code of input sample i.
+// Long-record harness: armet_model into armet_dec at 20 MHz, one input line a cycle from +vin (S1's sample
+// and the input at S1's comparators), the codes of the VALID samples to +out with line i the code of input
+// line i.
 `timescale 1ns/1ps
 module armet_model_top;
     localparam real PERIOD_NS = 50.0;
@@ -8,36 +9,42 @@ module armet_model_top;
     logic clk = 1'b0;
     logic pd = 1'b1;
     logic rst_n = 1'b0;
-    logic [63:0] vin = '0;
+    logic [63:0] vin = '0, vin_cmp = '0;
     logic [5:0] t1;
     logic [1:0] t2, t3, t4;
     logic [6:0] t5;
     logic [7:0] dout;
     logic valid;
 
-    armet_model analog (.clk, .pd, .vin, .t1, .t2, .t3, .t4, .t5);
+    armet_model analog (.clk, .pd, .vin, .vin_cmp, .t1, .t2, .t3, .t4, .t5);
     armet_dec dec (.clk, .rst_n, .pd, .t1, .t2, .t3, .t4, .t5, .dout, .valid);
 
-    real   record[$];
+    real   record[$], record_cmp[$];
     int    first_cycle, cycle, written, fout;
     string in_path, out_path;
 
+    function automatic real volts(input string path, input int lineno, input string line, input string text);
+        real value;
+        if (!analog.is_number(text))
+            $fatal(1, "armet_model_top: %s line %0d is not two values in volts: %s", path, lineno, line);
+        void'($sscanf(text, "%f", value));
+        if (value > 10.0 || value < -10.0)
+            $fatal(1, "armet_model_top: %s line %0d: %s V is no input of this converter", path, lineno, text);
+        return value;
+    endfunction
+
     task automatic read_record(input string path);
         int    fd, lineno;
-        real   value;
-        string line, text;
+        string line;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "armet_model_top: cannot open %s", path);
         lineno = 0;
         while ($fgets(line, fd) > 0) begin
             lineno++;
-            text = analog.nth_word(line, 0);
-            if (analog.nth_word(line, 1) != "" || !analog.is_number(text))
-                $fatal(1, "armet_model_top: %s line %0d is not one value in volts: %s", path, lineno, line);
-            void'($sscanf(text, "%f", value));
-            if (value > 10.0 || value < -10.0)
-                $fatal(1, "armet_model_top: %s line %0d: %s V is no input of this converter", path, lineno, text);
-            record.push_back(value);
+            if (analog.nth_word(line, 2) != "")
+                $fatal(1, "armet_model_top: %s line %0d is not two values in volts: %s", path, lineno, line);
+            record.push_back(volts(path, lineno, line, analog.nth_word(line, 0)));
+            record_cmp.push_back(volts(path, lineno, line, analog.nth_word(line, 1)));
         end
         $fclose(fd);
         if (record.size() == 0) $fatal(1, "armet_model_top: %s holds no samples", path);
@@ -72,6 +79,7 @@ module armet_model_top;
         if (rst_n) begin
             cycle = cycle + 1;
             vin = $realtobits(record[record_index(cycle)]);
+            vin_cmp = $realtobits(record_cmp[record_index(cycle)]);
         end
     end
 

@@ -4,9 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from armet import blocks, model_params
+from armet import blocks, kit, model_params
 
-PDK = Path("/opt/pdk/sky130A/libs.tech/combined/continuous")
+ROOT = Path(__file__).resolve().parent.parent
+
+PDK = kit.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "continuous"
 
 
 def residues(g, dac_error, offset, step, points):
@@ -118,7 +120,6 @@ def test_mismatch_header_sets_the_switch_and_seed(tmp_path):
         blocks.mismatch_header(bad, 7, tmp_path)
 
 
-@pytest.mark.skipif(not PDK.is_dir(), reason="needs the sky130A kit")
 def test_kit_matching_coefficient_and_corner_shift(tmp_path):
     header = tmp_path / "h.spice"
     header.write_text(f".include {PDK / 'models_global.spice'}\n.include {PDK / 'parameters_cap_high.spice'}\n")
@@ -141,3 +142,92 @@ def test_signoff_env_is_required(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(blocks.BlockError):
         blocks.signoff_env()
+
+
+# ---------------------------------------------------------------- timing of the sub-ADCs
+
+def clkgen_lines(after, before):
+    return ["strobe_after_off_ps = 300",
+            '"info: after off, ps (S1 S2 S3 S4 per cycle) ' + " ".join(str(v) for v in after) + '"',
+            '"info: before px, ps (S1 S2 S3 S4 flash per cycle) ' + " ".join(str(v) for v in before) + '"']
+
+
+AFTER = [330, 331, 340, 332, 350, 332, 338, 333, 333, 334, 338, 335, 332, 330, 338, 331]
+BEFORE = [122, 130, 121, 130, 125] * 4
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_strobe_delays_take_each_stage_latest_cycle(order):
+    cycles = [AFTER[4 * k:4 * k + 4] for k in range(4)][::order]
+    after = [v for c in cycles for v in c]
+    got = blocks.strobe_delays(clkgen_lines(after, BEFORE))
+    assert got == {"s1": 350, "s2": 334, "s3": 340, "s4": 335, "flash": pytest.approx(340 + 121 - 125)}
+
+
+def test_strobe_delays_of_one_cycle():
+    got = blocks.strobe_delays(clkgen_lines(AFTER[:4], BEFORE[:5]))
+    assert got == {"s1": 330, "s2": 331, "s3": 340, "s4": 332, "flash": pytest.approx(340 + 121 - 125)}
+    with pytest.raises(blocks.BlockError):
+        blocks.strobe_delays(clkgen_lines(AFTER[:4], BEFORE[:10]))
+
+
+def test_short_runs_fail_when_their_text_is_gone(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("title\nlet whole = 1\n")
+    netlist = tmp_path / "n.sp"
+    netlist.write_text("")
+    assert "let whole = 0" in blocks.compose(deck, tmp_path / "h.sp", netlist, {"let whole = 1": "let whole = 0"})
+    with pytest.raises(blocks.BlockError, match="no text"):
+        blocks.compose(deck, tmp_path / "h.sp", netlist, {"let all = 1": "let all = 0"})
+    for name, subst in (("clkgen_phases", blocks.STROBE_RUN), ("sampler_hd3", {"let whole = 1": "x"})):
+        text = (ROOT / "benches" / f"{name}.sp").read_text()
+        assert all(text.count(key) == 1 for key in subst)
+
+
+def test_flash_strobe_is_taken_behind_s3s_switch():
+    # STBF 20 ps earlier before P1's fall than STB3: 20 ps later after the switch than STB3
+    before = [122, 130, 100, 130, 80] * 4
+    assert blocks.strobe_delays(clkgen_lines(AFTER, before))["flash"] == pytest.approx(340 + 20)
+
+
+@pytest.mark.parametrize("lines", [
+    clkgen_lines(AFTER, BEFORE)[:2],                                        # no line before px
+    clkgen_lines(AFTER[:15], BEFORE),                                       # a value short
+    clkgen_lines(AFTER, BEFORE) + clkgen_lines(AFTER, BEFORE)[1:2],         # twice
+    [line.replace(" 350 ", " nan ") for line in clkgen_lines(AFTER, BEFORE)],
+    [line.replace(" 350 ", " x ") for line in clkgen_lines(AFTER, BEFORE)],
+])
+def test_strobe_delays_fail_on_a_missing_or_garbled_line(lines):
+    with pytest.raises(blocks.BlockError):
+        blocks.strobe_delays(lines)
+
+
+def fake_deck(monkeypatch, figures):
+    monkeypatch.setattr(blocks, "compose", lambda deck, header, netlist, subst=None: "")
+    monkeypatch.setattr(blocks, "run_deck", lambda text, work, name, timeout_s=3600: (dict(figures), []))
+
+
+def test_sampler_tracking_is_the_mean_of_the_levels(monkeypatch, tmp_path):
+    fake_deck(monkeypatch, {"tau_p_05": 0.36, "tau_p_07": 0.37, "tau_p_09": 0.38, "tau_p_11": 0.39,
+                            "tau_p_13": 0.40, "hd3_below_db": 109.0})
+    got = blocks.sampler_tracking(tmp_path, tmp_path, tmp_path)
+    assert got["tau_s"] == pytest.approx(0.38e-9) and got["spread_s"] == pytest.approx(0.04e-9)
+
+
+@pytest.mark.parametrize("figures", [
+    {"tau_p_05": 0.36, "tau_p_07": 0.37, "tau_p_09": 0.38, "tau_p_11": 0.39},
+    {"tau_p_05": 0.36, "tau_p_07": 0.37, "tau_p_09": -0.38, "tau_p_11": 0.39, "tau_p_13": 0.4},
+    {"tau_p_05": 0.36, "tau_p_07": 0.37, "tau_p_09": math.nan, "tau_p_11": 0.39, "tau_p_13": 0.4},
+])
+def test_sampler_tracking_fails_on_a_missing_or_bad_level(monkeypatch, tmp_path, figures):
+    fake_deck(monkeypatch, figures)
+    with pytest.raises(blocks.BlockError):
+        blocks.sampler_tracking(tmp_path, tmp_path, tmp_path)
+
+
+def test_comparator_aperture_needs_both_figures(monkeypatch, tmp_path):
+    fake_deck(monkeypatch, {"aperture_ps": 108.4, "decide_ps": 639.5})
+    assert blocks.comparator_aperture(tmp_path, tmp_path, tmp_path) == {"aperture_ps": 108.4, "decide_ps": 639.5}
+    fake_deck(monkeypatch, {"aperture_ps": 108.4})
+    with pytest.raises(blocks.BlockError):
+        blocks.comparator_aperture(tmp_path, tmp_path, tmp_path)

@@ -1,9 +1,14 @@
 """Budget checks: the four properties the specification names, on armet/budget.py's equations."""
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from armet import budget
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture
@@ -78,20 +83,135 @@ def test_sign_choice_is_conservative(inp):
 
 
 def test_comparator_offset_limit(inp):
-    """The flash (100 mV) and S1 (100 mV) bind once 2.05 x 20 mV of common-mode error is taken off."""
-    limit, allowance = budget.comparator_offset(inp)
-    assert limit == pytest.approx(100 - 2.05 * 20)
-    assert allowance == pytest.approx([59.0, 159.0, 159.0, 159.0, 59.0])
-    assert budget.pick(inp).cmp_offset_mv == limit
+    """Without skew the flash (100 mV) and S1 (100 mV) bind once 2.05 x 20 mV of common-mode error is taken off."""
+    still = {**inp, "timing": {**inp["timing"], "track_delay_ps": 0, "aperture_ps": 0,
+                               "strobe_after_off_ps": [0] * 5}}
+    b = budget.pick(still)
+    assert [a.redundancy_mv - a.cm_mv for a in b.allowances] == pytest.approx([59.0, 159.0, 159.0, 159.0, 59.0])
+    assert b.cmp_offset_mv == pytest.approx(100 - 2.05 * 20)
     # a stage with less redundancy than the flash's tolerance becomes the limit
-    tight = {**inp, "comparator": {**inp["comparator"], "redundancy_mv": [100, 200, 50, 200]}}
-    assert budget.comparator_offset(tight)[0] == pytest.approx(50 - 41)
+    tight = {**still, "comparator": {**still["comparator"], "redundancy_mv": [100, 200, 50, 200]}}
+    assert budget.pick(tight).cmp_offset_mv == pytest.approx(50 - 41)
     # without common-mode error the whole tolerance is left
-    clean = {**inp, "comparator": {**inp["comparator"], "cm_error_mv": 0}}
-    assert budget.comparator_offset(clean)[0] == pytest.approx(100)
+    clean = {**still, "comparator": {**still["comparator"], "cm_error_mv": 0}}
+    assert budget.pick(clean).cmp_offset_mv == pytest.approx(100)
 
 
-def test_comparator_offset_without_room_fails(inp):
-    wide = {**inp, "comparator": {**inp["comparator"], "cm_error_mv": 60}}
-    with pytest.raises(budget.BudgetError, match="no room"):
-        budget.comparator_offset(wide)
+# ---------------------------------------------------------------- the sub-ADCs' skew
+
+PEAK = 0.8 * 10 ** (-0.5 / 20)
+F_IN = 2039 / 4096 * 20e6
+
+
+def test_sine_slope_known_answers():
+    # 46.8 mV/ns at 0.1 V, 35.4 mV/ns at 0.5 V, the peak slope 2 pi f A at zero
+    assert budget.sine_slope(PEAK, F_IN, 0.0) * 1e-6 == pytest.approx(2 * math.pi * F_IN * PEAK * 1e-6)
+    assert budget.sine_slope(PEAK, F_IN, 0.1) * 1e-6 == pytest.approx(46.83, abs=0.01)
+    assert budget.sine_slope(PEAK, F_IN, 0.5) * 1e-6 == pytest.approx(35.41, abs=0.01)
+    assert budget.sine_slope(PEAK, F_IN, -0.5) == budget.sine_slope(PEAK, F_IN, 0.5)
+
+
+def test_settling_slope_known_answer():
+    # tau = 1 ns (beta GBW = 1 / 2 pi GHz): 0.8 V after one tau leaves 0.8 e^-1 V/ns
+    slope = budget.settling_slope(0.8, 0.5, 1e9 / math.pi, 1e-9)
+    assert slope * 1e-9 == pytest.approx(0.8 * math.exp(-1), rel=1e-12)
+    assert budget.settling_slope(0.8, 0.5, 1e9 / math.pi, 2e-9) == pytest.approx(slope / math.e, rel=1e-12)
+
+
+def timing(inp, **changes):
+    return {**inp, "timing": {**inp["timing"], **changes}}
+
+
+def test_s1_skew_is_tracking_strobe_and_aperture_at_the_worst_threshold(inp):
+    case = timing(inp, track_delay_ps=400.0, strobe_after_off_ps=[300.0, 1.0, 2.0, 3.0, 4.0], aperture_ps=100.0)
+    s1 = budget.pick(case).allowances[0]
+    assert s1.skew_ps == pytest.approx(800.0)
+    assert s1.slope_mv_ns == pytest.approx(46.83, abs=0.01)
+    assert s1.skew_mv == pytest.approx(46.83 * 0.8, abs=0.01)
+    # the worst threshold in either order
+    for order in ([0.5, 0.1], [0.1, 0.5]):
+        assert budget.pick(timing(case, s1_thresholds_v=order)).allowances[0].skew_mv == pytest.approx(s1.skew_mv)
+    assert budget.pick(timing(case, s1_thresholds_v=[0.5])).allowances[0].slope_mv_ns == pytest.approx(35.41, abs=0.01)
+
+
+def test_later_stages_read_the_previous_stage_settling(inp):
+    b = budget.pick(inp)
+    t_lin = (0.5 / 20e6 - 2e-9) * (1 - 0.15)
+    for i in (1, 2, 3, 4):
+        before = b.stages[i - 1]
+        expect = budget.settling_slope(0.8, before.beta, inp["ota"]["gbw_mhz"][i - 1] * 1e6, t_lin) * 1e-6
+        assert b.allowances[i].slope_mv_ns == pytest.approx(expect, rel=1e-12)
+        # the tracking delay is S1's alone; the others: their own strobe and the aperture
+        assert b.allowances[i].skew_ps == pytest.approx(inp["timing"]["strobe_after_off_ps"][i]
+                                                        + inp["timing"]["aperture_ps"])
+    assert b.allowances[4].name == "flash" and b.allowances[4].redundancy_mv == 100
+
+
+def test_allowance_terms_overflow_known_answer(inp):
+    """S1 with 59 mV of offset, 2.05 x 10 mV of common mode and 0.6 ns at 46.83 mV/ns: 100 - 59 - 20.5 - 28.10
+    leaves -7.60 mV; half the skew fits with 6.45 mV to spare."""
+    case = {**timing(inp, track_delay_ps=0.0, strobe_after_off_ps=[500.0, 0.0, 0.0, 0.0, 0.0], aperture_ps=100.0),
+            "comparator": {**inp["comparator"], "cm_error_mv": 10}}
+    s1 = budget.pick(case).allowances[0]
+    assert s1.margin_mv == pytest.approx(100 - 59 - 20.5 - 46.83 * 0.6, abs=0.01)
+    assert budget.shortfalls(budget.pick(case).allowances) == [("S1", pytest.approx(7.60, abs=0.01))]
+    half = timing(case, strobe_after_off_ps=[200.0, 0.0, 0.0, 0.0, 0.0])
+    assert budget.pick(half).allowances[0].margin_mv == pytest.approx(6.45, abs=0.01)
+    assert budget.shortfalls(budget.pick(half).allowances) == []
+    # the flash has no redundancy beyond its half step: 59 + 41 mV already fill it
+    flash = budget.pick(timing(inp, aperture_ps=0.0, strobe_after_off_ps=[0.0] * 5)).allowances[4]
+    assert flash.margin_mv == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: S1's offset, common-mode share and skew overflow its 100 mV "
+                                      "by about 38 mV, and the flash's by the skew alone (doc/design-notes.md, Model)")
+def test_allowances_add_up_within_the_redundancy(inp):
+    b = budget.pick(inp)
+    assert budget.shortfalls(b.allowances) == []
+
+
+def test_report_names_the_shortfall(inp):
+    text = budget.report(budget.pick(inp), inp)
+    assert "margin_mV" in text and "cmp_shortfall: S1" in text
+
+
+# ---------------------------------------------------------------- the command on bad inputs
+
+BAD = [
+    ("fs_hz = 20e6", "fs_hz = 0", "fs_hz must be above zero"),
+    ("fs_hz = 20e6", "fs_hz = -20e6", "fs_hz must be above zero"),
+    ("gm_id = 12", "gm_id = 0", "gm_id must be above zero"),
+    ("gm_id = 12", "gm_id = -12", "gm_id must be above zero"),
+    ("mim_density_ff_um2 = 2.0", "mim_density_ff_um2 = 0", "mim_density_ff_um2 must be above zero"),
+    ("mim_density_ff_um2 = 2.0", "mim_density_ff_um2 = -2.0", "mim_density_ff_um2 must be above zero"),
+    ("vdd = 1.8", "vdd = 0", "vdd must be above zero"),
+    ("vdd = 1.8", "vdd = -1.8", "vdd must be above zero"),
+    ("m = [2, 1, 1, 1]", "m = [2, 1, 0, 1]", "m must be above zero"),
+    ("m = [2, 1, 1, 1]", "m = [2, -1, 1, 1]", "m must be above zero"),
+    ("m = [2, 1, 1, 1]", "m = [2, 1.5, 1, 1]", "m must be a whole number"),
+    ("bits = 8 ", "bits = 8.5 ", "bits must be a whole number"),
+    ("temp_c = 85", "temp_c = -273.2", "below absolute zero"),
+    ("aperture_ps = ", "aperture_ps = -1 #", "aperture_ps is negative"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", BAD, ids=[b[1].split("#")[0].strip() for b in BAD])
+def test_command_rejects_bad_inputs_in_one_line(old, new, message, tmp_path):
+    text = budget.DEFAULT_INPUTS.read_text()
+    assert old in text
+    path = tmp_path / "bad.toml"
+    path.write_text(text.replace(old, new, 1))
+    done = subprocess.run([sys.executable, "-m", "armet.budget", str(path)], capture_output=True, text=True,
+                          cwd=ROOT)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert done.stderr.count("\n") == 1 and "Traceback" not in done.stderr
+    assert done.stderr.startswith("budget: error: ") and message in done.stderr
+
+
+def test_command_accepts_the_inputs_and_a_whole_float(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "armet.budget"], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0 and "margin_mV" in done.stdout
+    path = tmp_path / "float.toml"
+    path.write_text(budget.DEFAULT_INPUTS.read_text().replace("bits = 8 ", "bits = 8.0 ", 1))
+    assert budget.load_inputs(path)["converter"]["bits"] == 8

@@ -16,8 +16,9 @@ module armet_dec_tb;
     logic [7:0] dout;
     logic valid;
 
-    armet_model model (.clk, .pd, .vin(vin_bits), .t1(t1_model), .t2(t2_model), .t3(t3_model),
-                       .t4(t4_model), .t5(t5_model));
+    // a held input: S1's comparators read what S1 samples
+    armet_model model (.clk, .pd, .vin(vin_bits), .vin_cmp(vin_bits), .t1(t1_model), .t2(t2_model),
+                       .t3(t3_model), .t4(t4_model), .t5(t5_model));
     armet_dec dut (.clk, .rst_n, .pd, .t1, .t2, .t3, .t4, .t5, .dout, .valid);
 
     always #(PERIOD / 2) clk = ~clk;

@@ -45,5 +45,17 @@ vdd = 1.8
 energy_pj = 0.2               # StrongARM with SR latch, per decision, estimate
 redundancy_mv = [100, 200, 200, 200]   # comparator error each stage's redundancy absorbs (plan)
 flash_tolerance_mv = 100      # half the flash's 200 mV step; no redundancy behind it
+offset_3sigma_mv = 59         # the comparator offset row: 3 sigma of 16 mismatch samples
 cm_error_mv = 20              # common-mode error allowed at every comparator input (R9)
 cm_shift_gain = 2.05          # threshold shift per common-mode error, cmp_cm at every corner (schematic)
+
+[timing]
+# A stage's comparators read their input later than the stage samples it. The delays are the model bench's
+# block runs at tt (drawn cells extracted, clkgen and cmp schematic); the bench prints every corner's own.
+record_n = 4096               # the model's record: 2039 cycles in 4096 samples, 9.956 MHz at 20 MS/s
+record_m = 2039
+input_dbfs = -0.5
+s1_thresholds_v = [0.1, 0.3, 0.5]   # S1's thresholds, differential magnitudes
+track_delay_ps = 369.3        # S1's sampler behind the source, sampler_hd3 tau_p, mean of its levels
+strobe_after_off_ps = [333.0, 332.3, 338.1, 332.9, 334.4]   # S1-S4 and the flash, clkgen_phases
+aperture_ps = 108.4           # the comparator reads a moving input this long after its strobe, cmp_aperture

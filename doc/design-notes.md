@@ -128,24 +128,27 @@ extracted benches, each on the cell named.
   armet/budget.py leaves for offset (the flash's 100 mV less 2.05 x 20 mV of common-mode error); the centre
   setting gives -43..+41 mV. At the outer settings one input device a side carries the comparison, so the
   pair's mismatch is not averaged over four devices. Attempts:
-  1. Input devices 6/0.3 (three times the area): -49..+32 mV with 16 samples, met; but top_sine at tt fell
-     from 50.0 dB to 45.7 dB on the extracted core (47.3 dB on the schematic against 48.7), SFDR 56.4 to
-     49.5 dB: the larger devices kick and load every stage's output. Reverted.
-  2. Input devices 4/0.3: -53..+42 mV with 16 samples, met with 6 mV to spare; top_sine at tt 48.0 dB on
-     the extracted core (SFDR 54.9 dB) against 50.0 dB with 2/0.3. Not kept.
-  The loss grows with the input devices' area, although each stage's strobe lands after its top plate
-  opens, so the kick should not reach a sample; the mechanism is not found yet (the taps' charge from the
-  larger gates, or the flash's systematic offset, 9 mV at ss_cold with 6/0.3 against 3.4 mV, are the next
-  things to look at).
+  1. Input devices 6/0.3 (three times the area): -49..+32 mV with 16 samples, met; but on top_sine's 32
+     samples at tt the SNDR fell from 50.0 dB to 45.7 dB on the extracted core (47.3 dB on the schematic
+     against 48.7), SFDR 56.4 to 49.5 dB: the larger devices kick and load every stage's output. Reverted.
+  2. Input devices 4/0.3: -53..+42 mV with 16 samples, met with 6 mV to spare; top_sine's 32 samples at tt
+     gave 48.0 dB on the extracted core (SFDR 54.9 dB) against 50.0 dB with 2/0.3. Not kept.
+  These two were judged on top_sine's 32 samples alone. Such a record measures where its few samples fall
+  against the code edges as much as the converter, so it does not judge a design choice; the drop seen
+  there (2-4 dB) is not a resolved cost of the larger devices. The loss seemed to grow with the input
+  devices' area, although each stage's strobe lands after its top plate opens, so the kick should not
+  reach a sample; the mechanism is not found yet (the taps' charge from the larger gates, or the flash's
+  systematic offset, 9 mV at ss_cold with 6/0.3 against 3.4 mV, are the next things to look at).
   Runs: cmp_offset tt (16 and 40 samples), top_sine tt, plain copies of the project with the cell changed.
   3. Input devices 4/0.3 only where one device a side carries the comparison (|THP - THN| >= 0.4 V: S1's
      XC1_0 and XC1_5, the flash's XF0, XF1, XF5 and XF6; an instance parameter of cmp), 2/0.3 elsewhere;
      cmp_offset measured the outer setting on a 4/0.3 instance. Outer offset -41.5..+39.9 mV with 16
      samples, met. Since a 32-sample record's SNDR cannot resolve 2 dB (D5), the cost was judged on the
-     codes: top_sine tt 48.35 dB against 49.98 dB with 2/0.3 everywhere, two codes one LSB apart; top_tt
-     tt 48.96 dB against 49.43 dB, SFDR 57.49 against 57.39 dB, and 13 of 100 codes off the fitted sine's
-     ideal quantiser against 7 (0.361 against 0.265 LSB RMS; an ideal quantiser gives 5 and 0.224 LSB on
-     that record), spread over codes 7 to 248 rather than at one transition. The transistors' own code
+     codes of top_tt's 100 samples against the fitted sine's ideal quantiser: top_tt tt 48.96 dB against
+     49.43 dB, SFDR 57.49 against 57.39 dB, and 13 of 100 codes off the ideal quantiser against 7 (0.361
+     against 0.265 LSB RMS; an ideal quantiser gives 5 and 0.224 LSB on that record), spread over codes 7
+     to 248 rather than at one transition. top_sine's 32 samples at tt read 48.35 dB against 49.98 dB with
+     2/0.3 everywhere, two codes one LSB apart, which does not judge the choice. The transistors' own code
      error about doubles (0.28 against 0.14 LSB RMS above the record's floor), so 4/0.3 was not kept.
      Runs: cmp_offset tt (16 samples), top_sine tt and top_tt tt on a copy with the change, top_sine tt on
      an unchanged copy, all with the drawn core extracted.
@@ -166,7 +169,8 @@ extracted benches, each on the cell named.
 ## Whole converter
 
 - **top_sine at tt gave 45.5 dB with the record starting at the first VALID sample (cycle 8, WAKE_CYCLES
-  6).** Samples of cycles 6-10 after release were 1.1-1.7 LSB off a sine fitted to the later ones; a DC
+  6).** On top_sine's 32 samples, samples of cycles 6-10 after release were 1.1-1.7 LSB off a sine fitted
+  to the later ones; a DC
   input is within 1 LSB from cycle 6, but a full-scale swing settles later. Fix: records start 12 cycles
   after release, and WAKE_CYCLES is 10 (11 less 2, plus 1), so VALID marks only samples good for any input;
   wake_ns is then set by VALID, 799.75 ns. Runs: top_sine tt, top_wake at the three corners (schematic).
@@ -176,15 +180,16 @@ extracted benches, each on the cell named.
   estimates inside mdac1): Ctp 385 fF against Ctot 343 fF for S1, 115 against 85 fF for S2, 59 against 41 fF
   for S3 and S4; S1's sampling term 180 uV (170 before), total 364 uVrms (346 before). Run: noise ff_hot.
 
-- **top_sine at ss_cold gave 35.3 dB** (top_sine ss_cold, first deck, which started from the DC operating
-  point with PD low). Cause: in a DC operating point the SC CMFB's control node has no defined level (its
+- **top_sine at ss_cold gave 35.3 dB** (top_sine's 32 samples at ss_cold, first deck, which started from
+  the DC operating point with PD low). Cause: in a DC operating point the SC CMFB's control node has no defined level (its
   capacitors are open), and from there the refresh alone needs 18-33 cycles; the first samples of the
   record were taken with S1's output common mode still moving (about 500 ns at ss_cold, seen in
   mdac1_step). Fix: the whole-converter benches start in power-down, release PD after 4 periods and
   record from 12 periods after release, as the converter is used; the OTAs' wake refresh then settles
-  the common mode in about 450 ns. Same bench at ss_cold afterwards: 49.9 dB, SFDR 54.8 dB (plain run of
-  benches/top_sine.sp with the ss_cold header). At ff_hot the first deck gave 27.4 dB
-  for the same reason (its record re-measured with the old 6-period warm-up).
+  the common mode in about 450 ns. Same bench at ss_cold afterwards: 49.9 dB, SFDR 54.8 dB on its 32
+  samples (plain run of benches/top_sine.sp with the ss_cold header). At ff_hot the first deck gave 27.4 dB
+  on the same 32 samples for the same reason (its record re-measured with the old 6-period warm-up). These
+  are failures of 8 to 15 dB, far beyond what the short record blurs.
 - **Simulation speed** (plan: <= 3 min per simulated us on one thread). The whole converter is about 1,500
   MOS devices; comparators are 44 % of them (19 of 35 MOS each). Attempts, each a plain run of the 32-sample
   deck over 400 ns at tt on a quiet machine (`.options acct`):
@@ -313,14 +318,15 @@ model --corner tt,ss_cold,ff_hot` (extracted core, other blocks schematic).
   the switches' charge), so the residue is G vin - G (1 + dac_error) Vref D / 8 + offset. Fix: the residue
   fit takes the DAC's gain apart (s*_dac_error in the model), which leaves a misfit of 0.59 mV at S1's
   output (0.02 LSB at the input) at tt and 1.9 mV at ff_hot.
-- **The model's codes at first lay 2.5 LSB RMS off the transistors'** (top_tt at tt, 91 of 100 codes
-  differing), alternating in sign from sample to sample with an envelope that vanishes where the sine's
-  slope does: a timing error. The input taken at P1E's fall is not the one S1 holds. The best agreement
-  is with the input 0.45 ns before that edge (the error is a constant delay of the sampling network, and
-  the crossing level of P1E from 0.9 to 1.3 V moved it by less than 0.1 ns). Fix: top_tt finds that one
-  delay on a 50 ps grid and prints it as aperture_delay_ns; with it 13 codes differ, by 1 LSB, RMS
-  0.36 LSB, and the SNDR gap is 0.49 dB (model 49.92 dB, transistors 49.43 dB). The record's own
-  resolution, the model's SNDR over a +-0.5 LSB input offset, is 49.0-49.9 dB. Run: the transistor part
+- **The model's codes at first lay 2.5 LSB RMS off the transistors'** (top_tt's 100 samples at tt, 91 of
+  100 codes differing), alternating in sign from sample to sample with an envelope that vanishes where the
+  sine's slope does: a timing error. The input taken at P1E's fall is not the one S1 holds. The best
+  agreement is with the input 0.45 ns before that edge (the error is a constant delay of the sampling
+  network, and the crossing level of P1E from 0.9 to 1.3 V moved it by less than 0.1 ns). Fix: top_tt
+  finds that one delay on a 50 ps grid and prints it as aperture_delay_ns; with it 13 codes differ, by
+  1 LSB, RMS 0.36 LSB, and the SNDR gap on those 100 samples is 0.49 dB (model 49.92 dB, transistors
+  49.43 dB). The record's own resolution, the model's SNDR on those 100 samples over a +-0.5 LSB input
+  offset, is 49.0-49.9 dB. Run: the transistor part
   of `signoff sim signoff/armet.toml top_tt --corner tt` with the model given tt's parameters from the
   model bench above (armet/top_cmd.py's steps run by hand on that run's top.dat, since its block thread
   had stopped on a false error match in a deck title, mended since).
@@ -331,6 +337,7 @@ model --corner tt,ss_cold,ff_hot` (extracted core, other blocks schematic).
 | ss_cold | -0.34 % | -0.15 % | 13.8 / 21.7 mV | 314.1 uV | 47.59 / 48.78 / 0.33 dB | 63.45 / 66.55 dB |
 | ff_hot | -0.76 % | -0.13 % | 14.5 / 23.1 mV | 360.1 uV | 47.33 / 48.57 / 0.37 dB | 60.39 / 62.66 dB |
 
+The table's SNDR and SFDR are the model's long record (4096 samples, 2039 cycles, -0.5 dBFS, 32 seeds).
 The budget's one-sigma figures are SFDR 67.9 dB and SNDR 49.3 dB; the model's mean SFDR lies 1.3-5.2 dB
 under the first, since the budget's a3 term counts capacitor mismatch and gain error alone while the model
 also holds the comparators' offsets (the flash's, with no redundancy behind it, cost about 1 dB of SNDR on
