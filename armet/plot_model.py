@@ -2,7 +2,7 @@
 or against input frequency at several corners.
 
     python3 -m armet.plot_model PARAMS.txt OUT.png [--seeds 8]
-    python3 -m armet.plot_model frequency OUT.png CORNER=PARAMS.txt ... [--seeds 32]
+    python3 -m armet.plot_model frequency OUT.png CORNER=PARAMS.txt ... [--seeds 32] [--untimed]
 """
 import argparse
 import sys
@@ -60,6 +60,12 @@ def plot(data: dict, title: str, path: Path) -> None:
     plt.close(fig)
 
 
+def untimed(params: dict) -> dict:
+    """The same converter with its comparators reading at the sampling instant and an ideal sampler."""
+    zero = [f"s{i}_cmp_delay_s" for i in range(1, model.STAGES + 1)] + ["flash_cmp_delay_s", "s1_track_tau_s"]
+    return {**params, **{name: 0.0 for name in zero}}
+
+
 def frequency_sweep(corners: dict, seeds, work: Path, cycles=FREQUENCY_CYCLES) -> dict:
     """Worst and mean SNDR and SFDR over the seeds at each input frequency, for each corner's parameters."""
     out = {"f_mhz": [m / N * FS_MHZ for m in cycles], "corners": {}}
@@ -101,6 +107,7 @@ def frequency_main(argv) -> int:
     ap.add_argument("corners", nargs="+", metavar="CORNER=PARAMS")
     ap.add_argument("--seeds", type=int, default=32)
     ap.add_argument("--title", default="")
+    ap.add_argument("--untimed", action="store_true", help="also each corner without its timing terms")
     args = ap.parse_args(argv)
     try:
         corners = {}
@@ -109,6 +116,8 @@ def frequency_main(argv) -> int:
             if not sep or not name or not path:
                 raise model.ModelError(f"'{item}' is not CORNER=PARAMS")
             corners[name] = model.read_params(path)
+        if args.untimed:
+            corners.update({f"{name} untimed": untimed(params) for name, params in list(corners.items())})
         with tempfile.TemporaryDirectory(prefix="armet_sweep_") as tmp:
             data = frequency_sweep(corners, range(1, args.seeds + 1), Path(tmp))
     except (model.ModelError, spectrum.RecordError) as e:

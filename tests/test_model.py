@@ -320,6 +320,17 @@ def test_frequency_sweep_follows_the_skew(tmp_path):
     assert (tmp_path / "f.png").stat().st_size > 1000
 
 
+def test_untimed_converter_has_no_timing_terms(tmp_path):
+    p = {**model.read_params(CASES / "model_ideal.params"), "s1_cmp_delay_s": 2.6e-9, "s1_track_tau_s": 0.4e-9,
+         "flash_cmp_delay_s": 0.3e-9}
+    flat = plot_model.untimed(p)
+    timing = {k for k in p if k.endswith("_cmp_delay_s")} | {"s1_track_tau_s"}
+    assert len(timing) == 6 and all(flat[k] == 0 for k in timing)
+    assert all(flat[k] == p[k] for k in p if k not in timing) and flat.keys() == p.keys()
+    assert plot_model.main(["frequency", str(tmp_path / "f.png"), f"ideal={CASES / 'model_ideal.params'}",
+                            "--seeds", "1", "--untimed"]) == 0
+
+
 def test_frequency_plot_rejects_bad_corner_arguments(tmp_path):
     assert plot_model.main(["frequency", str(tmp_path / "f.png"), "tt"]) == 1
     assert plot_model.main(["frequency", str(tmp_path / "f.png"), f"tt={tmp_path / 'none.params'}"]) == 1

@@ -183,14 +183,25 @@ clkgen with estimated phase loads; each strobe carries its comparators' CK gates
 NMOS and reset PMOS) plus 10 fF of wire. Over four cycles it prints strobe_after_off_ps (a strobe at VDD/2
 minus its stage's PxE through the reset switch's off level, defined as in mdac1_step, for S1-S4) and
 strobe_before_px_ps (Px at VDD/2 minus the strobe at VDD/2, S1-S4 and the flash), with the non-overlap,
-early-phase, skew, power-down and power figures.
+early-phase, skew, power-down and power figures. The model bench runs it with whole = 0: one cycle, the
+reset switches' gate ramp 80 ns earlier at the same slope, and no power-down (40 s at tt against 3.6 min).
 
 ## sampler_hd3
 
 S1's sampling network per side: the bootstrap generator and the eight half units with their switches.
 Ten ramps at 20 mV/ns through 0.5-1.3 V, rising and falling, give the tracking delay (rise minus fall
 error over twice the slope) and its spread (track_spread_ns). A 100-sample record at 9.8 MHz gives HD3 from
-a DFT of the sampled charge, folded to bin 47 (hd3_below_db).
+a DFT of the sampled charge, folded to bin 47 (hd3_below_db). The model bench runs the ramps alone
+(whole = 0, 10 s at tt) for the tracking delay.
+
+## cmp_aperture
+
+One comparator with the ladder's tap impedance, strobed once from reset, while its input ramps at 46 mV/ns
+differential (the -0.5 dBFS sine at 9.956 MHz near zero) through the threshold. Ten halvings of the
+crossing instant find where the decision flips, for a rising and a falling ramp; the mean of the two is
+the instant at which the comparator reads its input (aperture_ps, after the strobe's mid-point), with the
+offset taken out. It is run at THP - THN = 0, 0.3 and 0.6 V and the latest is printed. decide_ps is CK to
+RDY with the input 1 mV past the threshold at that instant. Only the model bench runs it (28 s at tt).
 
 ## cmp_offset
 
@@ -206,10 +217,14 @@ and model/blocks/res_s2.sp and res_s3.sp, the same method for S2 (loaded by S3) 
 whose residues are fitted to G vin - G (1 + dac_error) step D + offset; cmp_offset at the nominal corner
 and with 16 fixed-seed mismatch headers (the kit's own draws, MC_MM_SWITCH on) for the comparators'
 systematic offset and sigma at the centre and outer settings; noise (vn_in_uv at 85 C, an estimate);
-and the MIM half unit's sigma from the kit's matching coefficient (sw_mm_cmim) and the drawn size. The
+the MIM half unit's sigma from the kit's matching coefficient (sw_mm_cmim) and the drawn size; and the
+sub-ADCs' timing from clkgen_phases, cmp_aperture and sampler_hd3's ramps. The
 residue runs use KLU with a 0.25 ns step cap. gain_other is the measured gain over what finite gain and
 18 ns of linear settling explain. The model (model/armet_model.sv into rtl/armet_dec.sv, built by
-Verilator) then converts a 4096-sample sine of 2039 cycles at -0.5 dBFS on 32 seeds.
+Verilator) then converts a 4096-sample sine of 2039 cycles at -0.5 dBFS on 32 seeds. S1 takes the input
+through a one-pole track of the sampler's tracking delay, and its comparators read the input at their
+strobe plus the comparator's reading instant after the top plates open; the later stages' comparators read
+the stage before them settled that much longer.
 
 | name | meaning |
 |---|---|
@@ -218,6 +233,10 @@ Verilator) then converts a 4096-sample sine of 2039 cycles at -0.5 dBFS on 32 se
 | budget_sndr_db, budget_sfdr_db | armet/budget.py's one-sigma figures, for the spread beside them |
 | sN_gain_err, sN_dac_error, sN_offset_mv, sN_misfit_mv | the residue fit of S1-S3 |
 | cmp_sigma_mv, cmp_sigma_outer_mv, noise_in_uv | the comparator and noise figures the model takes |
+| sN_strobe_after_off_ps, flash_strobe_after_off_ps | each sub-ADC's strobe after its top-plate switch is off (the flash's after S3's) |
+| cmp_aperture_ps, cmp_decide_ps, track_tau_ps | the comparator's reading instant and decision after its strobe; S1's tracking delay |
+| s1_skew_ps | the tracking delay plus S1's strobe and reading instant: how much later S1's comparators read the input than its sample holds |
 
 The parameter file goes to params_CORNER.txt in the run folder; `python3 -m armet.plot_model FILE PNG`
-sweeps the model's SNDR and SFDR over input frequency and amplitude from it.
+sweeps the model's SNDR and SFDR over input frequency and amplitude from it, and `python3 -m
+armet.plot_model frequency PNG CORNER=FILE ...` over input frequency alone on 32 seeds.

@@ -147,14 +147,31 @@ transistors and, beside them, the model's block runs at tt; the model converts t
 with one aperture delay aligned (0.45 ns before P1E's fall), 13 of the 100 codes differ by 1 LSB, and the
 model's SNDR on that record moves between 49.0 and 49.9 dB as the input moves over +-0.5 LSB.
 
+M1 and T1 were run before the model had its sub-ADC timing. It now takes S1's sample through a one-pole
+track of the sampler's tracking delay (369.3 ps at tt, sampler_hd3's ramps), lets S1's comparators read the
+input at their strobe plus their own reading instant after the top plates open (333.0 ps and 108.4 ps at
+tt, clkgen_phases and cmp_aperture), and lets the later stages' comparators read the stage before them that
+much later. Run M2, `signoff sim signoff/armet.toml model --corner tt --out build/run_a/model_tt`, gives at
+tt on the same record SNDR 47.55 dB worst and 48.73 dB mean, SFDR 62.54 dB worst and 65.59 dB mean.
+
+![model against input frequency at tt](model_sndr_frequency_tt.png)
+
+SNDR and SFDR against input frequency at -0.5 dBFS and tt, mean and worst of 32 seeds, with the timing
+terms and, for comparison, the same converter without them (`python3 -m armet.plot_model frequency
+doc/model_sndr_frequency_tt.png tt=build/run_a/model_tt/spec/model/tt/params_tt.txt --untimed`, from run
+M2's parameter file). Both curves stay within 0.1 dB of 47.5 dB (worst) and 48.7 dB (mean) from 1 to
+9.956 MHz. S1's comparators read the input 810.7 ps after the instant that S1's sample holds, which at
+9.956 MHz is 38 mV at S1's thresholds, and with the comparators' measured offsets that stays within S1's
+100 mV of redundancy. Raising that delay on M2's parameter file leaves the SNDR within 0.1 dB up to 1.6 ns
+and costs 1.3 dB of the worst seed at 2.0 ns and 5.1 dB at 2.4 ns, at 9.956 MHz.
+
 ![model against input frequency and amplitude](model_sndr_ff_hot.png)
 
 SNDR and SFDR against input frequency (-0.5 dBFS) and against amplitude (9.956 MHz) at ff_hot, the worst
 corner, mean and worst of 8 seeds (`python3 -m armet.plot_model build/signoff/model3/spec/model/ff_hot/params_ff_hot.txt
-doc/model_sndr_ff_hot.png --seeds 8`, from run M1's parameter file). The model holds no term that depends on
-the input frequency: the sampler's distortion is 100 dB under the carrier on transistors (sampler_hd3), so
-the curves are flat with frequency by construction. The SNDR at small amplitude follows the quantisation and
-noise floor, 6 dB per 6 dB.
+doc/model_sndr_ff_hot.png --seeds 8`, from run M1's parameter file, a model without the timing terms, so
+flat with frequency by construction). The SNDR at small amplitude follows the quantisation and noise
+floor, 6 dB per 6 dB.
 
 ### Converter dynamics on transistors
 

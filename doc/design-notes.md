@@ -342,5 +342,60 @@ The budget's one-sigma figures are SFDR 67.9 dB and SNDR 49.3 dB; the model's me
 under the first, since the budget's a3 term counts capacitor mismatch and gain error alone while the model
 also holds the comparators' offsets (the flash's, with no redundancy behind it, cost about 1 dB of SNDR on
 the worst seeds) and the DAC's gain. noise runs at 85 C, the noise row's condition, at every corner, so
-the model's noise is pessimistic at tt and ss_cold. The model has no input-frequency term (the sampler's
-HD3 is 100 dB under the carrier in sampler_hd3), so its figures are flat with frequency.
+the model's noise is pessimistic at tt and ss_cold. Those runs had no input-frequency term in the model
+(the sampler's HD3 is 100 dB under the carrier in sampler_hd3), so their figures were flat with frequency;
+the timing terms below change that.
+
+## Sub-ADC timing
+
+A stage's comparators read their input later than the stage samples it. The model used to let them
+decide at the sampling instant, and the budget's comparator allowance held only offset and common-mode
+share. Both now carry that time. In the model, S1's sample is the input through a one-pole track whose
+time constant is the sampler's tracking delay, and S1's comparators read the live input at the top
+plates' opening plus their strobe's lag behind the top-plate switch plus the comparator's own reading
+instant. S2-S4 and the flash read the stage before them settled that much longer than the next stage
+samples it. The model bench measures the delays at its corner. At tt (run A: `signoff sim
+signoff/armet.toml model --corner tt --out build/run_a/model_tt`, drawn cells extracted, clkgen and cmp
+schematic):
+
+| figure | tt | block run |
+|---|---|---|
+| strobe after the top-plate switch is off, S1 / S2 / S3 / S4 / flash | 333.0 / 332.3 / 338.1 / 332.9 / 334.4 ps | clkgen_phases |
+| comparator's reading instant after its strobe, THP - THN = 0 / 0.3 / 0.6 V | 108.4 / 84.0 / 61.5 ps | cmp_aperture |
+| comparator's decision, CK to RDY | 639.0 ps | cmp_aperture |
+| S1 sampler's tracking delay, mean of five levels (spread 2.9 ps) | 369.3 ps | sampler_hd3, ramps |
+| S1's skew: tracking delay, strobe and reading instant | 810.7 ps | |
+
+The flash has no top-plate switch of its own, so its strobe is taken after S3's, which the same early
+phase opens. The skew uses the comparator's reading instant, not its decision: cmp_aperture bisects the
+crossing instant of a 46 mV/ns ramp for a rising and a falling input, and the input after that instant no
+longer moves the decision, although RDY rises 0.53 ns later. With the decision time S1's skew would read
+1.34 ns.
+
+- **S1's comparator allowance overflows its redundancy by 38 mV.** `python3 -m armet.budget` with run A's
+  delays: 59 mV of offset (the cmp_offset row's limit) and 41 mV of common-mode share (2.05 x 20 mV)
+  already fill S1's 100 mV, and the skew adds 810.7 ps at 46.8 mV/ns (the -0.5 dBFS sine at 9.956 MHz
+  crossing S1's +-0.1 V thresholds), 37.96 mV. The flash is short by 0.02 mV, its skew on S4's settling
+  tail. Cause: S1's comparators read the pins, which lead S1's sample by the sampler's tracking delay, and
+  strobe after the top plates open so that their kick misses the sample. Not fixed. The candidates are an
+  RC in front of S1's comparators matched to the sampler (removes the 369 ps, 17.3 mV), a smaller
+  common-mode allowance, or a lower offset than the row's limit (the centre taps' sigma is 14.3 mV at tt,
+  run A). The budget prints the shortfall (cmp_shortfall), and tests/test_budget.py holds the test that the
+  allowances add up as an expected failure until one of these lands.
+- **The model's SNDR stays where it was.** Run A on the model's long record (4096 samples, 2039 cycles,
+  -0.5 dBFS, 32 seeds) at tt: SNDR worst / mean / sigma 47.55 / 48.73 / 0.36 dB, SFDR worst / mean 62.54 /
+  65.59 dB. The same parameter file with the six timing terms at zero gives 47.48 / 48.71 dB and 62.43 /
+  65.50 dB, the figures of the table under Model. The model's comparators carry the measured offsets
+  (sigma 14.3 mV at the centre taps) and no common-mode error, so 3 sigma of offset and 38 mV of skew stay
+  inside S1's 100 mV. Against input frequency (1 to 9.956 MHz, 32 seeds, `python3 -m armet.plot_model
+  frequency ... --untimed` on run A's parameter file) both converters stay within 0.1 dB of 47.5 dB
+  (worst seed) and 48.7 dB (mean). The margin, from the same file with s1_cmp_delay_s raised (model only,
+  9.956 MHz, 32 seeds): S1's skew of 0.81 / 1.21 / 1.61 / 2.01 / 2.41 ns gives a worst SNDR of 47.55 /
+  47.54 / 47.53 / 46.24 / 42.44 dB, so the model holds its SNDR to about twice the measured skew.
+- **clkgen_phases took 3.6 min in the model bench.** Run A's block logs: the whole deck (four cycles and
+  power-down, 610 ns), and sampler_hd3 1.5 min for the ramps and its 5 us sine record. Fix: the model bench
+  runs clkgen_phases with whole = 0, one cycle with the reset switches' gate ramp 80 ns earlier at the same
+  slope (40 s at tt on its own; the same switch-off levels, and strobes within 0.1 ps of the whole deck's
+  latest cycle), and sampler_hd3's ramps alone (9.5 s, the same five delays). A first try ramped the gate
+  in 40 ns instead of 200 ns: the gate's coupling moved the switch-off levels by 13 mV and the strobes by
+  4 ps. cmp_aperture takes 28 s. Runs: the composed decks on run A's header, plain.
