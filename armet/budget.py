@@ -61,6 +61,8 @@ def check_inputs(data: dict) -> None:
             if k not in data[sec]:
                 raise BudgetError(f"budget input [{sec}] {k} is missing")
     st = data["stages"]
+    if not isinstance(st["m"], list) or not st["m"]:
+        raise BudgetError("budget input [stages] m must be a list of each stage's bits")
     n = len(st["m"])
     for k in ("cs_halves", "cf_halves", "parasitic_in_ff", "comparators", "wire_out_ff"):
         if not isinstance(st[k], list) or len(st[k]) != n:

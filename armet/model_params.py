@@ -25,17 +25,17 @@ def from_blocks(work: Path, comparator_seeds: int = 16) -> tuple[dict, dict]:
     printed = {}
 
     # two threads take the runs longest first as each comes free: .noise takes 3 to 11 min (the extracted
-    # core at tt the longest), clkgen_phases about 3 min, S1's residue and the 17 comparator runs about
-    # 2.5 min each, the sampler 1.5 min, S2's and S3's residues about 1.2 min, the comparator's aperture
-    # 1 min, the OTA loops seconds
+    # core at tt the longest), S1's residue and the 17 comparator runs about 2.5 min each, S2's and S3's
+    # residues about 1.2 min, one cycle of clkgen_phases 40 s, the comparator's aperture 30 s, the
+    # sampler's ramps and the OTA loops seconds
     with ThreadPoolExecutor(max_workers=2) as pool:
         noise_run = pool.submit(blocks.input_noise, header, netlist, work)
-        strobe_run = pool.submit(blocks.strobe_timing, header, netlist, work)
         res_runs = {1: pool.submit(blocks.residue_run, 1, header, netlist, work)}
         cmp_run = pool.submit(blocks.comparator_offsets, header, netlist, work, range(1, comparator_seeds + 1))
-        track_run = pool.submit(blocks.sampler_tracking, header, netlist, work)
         res_runs.update({s: pool.submit(blocks.residue_run, s, header, netlist, work) for s in (2, 3)})
+        strobe_run = pool.submit(blocks.strobe_timing, header, netlist, work)
         aperture_run = pool.submit(blocks.comparator_aperture, header, netlist, work)
+        track_run = pool.submit(blocks.sampler_tracking, header, netlist, work)
         ota_runs = {name: pool.submit(blocks.ota_loop, name, header, netlist, work)
                     for name in ("ota1", "ota2", "ota3")}
         noise = noise_run.result()

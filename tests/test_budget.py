@@ -2,6 +2,7 @@
 import math
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -177,26 +178,12 @@ def test_report_names_the_shortfall(inp):
 
 # ---------------------------------------------------------------- the command on bad inputs
 
-BAD = [
-    ("fs_hz = 20e6", "fs_hz = 0", "fs_hz must be above zero"),
-    ("fs_hz = 20e6", "fs_hz = -20e6", "fs_hz must be above zero"),
-    ("gm_id = 12", "gm_id = 0", "gm_id must be above zero"),
-    ("gm_id = 12", "gm_id = -12", "gm_id must be above zero"),
-    ("mim_density_ff_um2 = 2.0", "mim_density_ff_um2 = 0", "mim_density_ff_um2 must be above zero"),
-    ("mim_density_ff_um2 = 2.0", "mim_density_ff_um2 = -2.0", "mim_density_ff_um2 must be above zero"),
-    ("vdd = 1.8", "vdd = 0", "vdd must be above zero"),
-    ("vdd = 1.8", "vdd = -1.8", "vdd must be above zero"),
-    ("m = [2, 1, 1, 1]", "m = [2, 1, 0, 1]", "m must be above zero"),
-    ("m = [2, 1, 1, 1]", "m = [2, -1, 1, 1]", "m must be above zero"),
-    ("m = [2, 1, 1, 1]", "m = [2, 1.5, 1, 1]", "m must be a whole number"),
-    ("bits = 8 ", "bits = 8.5 ", "bits must be a whole number"),
-    ("temp_c = 85", "temp_c = -273.2", "below absolute zero"),
-    ("aperture_ps = ", "aperture_ps = -1 #", "aperture_ps is negative"),
-]
+BAD = tomllib.loads((ROOT / "tests" / "cases" / "budget_bad_inputs.toml").read_text())["case"]
 
 
-@pytest.mark.parametrize("old, new, message", BAD, ids=[b[1].split("#")[0].strip() for b in BAD])
-def test_command_rejects_bad_inputs_in_one_line(old, new, message, tmp_path):
+@pytest.mark.parametrize("case", BAD, ids=[case["new"].split("#")[0].strip() for case in BAD])
+def test_command_rejects_bad_inputs_in_one_line(case, tmp_path):
+    old, new, message = case["old"], case["new"], case["error"]
     text = budget.DEFAULT_INPUTS.read_text()
     assert old in text
     path = tmp_path / "bad.toml"

@@ -397,5 +397,8 @@ longer moves the decision, although RDY rises 0.53 ns later. With the decision t
   runs clkgen_phases with whole = 0, one cycle with the reset switches' gate ramp 80 ns earlier at the same
   slope (40 s at tt on its own; the same switch-off levels, and strobes within 0.1 ps of the whole deck's
   latest cycle), and sampler_hd3's ramps alone (9.5 s, the same five delays). A first try ramped the gate
-  in 40 ns instead of 200 ns: the gate's coupling moved the switch-off levels by 13 mV and the strobes by
-  4 ps. cmp_aperture takes 28 s. Runs: the composed decks on run A's header, plain.
+  in 40 ns instead of 200 ns: the gate's coupling moved the switch-off levels by 12-13 mV and the strobes
+  by 3.6-4.5 ps. cmp_aperture takes 28 s. Runs: the composed decks on run A's header, plain. The whole
+  decks, as their rows run them, print the same figures as before (`signoff sim signoff/armet.toml
+  clkgen_phases --corner tt`: strobe_after_off 332.3 ps, strobe_before_px 121.45 ps; sampler_hd3's whole
+  deck inside run A: hd3_below_db 109.0, track_spread_ns 0.0029).
