@@ -254,7 +254,10 @@ top_wake's DC input lies within the code's own resolution of its ideal value at 
 over mismatch is a figure of the model. A comparator's offset does not reach the code while it stays within
 the tolerances given under the transfer function. Of the flash's 100 mV the budget leaves 59 mV to offset,
 and the outer tap setting exceeds it (an unmet row in signoff/pending, with the attempts in
-doc/design-notes.md).
+doc/design-notes.md). S1's comparators read the input 810.7 ps after the instant that S1's sample holds
+(tt, run M2), which costs 38 mV of S1's 100 mV for a -0.5 dBFS input at 9.956 MHz; with the common-mode
+share that leaves S1 21 mV for offset, less than the 59 mV that its row allows (doc/design-notes.md, Sub-ADC
+timing).
 
 ![stage-1 residue settling at tt](mdac1_step_tt.png)
 

@@ -5,6 +5,12 @@ from the schematic (transistor netlists with estimated wire loads) unless a note
 `signoff sim signoff/armet.toml BENCH --corner C` (folders build/signoff/armet.sim.BENCH/spec/BENCH/C) or
 plain ngspice decks in a designer's own run folder, as named.
 
+Every SNDR comparison names its record. top_sine's 32 samples show that the converter works at a corner,
+but they measure where the few samples fall against the code edges as much as the converter, so a
+comparison on them does not judge a design choice. Design choices are judged on top_tt's 100 samples
+against the fitted sine's ideal quantiser, or on the model's long record (4096 samples of 2039 cycles at
+-0.5 dBFS, 32 seeds). Residue figures are mdac1_step's worst sample.
+
 ## Bias and OTAs
 
 - **Loop bench singular matrix.** ota1_loop, first run. The deck probed `v(xota.ib)`, a port and not an
@@ -354,7 +360,7 @@ share. Both now carry that time. In the model, S1's sample is the input through 
 time constant is the sampler's tracking delay, and S1's comparators read the live input at the top
 plates' opening plus their strobe's lag behind the top-plate switch plus the comparator's own reading
 instant. S2-S4 and the flash read the stage before them settled that much longer than the next stage
-samples it. The model bench measures the delays at its corner. At tt (run A: `signoff sim
+samples it. The model bench measures the delays at its corner. At tt (run M2: `signoff sim
 signoff/armet.toml model --corner tt --out build/run_a/model_tt`, drawn cells extracted, clkgen and cmp
 schematic):
 
@@ -372,7 +378,7 @@ crossing instant of a 46 mV/ns ramp for a rising and a falling input, and the in
 longer moves the decision, although RDY rises 0.53 ns later. With the decision time S1's skew would read
 1.34 ns.
 
-- **S1's comparator allowance overflows its redundancy by 38 mV.** `python3 -m armet.budget` with run A's
+- **S1's comparator allowance overflows its redundancy by 38 mV.** `python3 -m armet.budget` with run M2's
   delays: 59 mV of offset (the cmp_offset row's limit) and 41 mV of common-mode share (2.05 x 20 mV)
   already fill S1's 100 mV, and the skew adds 810.7 ps at 46.8 mV/ns (the -0.5 dBFS sine at 9.956 MHz
   crossing S1's +-0.1 V thresholds), 37.96 mV. The flash is short by 0.02 mV, its skew on S4's settling
@@ -380,25 +386,25 @@ longer moves the decision, although RDY rises 0.53 ns later. With the decision t
   strobe after the top plates open so that their kick misses the sample. Not fixed. The candidates are an
   RC in front of S1's comparators matched to the sampler (removes the 369 ps, 17.3 mV), a smaller
   common-mode allowance, or a lower offset than the row's limit (the centre taps' sigma is 14.3 mV at tt,
-  run A). The budget prints the shortfall (cmp_shortfall), and tests/test_budget.py holds the test that the
+  run M2). The budget prints the shortfall (cmp_shortfall), and tests/test_budget.py holds the test that the
   allowances add up as an expected failure until one of these lands.
-- **The model's SNDR stays where it was.** Run A on the model's long record (4096 samples, 2039 cycles,
+- **The model's SNDR stays where it was.** Run M2 on the model's long record (4096 samples, 2039 cycles,
   -0.5 dBFS, 32 seeds) at tt: SNDR worst / mean / sigma 47.55 / 48.73 / 0.36 dB, SFDR worst / mean 62.54 /
   65.59 dB. The same parameter file with the six timing terms at zero gives 47.48 / 48.71 dB and 62.43 /
   65.50 dB, the figures of the table under Model. The model's comparators carry the measured offsets
   (sigma 14.3 mV at the centre taps) and no common-mode error, so 3 sigma of offset and 38 mV of skew stay
   inside S1's 100 mV. Against input frequency (1 to 9.956 MHz, 32 seeds, `python3 -m armet.plot_model
-  frequency ... --untimed` on run A's parameter file) both converters stay within 0.1 dB of 47.5 dB
+  frequency ... --untimed` on run M2's parameter file) both converters stay within 0.1 dB of 47.5 dB
   (worst seed) and 48.7 dB (mean). The margin, from the same file with s1_cmp_delay_s raised (model only,
   9.956 MHz, 32 seeds): S1's skew of 0.81 / 1.21 / 1.61 / 2.01 / 2.41 ns gives a worst SNDR of 47.55 /
   47.54 / 47.53 / 46.24 / 42.44 dB, so the model holds its SNDR to about twice the measured skew.
-- **clkgen_phases took 3.6 min in the model bench.** Run A's block logs: the whole deck (four cycles and
+- **clkgen_phases took 3.6 min in the model bench.** Run M2's block logs: the whole deck (four cycles and
   power-down, 610 ns), and sampler_hd3 1.5 min for the ramps and its 5 us sine record. Fix: the model bench
   runs clkgen_phases with whole = 0, one cycle with the reset switches' gate ramp 80 ns earlier at the same
   slope (40 s at tt on its own; the same switch-off levels, and strobes within 0.1 ps of the whole deck's
   latest cycle), and sampler_hd3's ramps alone (9.5 s, the same five delays). A first try ramped the gate
   in 40 ns instead of 200 ns: the gate's coupling moved the switch-off levels by 12-13 mV and the strobes
-  by 3.6-4.5 ps. cmp_aperture takes 28 s. Runs: the composed decks on run A's header, plain. The whole
+  by 3.6-4.5 ps. cmp_aperture takes 28 s. Runs: the composed decks on run M2's header, plain. The whole
   decks, as their rows run them, print the same figures as before (`signoff sim signoff/armet.toml
   clkgen_phases --corner tt`: strobe_after_off 332.3 ps, strobe_before_px 121.45 ps; sampler_hd3's whole
-  deck inside run A: hd3_below_db 109.0, track_spread_ns 0.0029).
+  deck inside run M2: hd3_below_db 109.0, track_spread_ns 0.0029).
