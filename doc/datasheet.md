@@ -152,7 +152,10 @@ track of the sampler's tracking delay (369.3 ps at tt, sampler_hd3's ramps), let
 input at their strobe plus their own reading instant after the top plates open (333.0 ps and 108.4 ps at
 tt, clkgen_phases and cmp_aperture), and lets the later stages' comparators read the stage before them that
 much later. Run M2, `signoff sim signoff/armet.toml model --corner tt --out build/run_a/model_tt`, gives at
-tt on the same record SNDR 47.55 dB worst and 48.73 dB mean, SFDR 62.54 dB worst and 65.59 dB mean.
+tt on the same record SNDR 47.55 dB worst and 48.73 dB mean, SFDR 62.54 dB worst and 65.59 dB mean. Run
+T2, top_tt at tt with the timing terms (`--out build/run_a/top_tt`), gives an SNDR gap of 0.27 dB (model
+49.70 dB, transistors 49.43 dB) and 7 of the 100 codes 1 LSB apart (0.265 LSB RMS); the model's sample then
+holds the input of 0.47 ns before P1E's fall.
 
 ![model against input frequency at tt](model_sndr_frequency_tt.png)
 

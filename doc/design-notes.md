@@ -398,6 +398,13 @@ longer moves the decision, although RDY rises 0.53 ns later. With the decision t
   (worst seed) and 48.7 dB (mean). The margin, from the same file with s1_cmp_delay_s raised (model only,
   9.956 MHz, 32 seeds): S1's skew of 0.81 / 1.21 / 1.61 / 2.01 / 2.41 ns gives a worst SNDR of 47.55 /
   47.54 / 47.53 / 46.24 / 42.44 dB, so the model holds its SNDR to about twice the measured skew.
+- **The model agrees better with the transistors.** top_tt at tt with the timing terms (run T2: `signoff
+  sim signoff/armet.toml top_tt --corner tt --out build/run_a/top_tt`, drawn cells extracted) on its 100
+  samples: transistors 49.43 dB, model 49.70 dB, a gap of 0.27 dB against 0.49 dB before; 7 of 100 codes
+  differ by 1 LSB (RMS 0.265 LSB) against 13 (0.36 LSB), the same count by which the transistors' codes
+  differ from the fitted sine's ideal quantiser. The model's top plates open 0.10 ns before P1E's fall, and
+  its sample holds the input of 0.47 ns before it, where the model without a sampler had needed 0.45 ns.
+  The model's SNDR on those 100 samples spans 48.82-49.70 dB over a +-0.5 LSB input offset.
 - **clkgen_phases took 3.6 min in the model bench.** Run M2's block logs: the whole deck (four cycles and
   power-down, 610 ns), and sampler_hd3 1.5 min for the ramps and its 5 us sine record. Fix: the model bench
   runs clkgen_phases with whole = 0, one cycle with the reset switches' gate ramp 80 ns earlier at the same
