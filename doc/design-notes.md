@@ -414,4 +414,8 @@ longer moves the decision, although RDY rises 0.53 ns later. With the decision t
   by 3.6-4.5 ps. cmp_aperture takes 28 s. Runs: the composed decks on run M2's header, plain. The whole
   decks, as their rows run them, print the same figures as before (`signoff sim signoff/armet.toml
   clkgen_phases --corner tt`: strobe_after_off 332.3 ps, strobe_before_px 121.45 ps; sampler_hd3's whole
-  deck inside run M2: hd3_below_db 109.0, track_spread_ns 0.0029).
+  deck inside run M2: hd3_below_db 109.0, track_spread_ns 0.0029). The model bench with the short runs
+  (run M3, `--out build/run_a/model_tt2`, load average 7.7 on 8 cores) gave the figures of run M2 to their
+  printed digits, its delays within 0.08 ps of M2's. Under that load its new runs took 97 s (clkgen_phases),
+  45 s (cmp_aperture) and 8 s (sampler_hd3), and the whole bench 17.5 min wall and 31.9 CPU-min, 15 min of
+  it noise.
