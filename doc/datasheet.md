@@ -168,13 +168,12 @@ M2's parameter file). Both curves stay within 0.1 dB of 47.5 dB (worst) and 48.7
 100 mV of redundancy. Raising that delay on M2's parameter file leaves the SNDR within 0.1 dB up to 1.6 ns
 and costs 1.3 dB of the worst seed at 2.0 ns and 5.1 dB at 2.4 ns, at 9.956 MHz.
 
-![model against input frequency and amplitude](model_sndr_ff_hot.png)
+![model against input frequency and amplitude](model_sndr_tt.png)
 
-SNDR and SFDR against input frequency (-0.5 dBFS) and against amplitude (9.956 MHz) at ff_hot, the worst
-corner, mean and worst of 8 seeds (`python3 -m armet.plot_model build/signoff/model3/spec/model/ff_hot/params_ff_hot.txt
-doc/model_sndr_ff_hot.png --seeds 8`, from run M1's parameter file, a model without the timing terms, so
-flat with frequency by construction). The SNDR at small amplitude follows the quantisation and noise
-floor, 6 dB per 6 dB.
+SNDR and SFDR against input frequency (-0.5 dBFS) and against amplitude (9.956 MHz) at tt, mean and worst
+of 8 seeds (`python3 -m armet.plot_model build/run_a/model_tt/spec/model/tt/params_tt.txt
+doc/model_sndr_tt.png --seeds 8`, from run M2's parameter file). The SNDR at small amplitude follows the
+quantisation and noise floor, 6 dB per 6 dB.
 
 ### Converter dynamics on transistors
 
