@@ -5,6 +5,12 @@ from the schematic (transistor netlists with estimated wire loads) unless a note
 `signoff sim signoff/armet.toml BENCH --corner C` (folders build/signoff/armet.sim.BENCH/spec/BENCH/C) or
 plain ngspice decks in a designer's own run folder, as named.
 
+Every SNDR comparison names its record. top_sine's 32 samples show that the converter works at a corner,
+but they measure where the few samples fall against the code edges as much as the converter, so a
+comparison on them does not judge a design choice. Design choices are judged on top_tt's 100 samples
+against the fitted sine's ideal quantiser, or on the model's long record (4096 samples of 2039 cycles at
+-0.5 dBFS, 32 seeds). Residue figures are mdac1_step's worst sample.
+
 ## Bias and OTAs
 
 - **Loop bench singular matrix.** ota1_loop, first run. The deck probed `v(xota.ib)`, a port and not an
@@ -128,24 +134,27 @@ extracted benches, each on the cell named.
   armet/budget.py leaves for offset (the flash's 100 mV less 2.05 x 20 mV of common-mode error); the centre
   setting gives -43..+41 mV. At the outer settings one input device a side carries the comparison, so the
   pair's mismatch is not averaged over four devices. Attempts:
-  1. Input devices 6/0.3 (three times the area): -49..+32 mV with 16 samples, met; but top_sine at tt fell
-     from 50.0 dB to 45.7 dB on the extracted core (47.3 dB on the schematic against 48.7), SFDR 56.4 to
-     49.5 dB: the larger devices kick and load every stage's output. Reverted.
-  2. Input devices 4/0.3: -53..+42 mV with 16 samples, met with 6 mV to spare; top_sine at tt 48.0 dB on
-     the extracted core (SFDR 54.9 dB) against 50.0 dB with 2/0.3. Not kept.
-  The loss grows with the input devices' area, although each stage's strobe lands after its top plate
-  opens, so the kick should not reach a sample; the mechanism is not found yet (the taps' charge from the
-  larger gates, or the flash's systematic offset, 9 mV at ss_cold with 6/0.3 against 3.4 mV, are the next
-  things to look at).
+  1. Input devices 6/0.3 (three times the area): -49..+32 mV with 16 samples, met; but on top_sine's 32
+     samples at tt the SNDR fell from 50.0 dB to 45.7 dB on the extracted core (47.3 dB on the schematic
+     against 48.7), SFDR 56.4 to 49.5 dB: the larger devices kick and load every stage's output. Reverted.
+  2. Input devices 4/0.3: -53..+42 mV with 16 samples, met with 6 mV to spare; top_sine's 32 samples at tt
+     gave 48.0 dB on the extracted core (SFDR 54.9 dB) against 50.0 dB with 2/0.3. Not kept.
+  These two were judged on top_sine's 32 samples alone. Such a record measures where its few samples fall
+  against the code edges as much as the converter, so it does not judge a design choice; the drop seen
+  there (2-4 dB) is not a resolved cost of the larger devices. The loss seemed to grow with the input
+  devices' area, although each stage's strobe lands after its top plate opens, so the kick should not
+  reach a sample; the mechanism is not found yet (the taps' charge from the larger gates, or the flash's
+  systematic offset, 9 mV at ss_cold with 6/0.3 against 3.4 mV, are the next things to look at).
   Runs: cmp_offset tt (16 and 40 samples), top_sine tt, plain copies of the project with the cell changed.
   3. Input devices 4/0.3 only where one device a side carries the comparison (|THP - THN| >= 0.4 V: S1's
      XC1_0 and XC1_5, the flash's XF0, XF1, XF5 and XF6; an instance parameter of cmp), 2/0.3 elsewhere;
      cmp_offset measured the outer setting on a 4/0.3 instance. Outer offset -41.5..+39.9 mV with 16
      samples, met. Since a 32-sample record's SNDR cannot resolve 2 dB (D5), the cost was judged on the
-     codes: top_sine tt 48.35 dB against 49.98 dB with 2/0.3 everywhere, two codes one LSB apart; top_tt
-     tt 48.96 dB against 49.43 dB, SFDR 57.49 against 57.39 dB, and 13 of 100 codes off the fitted sine's
-     ideal quantiser against 7 (0.361 against 0.265 LSB RMS; an ideal quantiser gives 5 and 0.224 LSB on
-     that record), spread over codes 7 to 248 rather than at one transition. The transistors' own code
+     codes of top_tt's 100 samples against the fitted sine's ideal quantiser: top_tt tt 48.96 dB against
+     49.43 dB, SFDR 57.49 against 57.39 dB, and 13 of 100 codes off the ideal quantiser against 7 (0.361
+     against 0.265 LSB RMS; an ideal quantiser gives 5 and 0.224 LSB on that record), spread over codes 7
+     to 248 rather than at one transition. top_sine's 32 samples at tt read 48.35 dB against 49.98 dB with
+     2/0.3 everywhere, two codes one LSB apart, which does not judge the choice. The transistors' own code
      error about doubles (0.28 against 0.14 LSB RMS above the record's floor), so 4/0.3 was not kept.
      Runs: cmp_offset tt (16 samples), top_sine tt and top_tt tt on a copy with the change, top_sine tt on
      an unchanged copy, all with the drawn core extracted.
@@ -166,7 +175,8 @@ extracted benches, each on the cell named.
 ## Whole converter
 
 - **top_sine at tt gave 45.5 dB with the record starting at the first VALID sample (cycle 8, WAKE_CYCLES
-  6).** Samples of cycles 6-10 after release were 1.1-1.7 LSB off a sine fitted to the later ones; a DC
+  6).** On top_sine's 32 samples, samples of cycles 6-10 after release were 1.1-1.7 LSB off a sine fitted
+  to the later ones; a DC
   input is within 1 LSB from cycle 6, but a full-scale swing settles later. Fix: records start 12 cycles
   after release, and WAKE_CYCLES is 10 (11 less 2, plus 1), so VALID marks only samples good for any input;
   wake_ns is then set by VALID, 799.75 ns. Runs: top_sine tt, top_wake at the three corners (schematic).
@@ -176,15 +186,16 @@ extracted benches, each on the cell named.
   estimates inside mdac1): Ctp 385 fF against Ctot 343 fF for S1, 115 against 85 fF for S2, 59 against 41 fF
   for S3 and S4; S1's sampling term 180 uV (170 before), total 364 uVrms (346 before). Run: noise ff_hot.
 
-- **top_sine at ss_cold gave 35.3 dB** (top_sine ss_cold, first deck, which started from the DC operating
-  point with PD low). Cause: in a DC operating point the SC CMFB's control node has no defined level (its
+- **top_sine at ss_cold gave 35.3 dB** (top_sine's 32 samples at ss_cold, first deck, which started from
+  the DC operating point with PD low). Cause: in a DC operating point the SC CMFB's control node has no defined level (its
   capacitors are open), and from there the refresh alone needs 18-33 cycles; the first samples of the
   record were taken with S1's output common mode still moving (about 500 ns at ss_cold, seen in
   mdac1_step). Fix: the whole-converter benches start in power-down, release PD after 4 periods and
   record from 12 periods after release, as the converter is used; the OTAs' wake refresh then settles
-  the common mode in about 450 ns. Same bench at ss_cold afterwards: 49.9 dB, SFDR 54.8 dB (plain run of
-  benches/top_sine.sp with the ss_cold header). At ff_hot the first deck gave 27.4 dB
-  for the same reason (its record re-measured with the old 6-period warm-up).
+  the common mode in about 450 ns. Same bench at ss_cold afterwards: 49.9 dB, SFDR 54.8 dB on its 32
+  samples (plain run of benches/top_sine.sp with the ss_cold header). At ff_hot the first deck gave 27.4 dB
+  on the same 32 samples for the same reason (its record re-measured with the old 6-period warm-up). These
+  are failures of 8 to 15 dB, far beyond what the short record blurs.
 - **Simulation speed** (plan: <= 3 min per simulated us on one thread). The whole converter is about 1,500
   MOS devices; comparators are 44 % of them (19 of 35 MOS each). Attempts, each a plain run of the 32-sample
   deck over 400 ns at tt on a quiet machine (`.options acct`):
@@ -313,14 +324,15 @@ model --corner tt,ss_cold,ff_hot` (extracted core, other blocks schematic).
   the switches' charge), so the residue is G vin - G (1 + dac_error) Vref D / 8 + offset. Fix: the residue
   fit takes the DAC's gain apart (s*_dac_error in the model), which leaves a misfit of 0.59 mV at S1's
   output (0.02 LSB at the input) at tt and 1.9 mV at ff_hot.
-- **The model's codes at first lay 2.5 LSB RMS off the transistors'** (top_tt at tt, 91 of 100 codes
-  differing), alternating in sign from sample to sample with an envelope that vanishes where the sine's
-  slope does: a timing error. The input taken at P1E's fall is not the one S1 holds. The best agreement
-  is with the input 0.45 ns before that edge (the error is a constant delay of the sampling network, and
-  the crossing level of P1E from 0.9 to 1.3 V moved it by less than 0.1 ns). Fix: top_tt finds that one
-  delay on a 50 ps grid and prints it as aperture_delay_ns; with it 13 codes differ, by 1 LSB, RMS
-  0.36 LSB, and the SNDR gap is 0.49 dB (model 49.92 dB, transistors 49.43 dB). The record's own
-  resolution, the model's SNDR over a +-0.5 LSB input offset, is 49.0-49.9 dB. Run: the transistor part
+- **The model's codes at first lay 2.5 LSB RMS off the transistors'** (top_tt's 100 samples at tt, 91 of
+  100 codes differing), alternating in sign from sample to sample with an envelope that vanishes where the
+  sine's slope does: a timing error. The input taken at P1E's fall is not the one S1 holds. The best
+  agreement is with the input 0.45 ns before that edge (the error is a constant delay of the sampling
+  network, and the crossing level of P1E from 0.9 to 1.3 V moved it by less than 0.1 ns). Fix: top_tt
+  finds that one delay on a 50 ps grid and prints it as aperture_delay_ns; with it 13 codes differ, by
+  1 LSB, RMS 0.36 LSB, and the SNDR gap on those 100 samples is 0.49 dB (model 49.92 dB, transistors
+  49.43 dB). The record's own resolution, the model's SNDR on those 100 samples over a +-0.5 LSB input
+  offset, is 49.0-49.9 dB. Run: the transistor part
   of `signoff sim signoff/armet.toml top_tt --corner tt` with the model given tt's parameters from the
   model bench above (armet/top_cmd.py's steps run by hand on that run's top.dat, since its block thread
   had stopped on a false error match in a deck title, mended since).
@@ -331,9 +343,79 @@ model --corner tt,ss_cold,ff_hot` (extracted core, other blocks schematic).
 | ss_cold | -0.34 % | -0.15 % | 13.8 / 21.7 mV | 314.1 uV | 47.59 / 48.78 / 0.33 dB | 63.45 / 66.55 dB |
 | ff_hot | -0.76 % | -0.13 % | 14.5 / 23.1 mV | 360.1 uV | 47.33 / 48.57 / 0.37 dB | 60.39 / 62.66 dB |
 
+The table's SNDR and SFDR are the model's long record (4096 samples, 2039 cycles, -0.5 dBFS, 32 seeds).
 The budget's one-sigma figures are SFDR 67.9 dB and SNDR 49.3 dB; the model's mean SFDR lies 1.3-5.2 dB
 under the first, since the budget's a3 term counts capacitor mismatch and gain error alone while the model
 also holds the comparators' offsets (the flash's, with no redundancy behind it, cost about 1 dB of SNDR on
 the worst seeds) and the DAC's gain. noise runs at 85 C, the noise row's condition, at every corner, so
-the model's noise is pessimistic at tt and ss_cold. The model has no input-frequency term (the sampler's
-HD3 is 100 dB under the carrier in sampler_hd3), so its figures are flat with frequency.
+the model's noise is pessimistic at tt and ss_cold. Those runs had no input-frequency term in the model
+(the sampler's HD3 is 100 dB under the carrier in sampler_hd3), so their figures were flat with frequency;
+the timing terms below change that.
+
+## Sub-ADC timing
+
+A stage's comparators read their input later than the stage samples it. The model used to let them
+decide at the sampling instant, and the budget's comparator allowance held only offset and common-mode
+share. Both now carry that time. In the model, S1's sample is the input through a one-pole track whose
+time constant is the sampler's tracking delay, and S1's comparators read the live input at the top
+plates' opening plus their strobe's lag behind the top-plate switch plus the comparator's own reading
+instant. S2-S4 and the flash read the stage before them settled that much longer than the next stage
+samples it. The model bench measures the delays at its corner. At tt (run M2: `signoff sim
+signoff/armet.toml model --corner tt --out build/run_a/model_tt`, drawn cells extracted, clkgen and cmp
+schematic):
+
+| figure | tt | block run |
+|---|---|---|
+| strobe after the top-plate switch is off, S1 / S2 / S3 / S4 / flash | 333.0 / 332.3 / 338.1 / 332.9 / 334.4 ps | clkgen_phases |
+| comparator's reading instant after its strobe, THP - THN = 0 / 0.3 / 0.6 V | 108.4 / 84.0 / 61.5 ps | cmp_aperture |
+| comparator's decision, CK to RDY | 639.0 ps | cmp_aperture |
+| S1 sampler's tracking delay, mean of five levels (spread 2.9 ps) | 369.3 ps | sampler_hd3, ramps |
+| S1's skew: tracking delay, strobe and reading instant | 810.7 ps | |
+
+The flash has no top-plate switch of its own, so its strobe is taken after S3's, which the same early
+phase opens. The skew uses the comparator's reading instant, not its decision: cmp_aperture bisects the
+crossing instant of a 46 mV/ns ramp for a rising and a falling input, and the input after that instant no
+longer moves the decision, although RDY rises 0.53 ns later. With the decision time S1's skew would read
+1.34 ns.
+
+- **S1's comparator allowance overflows its redundancy by 38 mV.** `python3 -m armet.budget` with run M2's
+  delays: 59 mV of offset (the cmp_offset row's limit) and 41 mV of common-mode share (2.05 x 20 mV)
+  already fill S1's 100 mV, and the skew adds 810.7 ps at 46.8 mV/ns (the -0.5 dBFS sine at 9.956 MHz
+  crossing S1's +-0.1 V thresholds), 37.96 mV. The flash is short by 0.02 mV, its skew on S4's settling
+  tail. Cause: S1's comparators read the pins, which lead S1's sample by the sampler's tracking delay, and
+  strobe after the top plates open so that their kick misses the sample. Not fixed. The candidates are an
+  RC in front of S1's comparators matched to the sampler (removes the 369 ps, 17.3 mV), a smaller
+  common-mode allowance, or a lower offset than the row's limit (the centre taps' sigma is 14.3 mV at tt,
+  run M2). The budget prints the shortfall (cmp_shortfall), and tests/test_budget.py holds the test that the
+  allowances add up as an expected failure until one of these lands.
+- **The model's SNDR stays where it was.** Run M2 on the model's long record (4096 samples, 2039 cycles,
+  -0.5 dBFS, 32 seeds) at tt: SNDR worst / mean / sigma 47.55 / 48.73 / 0.36 dB, SFDR worst / mean 62.54 /
+  65.59 dB. The same parameter file with the six timing terms at zero gives 47.48 / 48.71 dB and 62.43 /
+  65.50 dB, the figures of the table under Model. The model's comparators carry the measured offsets
+  (sigma 14.3 mV at the centre taps) and no common-mode error, so 3 sigma of offset and 38 mV of skew stay
+  inside S1's 100 mV. Against input frequency (1 to 9.956 MHz, 32 seeds, `python3 -m armet.plot_model
+  frequency ... --untimed` on run M2's parameter file) both converters stay within 0.1 dB of 47.5 dB
+  (worst seed) and 48.7 dB (mean). The margin, from the same file with s1_cmp_delay_s raised (model only,
+  9.956 MHz, 32 seeds): S1's skew of 0.81 / 1.21 / 1.61 / 2.01 / 2.41 ns gives a worst SNDR of 47.55 /
+  47.54 / 47.53 / 46.24 / 42.44 dB, so the model holds its SNDR to about twice the measured skew.
+- **The model agrees better with the transistors.** top_tt at tt with the timing terms (run T2: `signoff
+  sim signoff/armet.toml top_tt --corner tt --out build/run_a/top_tt`, drawn cells extracted) on its 100
+  samples: transistors 49.43 dB, model 49.70 dB, a gap of 0.27 dB against 0.49 dB before; 7 of 100 codes
+  differ by 1 LSB (RMS 0.265 LSB) against 13 (0.36 LSB), the same count by which the transistors' codes
+  differ from the fitted sine's ideal quantiser. The model's top plates open 0.10 ns before P1E's fall, and
+  its sample holds the input of 0.47 ns before it, where the model without a sampler had needed 0.45 ns.
+  The model's SNDR on those 100 samples spans 48.82-49.70 dB over a +-0.5 LSB input offset.
+- **clkgen_phases took 3.6 min in the model bench.** Run M2's block logs: the whole deck (four cycles and
+  power-down, 610 ns), and sampler_hd3 1.5 min for the ramps and its 5 us sine record. Fix: the model bench
+  runs clkgen_phases with whole = 0, one cycle with the reset switches' gate ramp 80 ns earlier at the same
+  slope (40 s at tt on its own; the same switch-off levels, and strobes within 0.1 ps of the whole deck's
+  latest cycle), and sampler_hd3's ramps alone (9.5 s, the same five delays). A first try ramped the gate
+  in 40 ns instead of 200 ns: the gate's coupling moved the switch-off levels by 12-13 mV and the strobes
+  by 3.6-4.5 ps. cmp_aperture takes 28 s. Runs: the composed decks on run M2's header, plain. The whole
+  decks, as their rows run them, print the same figures as before (`signoff sim signoff/armet.toml
+  clkgen_phases --corner tt`: strobe_after_off 332.3 ps, strobe_before_px 121.45 ps; sampler_hd3's whole
+  deck inside run M2: hd3_below_db 109.0, track_spread_ns 0.0029). The model bench with the short runs
+  (run M3, `--out build/run_a/model_tt2`, load average 7.7 on 8 cores) gave the figures of run M2 to their
+  printed digits, its delays within 0.08 ps of M2's. Under that load its new runs took 97 s (clkgen_phases),
+  45 s (cmp_aperture) and 8 s (sampler_hd3), and the whole bench 17.5 min wall and 31.9 CPU-min, 15 min of
+  it noise.
