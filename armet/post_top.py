@@ -16,6 +16,7 @@ LATENCY = 4         # DOUT after rising edge k carries the sample of period k - 
 LSB_V = 0.8 / 128   # 6.25 mV
 WAKE_VDC = 0.27     # top_wake's input, differential volts
 WAKE_CODE = 128 + WAKE_VDC / LSB_V
+SETTLE_CYCLES = 20  # top_wake_pu: DOUT counts as settled when its mean over this many cycles holds
 BITS = ["t1_0", "t1_1", "t1_2", "t1_3", "t1_4", "t1_5", "t2_0", "t2_1", "t3_0", "t3_1", "t4_0", "t4_1",
         "t5_0", "t5_1", "t5_2", "t5_3", "t5_4", "t5_5", "t5_6"]
 
@@ -153,6 +154,18 @@ def sine_figures(bench: str, rec: dict, vdd: float, work: Path) -> list:
         f"{n} VALID samples from period {WARMUP}, {WARMUP - PD_PERIODS} periods after PD release"
 
 
+def settled_code(dout: np.ndarray) -> float:
+    """Mean of the last SETTLE_CYCLES codes, once it has moved by less than 0.5 LSB from the mean of the
+    cycles before them and they span at most one code."""
+    if len(dout) < 2 * SETTLE_CYCLES + LATENCY:
+        raise PostError(f"too few periods after the release to judge settling ({len(dout)})")
+    last, before = dout[-SETTLE_CYCLES:], dout[-2 * SETTLE_CYCLES:-SETTLE_CYCLES]
+    if np.ptp(last) > 1 or abs(last.mean() - before.mean()) >= 0.5:
+        raise PostError(f"DOUT does not settle within the record: mean {before.mean():.2f} then "
+                        f"{last.mean():.2f} over the last {SETTLE_CYCLES}-cycle windows, span {np.ptp(last)}")
+    return float(last.mean())
+
+
 def first_settled(values: np.ndarray, settled: float) -> int:
     """Index of the first value within 1 LSB of settled that stays so; -1 if the last one is not."""
     bad = np.nonzero(np.abs(values - settled) > 1)[0]
@@ -162,23 +175,25 @@ def first_settled(values: np.ndarray, settled: float) -> int:
 
 
 def wake_figures(rec: dict, vdd: float, work: Path, power_up: bool = False) -> list:
-    """From PD release, or with power_up from the supply ramp's end (VDD at 99 % of its value)."""
+    """From PD release, or with power_up from the system's reset release (rstn) after the supply ramp."""
     tr, lines, period = words(rec, vdd)
     t = rec["time"]
     if power_up:
-        if "v(vdd)" not in rec:
-            raise PostError("record has no v(vdd)")
-        rel = crossings(t, rec["v(vdd)"], 0.99 * vdd, True)[:1]
-        if len(rel) != 1 or np.any(rec["v(pds)"] > vdd / 2):
-            raise PostError("expected a supply ramp with PD low throughout")
+        for name in ("v(vdd)", "v(rstn)"):
+            if name not in rec:
+                raise PostError(f"record has no {name}")
+        up = crossings(t, rec["v(vdd)"], 0.99 * vdd, True)[:1]
+        rel = crossings(t, rec["v(rstn)"], vdd / 2, True)
+        if len(up) != 1 or len(rel) != 1 or rel[0] < up[0] or np.any(rec["v(pds)"] > vdd / 2):
+            raise PostError("expected a supply ramp, then one reset release, with PD low throughout")
     else:
         rel = crossings(t, rec["v(pds)"], vdd / 2, False)
         if len(rel) != 1:
             raise PostError(f"expected one PD release, found {len(rel)}")
     t_rel = float(rel[0])
     if power_up:
-        # the logic is held as by a power-on reset until the supply is up; the analog macro is enabled
-        # (PD low) from the start of the ramp
+        # the logic is held in reset until rstn rises; the analog macro is enabled (PD low) from the start
+        # of the ramp
         lines = [ln[:-1] + ("1" if edge < t_rel else ln[-1]) for ln, edge in zip(lines, tr)]
     dout, valid = replay(lines, work)
 
@@ -194,7 +209,10 @@ def wake_figures(rec: dict, vdd: float, work: Path, power_up: bool = False) -> l
     after = np.nonzero(tr > t_rel)[0]
     if len(after) < 16:
         raise PostError("too few periods after the release")
-    settled = float(np.median(dout[-8:]))
+    if power_up:
+        settled = settled_code(dout[after])
+    else:
+        settled = float(np.median(dout[-8:]))
     ok = np.abs(dout - settled) <= 1
     j = first_settled(dout[after], settled)
     if j < 0 or j >= len(after) - 4:
@@ -212,8 +230,12 @@ def wake_figures(rec: dict, vdd: float, work: Path, power_up: bool = False) -> l
              ("first_good_cycle", float(first_good_cycle)),
              ("valid_bad", float(np.sum(valid.astype(bool) & ~ok))),
              ("code_err_lsb", abs(settled - WAKE_CODE))]
-    start = "the supply ramp's end" if power_up else "release"
-    note = (f"note: settled code {settled:.0f} (ideal {WAKE_CODE:.1f}); DOUT within 1 LSB {dout_ns:.1f} ns "
+    if power_up:
+        # the references' distance from their final difference when the logic starts
+        vref = rec["v(xtb.vrefp)"] - rec["v(xtb.vrefn)"]
+        figs.append(("vref_err_mv", abs(float(np.interp(t_rel, t, vref)) - float(vref[-1])) * 1e3))
+    start = "the reset's release" if power_up else "release"
+    note = (f"note: settled code {settled:.2f} (ideal {WAKE_CODE:.1f}); DOUT within 1 LSB {dout_ns:.1f} ns "
             f"after {start}, first VALID sample from cycle {vidx[0] + 1 - LATENCY}")
     (work / "codes.txt").write_text("\n".join(f"{a} {b}" for a, b in zip(dout, valid)) + "\n")
     return figs, note

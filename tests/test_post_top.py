@@ -30,7 +30,8 @@ def ideal_stage(v, thresholds, gain):
     return bits, res
 
 
-def synth_record(path: Path, vin_of_t, periods: int, pd_release=None, shift_t2=False, vdd_ramp=None):
+def synth_record(path: Path, vin_of_t, periods: int, pd_release=None, shift_t2=False, vdd_ramp=None,
+                 reset_release=None):
     dt = 0.25e-9
     t = np.arange(0, periods * T, dt)
     ph = (t % T)
@@ -60,6 +61,8 @@ def synth_record(path: Path, vin_of_t, periods: int, pd_release=None, shift_t2=F
     cols += [(f"v({n})", bits[n]) for n in post_top.BITS]
     if vdd_ramp is not None:
         cols.append(("v(vdd)", VDD * np.minimum(1.0, t / vdd_ramp)))
+    if reset_release is not None:
+        cols.append(("v(rstn)", np.where(t < reset_release, 0.0, VDD)))
     with path.open("w") as f:
         f.write(" ".join(c[0] for c in cols) + "\n")
         np.savetxt(f, np.column_stack([c[1] for c in cols]), fmt="%.6e")
@@ -170,11 +173,11 @@ def test_fast_wake_is_judged_by_valid(tmp_path):
 
 
 def test_wake_from_power_up(tmp_path):
-    """A supply ramp with PD low: the wake counts from VDD at 99 %, the logic held until then."""
-    ramp = WAKE_RELEASE / 0.99
+    """A supply ramp with PD low, then the system's reset: the wake counts from the reset's release."""
     first_after = int(WAKE_RELEASE / T) + 1
     t_good = (first_after + 3 - 1 + 0.5) * T - 1e-12
-    synth_record(tmp_path / "top.dat", lambda ts: 0.27 if ts >= t_good else -0.7, 40, vdd_ramp=ramp)
+    synth_record(tmp_path / "top.dat", lambda ts: 0.27 if ts >= t_good else -0.7, 70,
+                 vdd_ramp=WAKE_RELEASE / 2, reset_release=WAKE_RELEASE)
     rc, figs, log = run_post(tmp_path, "top_wake_pu")
     assert rc == 0, log
     assert "i_pd_ua" not in figs
@@ -182,15 +185,34 @@ def test_wake_from_power_up(tmp_path):
     assert figs["valid_ns"] == pytest.approx(edge_after_release_ns(wake_cycles() + 6), abs=0.3)
     assert figs["wake_ns"] == figs["valid_ns"]
     assert figs["valid_bad"] == 0
+    assert figs["vref_err_mv"] == 0
 
 
-@pytest.mark.parametrize("case", ["no_ramp", "pd_pulse"])
+def test_power_up_judged_against_the_settled_code(tmp_path):
+    """A code that drifts by a few LSB after VALID: those samples are bad against the settled code."""
+    first_after = int(WAKE_RELEASE / T) + 1
+    t_flat = (first_after + 30) * T
+    synth_record(tmp_path / "top.dat", lambda ts: 0.27 - 0.03 * max(0.0, 1 - ts / t_flat), 80,
+                 vdd_ramp=WAKE_RELEASE / 2, reset_release=WAKE_RELEASE)
+    rc, figs, log = run_post(tmp_path, "top_wake_pu")
+    assert rc == 0, log
+    assert figs["valid_bad"] > 0
+
+
+@pytest.mark.parametrize("case", ["no_ramp", "pd_pulse", "no_reset", "drifting", "short"])
 def test_broken_power_up_record_fails(tmp_path, case):
     path = tmp_path / "top.dat"
+    ramp, reset = WAKE_RELEASE / 2, WAKE_RELEASE
     if case == "no_ramp":
-        synth_record(path, lambda ts: 0.27, 40)
+        synth_record(path, lambda ts: 0.27, 70, reset_release=reset)
+    elif case == "pd_pulse":
+        synth_record(path, lambda ts: 0.27, 70, pd_release=WAKE_RELEASE, vdd_ramp=ramp, reset_release=reset)
+    elif case == "no_reset":
+        synth_record(path, lambda ts: 0.27, 70, vdd_ramp=ramp)
+    elif case == "drifting":
+        synth_record(path, lambda ts: 0.27 - 0.1 * ts / (70 * T), 70, vdd_ramp=ramp, reset_release=reset)
     else:
-        synth_record(path, lambda ts: 0.27, 40, pd_release=WAKE_RELEASE, vdd_ramp=WAKE_RELEASE)
+        synth_record(path, lambda ts: 0.27, 40, vdd_ramp=ramp, reset_release=reset)
     rc, figs, log = run_post(tmp_path, "top_wake_pu")
     assert rc != 0 and not figs, log
 
