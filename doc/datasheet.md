@@ -101,11 +101,17 @@ ladder is open. On release the bias, the ladder and the OTAs' common-mode loops 
 discharged state. Each OTA boosts its common-mode refresh for the first 400 to 500 ns after release, and a
 DC input is within 1 LSB of its final code after 500 to 550 ns, well before VALID rises.
 
-Wake-up from a supply ramp, with PD held low and the logic in reset until VDD is up, takes the same
-sequence: VALID rose 760 ns after VDD reached 99 % at every corner (top_wake_pu, extracted, outside CI).
-After a ramp, however, the code drifted down by 3 to 5 LSB over about 1 us and was still moving when the
-record ended. The node responsible is not found yet, and a PD release shows no such drift
-(doc/design-notes.md, "Wake-up from power-up").
+**Power-up.** No pin may rise above VDD by more than a diode drop while VDD is off. The DAC switches'
+PMOS sources on VREFP conduct into their n-wells at VDD, so a 1.3 V reference driven into an unpowered
+macro through the bench's 10 ohm holds VREFP at 1.07 V and draws 23 mA, and its decoupling must then
+recharge after the supply comes up. The references should therefore rise with VDD or after it. They settle
+with the time constant of their source resistance and decoupling (1 us for 10 ohm and 100 nF), and DOUT
+follows them: with the references ramping with VDD over 1 us, a DC input reaches its final code within
+0.5 LSB 3.9 us after the ramp at every corner. RST_N should be released once the references have settled
+(five time constants, 5 us on that board). VALID then rises on the same count as after a PD release,
+799.75 ns after RST_N in top_wake_pu, with no VALID sample more than 1 LSB from the settled code at any
+corner (top_wake_pu at tt, ss_cold and ff_hot, extracted core, outside CI; doc/design-notes.md, "Wake-up
+from power-up").
 
 ## Characteristics
 

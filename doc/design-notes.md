@@ -269,20 +269,38 @@ the rest are.
 
 ## Wake-up from power-up
 
-top_wake_pu (outside CI): VDD ramps from 0 in 1 us with PD low and the clock running, DC input +0.27 V, the
-logic held as by a power-on reset until VDD reaches 99 %. `signoff sim signoff/crossings/armet.toml
-top_wake_pu --corner tt,ss_cold,ff_hot`, extracted core:
+top_wake_pu (outside CI) ramps VDD from 0 in 1 us with PD low, the clock running and a DC input of
++0.27 V. Runs: `signoff sim signoff/crossings/armet.toml top_wake_pu --corner C --out build/run/PU_C`
+(extracted core), one corner a run; each took about 55 CPU minutes for its 8.8 us.
 
-| corner | wake_ns | first_good_cycle | valid_bad | settled code |
-|---|---|---|---|---|
-| tt | 760.25 | 9 | 0 | 173 |
-| ss_cold | 760.25 | 8 | 0 | 172 |
-| ff_hot | 760.25 | 12 | 0 | 173 |
+- **The code drifted by 3 to 5 LSB for about 1 us after the ramp and was still moving when the record
+  ended** (first version of the deck, 46 periods, logic released at 99 % of VDD; tt: 176 at cycle 2, 172 at
+  cycle 22). Cause: the deck's references were live from t = 0 while VDD was still 0. The DAC switches'
+  PMOS sources on VREFP (W = 4 in mdac1) then conduct into their n-wells at VDD, so the operating
+  point holds the board's node at 1.070 V with 23 mA flowing from the 1.3 V source through its 10 ohm into
+  the macro and out of VDD. Once VDD passes about 0.7 V the clamp lets go, and the 100 nF recharges through
+  10 ohm with a 1 us time constant. A 140-period run with probes (run pu_tt, tt) shows VREFP at 1.210 V at
+  the ramp's end, 1.266 V at 2 us and 1.297 V at 4.5 us, and the code following it down from 176 to 171 by
+  3.25 us. VCMI, VCM, the ladder's middle tap, the CMFB nodes and the bias had settled by 1.5 us. Fix: the
+  slow node is on the board, so it cannot be mended inside the macro. A reference driven while VDD is off
+  is a sequencing fault (the datasheet now forbids it), and the references then still need five time
+  constants of their source resistance and decoupling to settle after they rise. The deck now ramps the
+  references and the input with VDD (refpkg's rise), and the system's reset (rstn) is released 5 us after
+  the ramp, so VALID waits for the references through RST_N. post_top judges DOUT against the code that
+  it settles to (mean of the last 20 cycles, moving by less than 0.5 LSB from the 20 before) and fails if
+  it has not settled.
 
-VALID sets the figure at every corner. At ff_hot the first good cycle equals the first VALID one (12), so
-WAKE_CYCLES has no margin left from power-up. After the ramp the code drifts down by 3 to 5 LSB over about
-1 us (tt: 176 at cycle 2 to 172 at cycle 22) and is still moving when the record ends; the wake from the PD
-steady state shows no such drift. The slow node is not found yet.
+| corner | wake_ns from reset | first_good_cycle | valid_bad | code_err_lsb | vref_err_mv at reset | DOUT within 0.5 LSB after the ramp |
+|---|---|---|---|---|---|---|
+| tt | 799.75 | 2 | 0 | 0.2 | 3.22 | 3.86 us |
+| ss_cold | 799.75 | 2 | 0 | 0.2 | 3.22 | 3.86 us |
+| ff_hot | 799.75 | 2 | 0 | 0.2 | 3.21 | 3.91 us |
+
+Runs pu2_tt, pu2_ss_cold and pu2_ff_hot. The last column replays the same decisions with the logic released
+at the ramp's end instead of at rstn; with the references ramping with VDD, the codes read up to 194 while
+the references lag and reach 171 within 0.5 LSB 3.9 us after the ramp at every corner, which is the
+board's time constant and not the macro's. The own rows wake_pu_valid (valid_bad = 0) and wake_pu_code
+(within 4 LSB) are met at every corner.
 
 
 ## Logic
