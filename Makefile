@@ -87,10 +87,12 @@ top: build
 pytest:
 	$(PY) -m pytest -q tests
 
-# armet.toml holds the long whole-converter runs; the drawn cells' configurations run beside it, one after
-# the other, on a share of the cores
+# armet.toml holds the whole-converter runs; the drawn cells' configurations run one after another beside
+# it, longest work first (doc/design-notes.md, CI time), and a configuration not listed in ORDER goes last.
+# The side queue gets one core of two, and two cores from six up.
 NPROC := $(shell nproc)
-SIDE := $(filter-out signoff/armet.toml,$(CONFIGS))
+ORDER := signoff/macro.toml signoff/mdac1.toml signoff/ota1.toml
+SIDE := $(filter-out signoff/armet.toml,$(foreach c,$(ORDER),$(filter $(c),$(CONFIGS))) $(filter-out $(ORDER),$(CONFIGS)))
 signoff: build
 	@mkdir -p build/ci
 	@side=$$(( $(NPROC) >= 6 ? 2 : 1 )); main=$$(( $(NPROC) - side > 0 ? $(NPROC) - side : 1 )); \

@@ -138,18 +138,10 @@ def residue_samples(lines: list) -> list:
 
 
 def residue_run(stage: int, header: Path, netlist: Path, work: Path) -> dict:
-    deck = {1: ROOT / "benches" / "mdac1_step.sp",
-            2: ROOT / "model" / "blocks" / "res_s2.sp",
-            3: ROOT / "model" / "blocks" / "res_s3.sp"}[stage]
-    text = compose(deck, header, netlist)
-    if stage == 1:
-        # the locked bench's 0.1 ns cap and sparse solver take 4x as long; KLU with a 0.25 ns cap gave the
-        # same residues within 0.02 mV at tt (doc/design-notes.md)
-        tran = "tran 0.1n 1005n 0 0.1n"
-        if text.count(tran) != 1 or text.count("\n.control\n") != 1:
-            raise BlockError(f"{deck.name}: its transient line or control block has moved")
-        text = text.replace(tran, "tran 0.25n 1005n 0 0.25n").replace("\n.control\n", "\n.options klu\n.control\n")
-    figures, lines = run_deck(text, work, f"res_s{stage}", 3600)
+    deck = ROOT / "benches" / f"mdac{stage}_step.sp"
+    if not deck.is_file():
+        raise BlockError(f"stage {stage} has no residue bench ({deck.name})")
+    figures, lines = run_deck(compose(deck, header, netlist), work, f"res_s{stage}", 3600)
     samples = residue_samples(lines)
     g, dac_error, off, misfit = fit_residue(samples, 0.1 if stage == 1 else 0.2)
     return {"gain": g, "dac_error": dac_error, "offset_v": off, "misfit_v": misfit, "samples": len(samples),

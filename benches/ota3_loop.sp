@@ -1,4 +1,4 @@
-ota3_loop: stage-3/4 OTA in its amplify-phase feedback network with stage 4's sampling input as load: DM and CM loops
+ota3_loop: stage-3/4 OTA in its amplify-phase feedback network, loaded as S3 (stage 4 sampling) and as S4 (the flash): DM and CM loops
 * Method and bench sources: doc/benches.md
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bootsw.sp
@@ -15,8 +15,13 @@ VCM vcm 0 0.9
 VVOD vodref 0 {vod_dc}
 VREFP vrefp 0 1.3
 VREFN vrefn 0 0.5
+VTAP2 tap2 0 0.6
+VTAP4 tap4 0 0.7
 VTAP6 tap6 0 0.8
+VTAP8 tap8 0 0.9
 VTAP10 tap10 0 1.0
+VTAP12 tap12 0 1.1
+VTAP14 tap14 0 1.2
 VVIN vin 0 0.9
 * bias: 20 uA into IBIAS with 10 Mohm and 2 pF; PD released (PDB high through 1 kohm)
 IIB vdd ibias 20u
@@ -25,15 +30,14 @@ CIB ibias 0 2p
 VPDB pdbs 0 {vdd}
 RPDB pdbs pdb 1k
 XBIAS vdd 0 ibias pdb ib1 ib2 ib3 ib4 vcmi bias
-* the other IB outputs loaded by OTA-like PMOS reference diodes
+* IB1 and IB2 loaded by OTA-like PMOS reference diodes; IB3 and IB4 feed S3's and S4's OTAs
 XL2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XL1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XL4 ib4 ib4 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
-* the OTA, amplify phase: CK1 low, CK2 high
+* ==== S3: the OTA, amplify phase: CK1 low, CK2 high
 VCK1 ck1 0 0
 VCK2 ck2 0 {vdd}
-* the OTA has its own supply source to measure its current
+* S3's OTA on its own supply source, to measure its current
 VDDO vddo 0 {vdd}
 XOTA vddo 0 inp inn op on vcm ib3 ck1 ck2 pdb vc gop gon gcm pre ota3
 
@@ -126,112 +130,271 @@ CFOP fop op 1
 RFON fo fon 1e12
 CFON fon on 1
 
+* ==== S4: the same OTA and network on IB4, the flash as load
+* S4's OTA on its own supply source and bias output
+VDDO4 vddo4 0 {vdd}
+XOTA4 vddo4 0 inp4 inn4 op4 on4 vcm ib4 ck1 ck2 pdb vc4 gop4 gon4 gcm4 pre4 ota3
+
+* loop probes
+VIP4 np4 op4 dc 0 ac 0
+VIN4 nn4 on4 dc 0 ac 0
+IIP4 0 op4 dc 0 ac 0
+IIN4 0 on4 dc 0 ac 0
+
+* ---- S4 feedback network, as S3's
+XSFP4 cfp4 gfp4 np4 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSFN4 cfn4 gfn4 nn4 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+BGFP4 gfp4 0 V = v(np4) + {vdd}
+BGFN4 gfn4 0 V = v(nn4) + {vdd}
+XCFP4 inn4 cfp4 sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
+XCFN4 inp4 cfn4 sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
+CFPP4 cfp4 0 2f
+CFNP4 cfn4 0 2f
+XCS1P4 inn4 s1p4 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCS2P4 inn4 s2p4 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCS1N4 inp4 s1n4 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCS2N4 inp4 s2n4 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+CS1PP4 s1p4 0 1f
+CS2PP4 s2p4 0 1f
+CS1NP4 s1n4 0 1f
+CS2NP4 s2n4 0 1f
+XDP1_4 s1p4 0 vrefp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN2_4 s2p4 vdd vrefn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP3_4 s1n4 0 vrefp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN4_4 s2n4 vdd vrefn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIP4 s1p4 0 vin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIN4 s1n4 0 vin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRTP4 inn4 0 vcmi 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRTN4 inp4 0 vcmi 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CTPP4 inn4 0 5f
+CTPN4 inp4 0 5f
+
+* ---- load: the flash's seven comparators on their taps (thresholds 0, +-0.2, +-0.4, +-0.6 V), in reset
+* (STBF low through S4's amplify phase until the decision), and S4's output wiring
+XF0 vdd 0 np4 nn4 tap2 tap14 0 qf0 qbf0 rf0 cmp
+XF1 vdd 0 np4 nn4 tap4 tap12 0 qf1 qbf1 rf1 cmp
+XF2 vdd 0 np4 nn4 tap6 tap10 0 qf2 qbf2 rf2 cmp
+XF3 vdd 0 np4 nn4 tap8 tap8 0 qf3 qbf3 rf3 cmp
+XF4 vdd 0 np4 nn4 tap10 tap6 0 qf4 qbf4 rf4 cmp
+XF5 vdd 0 np4 nn4 tap12 tap4 0 qf5 qbf5 rf5 cmp
+XF6 vdd 0 np4 nn4 tap14 tap2 0 qf6 qbf6 rf6 cmp
+CQF0 qf0 0 3f
+CQF1 qf1 0 3f
+CQF2 qf2 0 3f
+CQF3 qf3 0 3f
+CQF4 qf4 0 3f
+CQF5 qf5 0 3f
+CQF6 qf6 0 3f
+CQBF0 qbf0 0 3f
+CQBF1 qbf1 0 3f
+CQBF2 qbf2 0 3f
+CQBF3 qbf3 0 3f
+CQBF4 qbf4 0 3f
+CQBF5 qbf5 0 3f
+CQBF6 qbf6 0 3f
+CRF0 rf0 0 3f
+CRF1 rf1 0 3f
+CRF2 rf2 0 3f
+CRF3 rf3 0 3f
+CRF4 rf4 0 3f
+CRF5 rf5 0 3f
+CRF6 rf6 0 3f
+CWP4 np4 0 20f
+CWN4 nn4 0 20f
+
+* ---- S4's DC servos and CM loop drives, as S3's
+BSP4 sp4 0 V = v(vcmi) + 20*({vod_dc} - v(op4) + v(on4))
+BSN4 sn4 0 V = v(vcmi) - 20*({vod_dc} - v(op4) + v(on4))
+LSP4 sp4 inp4 1e12
+LSN4 sn4 inn4 1e12
+BVC4 svc4 0 V = v(ib4) + 0.5*(v(op4) + v(on4)) - v(vcm)
+LVC4 svc4 vc4 1e12
+BGOP4 sgop4 0 V = v(op4) + {vdd}
+BGON4 sgon4 0 V = v(on4) + {vdd}
+RGOP4 sgop4 gop4 1meg
+RGON4 sgon4 gon4 1meg
+RPRE4 pre4 0 1meg
+VFVC4 fvc4 0 dc 0 ac 0
+RFVC4 fvc4 fvc24 1e12
+CFVC4 fvc24 vc4 1
+VFO4 fo4 0 dc 0 ac 0
+RFOP4 fo4 fop4 1e12
+CFOP4 fop4 op4 1
+RFON4 fo4 fon4 1e12
+CFON4 fon4 on4 1
+
+
 * starting guesses for the operating point (the servo loops above have gains of 1e4)
 .nodeset v(op)=1.3 v(on)=0.5 v(np)=1.3 v(nn)=0.5 v(inp)=0.4 v(inn)=0.4 v(vc)=0.7
++ v(op4)=1.3 v(on4)=0.5 v(np4)=1.3 v(nn4)=0.5 v(inp4)=0.4 v(inn4)=0.4 v(vc4)=0.7
 
 .save v(vodref) v(vcm) v(vdd) v(gop) v(gon) v(pre) v(vddo) v(op) v(on) v(np) v(nn) v(inp) v(inn) v(vc) vip#branch vin#branch vddo#branch
++ v(gop4) v(gon4) v(pre4) v(vddo4) v(op4) v(on4) v(np4) v(nn4) v(inp4) v(inn4) v(vc4) vip4#branch vin4#branch vddo4#branch
 
 .control
 set num_threads=1
 op
-* Forced nodes: the servos must reach their targets and the set levels must hold, else the figures stay
-* unprinted and the rows fail
+* Forced nodes of both cases: the servos must reach their targets and the set levels must hold, else the
+* figures stay unprinted and the rows fail
 let bad = 0
-if abs(v(op) - v(on) - v(vodref)) gt 0.01
-  let bad = bad + 1
-end
-if abs(0.5*(v(op) + v(on)) - v(vcm)) gt 0.03
-  let bad = bad + 1
-end
-if v(vc) lt 0.1 or v(vc) gt v(vdd) - 0.1
-  let bad = bad + 1
-end
-if v(gop) lt v(op) + 0.8*v(vdd) or v(gon) lt v(on) + 0.8*v(vdd)
-  let bad = bad + 1
-end
-if v(pre) gt 0.1
-  let bad = bad + 1
+foreach stage 3 4
+  set sfx = ""
+  if $stage eq 4
+    set sfx = 4
+  end
+  if abs(v(op$sfx) - v(on$sfx) - v(vodref)) gt 0.01
+    let bad = bad + 1
+  end
+  if abs(0.5*(v(op$sfx) + v(on$sfx)) - v(vcm)) gt 0.03
+    let bad = bad + 1
+  end
+  if v(vc$sfx) lt 0.1 or v(vc$sfx) gt v(vdd) - 0.1
+    let bad = bad + 1
+  end
+  if v(gop$sfx) lt v(op$sfx) + 0.8*v(vdd) or v(gon$sfx) lt v(on$sfx) + 0.8*v(vdd)
+    let bad = bad + 1
+  end
+  if v(pre$sfx) gt 0.1
+    let bad = bad + 1
+  end
 end
 echo "forced_op_bad = $&bad"
 set opbad = "$&bad"
-* run 1: DM voltage injection
-alter vip acmag = 1
-alter vin acmag = -1
-ac dec 20 1e3 1e10
-* run 2: DM current injection
-alter vip acmag = 0
-alter vin acmag = 0
-alter iip acmag = 1
-alter iin acmag = -1
-ac dec 20 1e3 1e10
-* run 3: CM forward gain, VC driven
-alter iip acmag = 0
-alter iin acmag = 0
-alter rfvc resistance = 1e-3
-alter vfvc acmag = 1
-ac dec 20 1e3 1e10
-* run 4: CM feedback factor, outputs driven
-alter rfvc resistance = 1e12
-alter vfvc acmag = 0
-alter rfop resistance = 1e-3
-alter rfon resistance = 1e-3
-alter vfo acmag = 1
-ac dec 20 1e3 1e10
 
-setplot ac1
-let vo1 = ac1.v(op) - ac1.v(on)
-let vn1 = ac1.v(np) - ac1.v(nn)
-let vi1 = ac1.v(inp) - ac1.v(inn)
-let tv = -vo1/vn1
-let iy = 0.5*(-ac2.vip#branch + ac2.vin#branch)
-let ix = iy - 1
-let ti = -ix/iy
-let tdm = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(tdm)
-let tph = 180/pi*cph(tdm)
-let adm = vo1/vi1
-let amag = mag(adm)
-let adb = db(adm)
-let bdm = mag(vi1/vn1)
-let acm = -0.5*(ac3.v(op) + ac3.v(on))/ac3.v(vc)
-let bcm = ac4.v(vc)/(0.5*(ac4.v(op) + ac4.v(on)))
-let tcm = acm*bcm
-let tcdb = db(tcm)
-let tcph = 180/pi*cph(tcm)
-meas ac fc when tdb=0 fall=1
-meas ac phc find tph at=fc
-meas ac a0 find adb at=1e3
-meas ac a10 find amag at=1e7
-meas ac b10 find bdm at=1e7
-meas ac fcm when tcdb=0 fall=1
-meas ac phcm find tcph at=fcm
-meas ac t0 find tdb at=1e3
-meas ac tc0 find tcdb at=1e3
-* margins wrapped into (-180, 180] deg: cph unwraps from 1 kHz and a doublet below the crossover can leave
-* it a whole turn off
-let pm = 180 + phc
-let pm = pm - 360*floor((pm + 180)/360)
-let cmpm = 180 + phcm
-let cmpm = cmpm - 360*floor((cmpm + 180)/360)
-let gbw = a10*10
-let ugf = fc/1e6
-let ugfcm = fcm/1e6
-let vopv = op1.v(op)
-let vonv = op1.v(on)
-let pwr = -1e3*op1.v(vddo)*op1.vddo#branch
+* each case in turn, the other's sources at zero: runs ac1-ac4 for S3 (nodes without a suffix), ac5-ac8
+* for S4 (suffix 4)
+foreach stage 3 4
+  set sfx = ""
+  set first = 1
+  set fig = ""
+  if $stage eq 4
+    set sfx = 4
+    set first = 5
+    set fig = "_s4"
+  end
+  * run 1: DM voltage injection
+  alter vip$sfx acmag = 1
+  alter vin$sfx acmag = -1
+  ac dec 20 1e3 1e10
+  * run 2: DM current injection
+  alter vip$sfx acmag = 0
+  alter vin$sfx acmag = 0
+  alter iip$sfx acmag = 1
+  alter iin$sfx acmag = -1
+  ac dec 20 1e3 1e10
+  * run 3: CM forward gain, VC driven
+  alter iip$sfx acmag = 0
+  alter iin$sfx acmag = 0
+  alter rfvc$sfx resistance = 1e-3
+  alter vfvc$sfx acmag = 1
+  ac dec 20 1e3 1e10
+  * run 4: CM feedback factor, outputs driven
+  alter rfvc$sfx resistance = 1e12
+  alter vfvc$sfx acmag = 0
+  alter rfop$sfx resistance = 1e-3
+  alter rfon$sfx resistance = 1e-3
+  alter vfo$sfx acmag = 1
+  ac dec 20 1e3 1e10
+  alter rfop$sfx resistance = 1e12
+  alter rfon$sfx resistance = 1e12
+  alter vfo$sfx acmag = 0
+
+  let r1 = $first
+  let r2 = r1 + 1
+  let r3 = r1 + 2
+  let r4 = r1 + 3
+  set ac1 = "ac$&r1"
+  set ac2 = "ac$&r2"
+  set ac3 = "ac$&r3"
+  set ac4 = "ac$&r4"
+  setplot $ac1
+  let vo1 = {$ac1}.v(op$sfx) - {$ac1}.v(on$sfx)
+  let vn1 = {$ac1}.v(np$sfx) - {$ac1}.v(nn$sfx)
+  let vi1 = {$ac1}.v(inp$sfx) - {$ac1}.v(inn$sfx)
+  let tv = -vo1/vn1
+  let iy = 0.5*(-{$ac2}.vip{$sfx}#branch + {$ac2}.vin{$sfx}#branch)
+  let ix = iy - 1
+  let ti = -ix/iy
+  let tdm = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(tdm)
+  let tph = 180/pi*cph(tdm)
+  let adm = vo1/vi1
+  let amag = mag(adm)
+  let adb = db(adm)
+  let bdm = mag(vi1/vn1)
+  let acm = -0.5*({$ac3}.v(op$sfx) + {$ac3}.v(on$sfx))/{$ac3}.v(vc$sfx)
+  let bcm = {$ac4}.v(vc$sfx)/(0.5*({$ac4}.v(op$sfx) + {$ac4}.v(on$sfx)))
+  let tcm = acm*bcm
+  let tcdb = db(tcm)
+  let tcph = 180/pi*cph(tcm)
+  * a failed measure keeps its last value: each starts from a value that marks it failed
+  let fc = -1
+  let phc = 0
+  let fcm = -1
+  let phcm = 0
+  meas ac fc when tdb=0 fall=1
+  meas ac phc find tph at=fc
+  meas ac a0 find adb at=1e3
+  meas ac a10 find amag at=1e7
+  meas ac b10 find bdm at=1e7
+  meas ac fcm when tcdb=0 fall=1
+  meas ac phcm find tcph at=fcm
+  meas ac t0 find tdb at=1e3
+  meas ac tc0 find tcdb at=1e3
+  * margins wrapped into (-180, 180] deg: cph unwraps from 1 kHz and a doublet below the crossover can
+  * leave it a whole turn off
+  let pm = 180 + phc
+  let pm = pm - 360*floor((pm + 180)/360)
+  let cmpm = 180 + phcm
+  let cmpm = cmpm - 360*floor((cmpm + 180)/360)
+  if fc le 0 or fcm le 0
+    let bad = 1
+    set opbad = 1
+    echo "error: no loop gain crossover in the S$stage case"
+  end
+  let gbw = a10*10
+  let ugf = fc/1e6
+  let ugfcm = fcm/1e6
+  let vopv = op1.v(op$sfx)
+  let vonv = op1.v(on$sfx)
+  let pwr = -1e3*op1.v(vddo$sfx)*op1.vddo{$sfx}#branch
+  set pm_s$stage = "$&pm"
+  set cmpm_s$stage = "$&cmpm"
+  if $opbad eq 0
+    echo "gain_db$fig = $&a0"
+    echo "gbw_mhz$fig = $&gbw"
+    echo "loop_ugf_mhz$fig = $&ugf"
+    echo "beta$fig = $&b10"
+    echo "cm_ugf_mhz$fig = $&ugfcm"
+    echo "loop_gain_db$fig = $&t0"
+    echo "cm_loop_gain_db$fig = $&tc0"
+    echo "vop_v$fig = $&vopv"
+    echo "von_v$fig = $&vonv"
+    echo "ota_power_mw$fig = $&pwr"
+  end
+end
+
+* the rows judge the heavier of the two loads: the worse margin of the two cases
+setplot const
+let pm3 = $pm_s3
+let pm4 = $pm_s4
+let cm3 = $cmpm_s3
+let cm4 = $cmpm_s4
+let pmw = pm3
+if pm4 lt pm3
+  let pmw = pm4
+end
+let cmw = cm3
+if cm4 lt cm3
+  let cmw = cm4
+end
 if $opbad eq 0
-echo "pm_deg = $&pm"
-echo "cm_pm_deg = $&cmpm"
-echo "gain_db = $&a0"
-echo "gbw_mhz = $&gbw"
-echo "loop_ugf_mhz = $&ugf"
-echo "beta = $&b10"
-echo "cm_ugf_mhz = $&ugfcm"
-echo "loop_gain_db = $&t0"
-echo "cm_loop_gain_db = $&tc0"
-echo "vop_v = $&vopv"
-echo "von_v = $&vonv"
-echo "ota_power_mw = $&pwr"
+  echo "pm_deg_s3 = $&pm3"
+  echo "cm_pm_deg_s3 = $&cm3"
+  echo "pm_deg_s4 = $&pm4"
+  echo "cm_pm_deg_s4 = $&cm4"
+  echo "pm_deg = $&pmw"
+  echo "cm_pm_deg = $&cmw"
 end
 .endc
 .end

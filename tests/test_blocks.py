@@ -102,9 +102,21 @@ def test_compose_keeps_unlisted_cells_by_absolute_path(tmp_path):
     header.write_text("")
     netlist = tmp_path / "n.spice"
     netlist.write_text(".subckt cmp A\n.ends\n")
-    text = blocks.compose(blocks.ROOT / "model" / "blocks" / "res_s2.sp", header, netlist)
+    text = blocks.compose(blocks.ROOT / "benches" / "mdac2_step.sp", header, netlist)
     assert f".include {blocks.ROOT / 'spice' / 'mdac2.sp'}" in text.splitlines()
     assert f".include {blocks.ROOT / 'spice' / 'ota3.sp'}" in text.splitlines()
+
+
+def test_residue_runs_are_the_stage_benches(tmp_path):
+    header = tmp_path / "h.spice"
+    header.write_text("")
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("")
+    for stage in (1, 2, 3):
+        text = blocks.compose(blocks.ROOT / "benches" / f"mdac{stage}_step.sp", header, netlist)
+        assert f"mdac{stage}_step:" in text.splitlines()[0]
+    with pytest.raises(blocks.BlockError):
+        blocks.residue_run(4, header, netlist, tmp_path)
 
 
 def test_mismatch_header_sets_the_switch_and_seed(tmp_path):

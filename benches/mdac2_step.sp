@@ -1,14 +1,14 @@
-res_s2: residue of S2 (mdac2, ota2) at the end of amplify against its input, S3 as load
+mdac2_step: stage-2 residue error at the end of amplify, referred to the converter input, offset-corrected
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/bootsw.sp
-.include ../../spice/ota2.sp
-.include ../../spice/ota3.sp
-.include ../../spice/cmp.sp
-.include ../../spice/ladder.sp
-.include ../../spice/clkgen.sp
-.include ../../spice/bias.sp
-.include ../../spice/mdac2.sp
-.include ../../spice/mdac3.sp
+.include ../spice/bootsw.sp
+.include ../spice/ota2.sp
+.include ../spice/ota3.sp
+.include ../spice/cmp.sp
+.include ../spice/ladder.sp
+.include ../spice/clkgen.sp
+.include ../spice/bias.sp
+.include ../spice/mdac2.sp
+.include ../spice/mdac3.sp
 .param vdd=1.8
 VDD vdd 0 {vdd}
 
@@ -40,31 +40,32 @@ LPKN vrnb pkn 1n
 RPKN pkn vrefn 0.1
 
 * input: S1's residue stood in by differential steps about 0.9 V through 50 ohm per side, changing in
-* mid-P1. Sampled values, in order: 0, -0.6, +0.6, -0.35, +0.35, -0.1, +0.1, +0.3, -0.3, 0 V.
+* mid-P1. Sampled values, in order: 0, -0.8, +0.8, -0.8, +0.8, +0.5, -0.1, +0.201 (1 mV above the +0.2 V
+* threshold), -0.201, 0 V.
 VIP sip 0 PWL(0 0.9 564n 0.9
-+ 565n 0.6     614n 0.6
-+ 615n 1.2     664n 1.2
-+ 665n 0.725   714n 0.725
-+ 715n 1.075   764n 1.075
-+ 765n 0.85    814n 0.85
-+ 815n 0.95    864n 0.95
-+ 865n 1.05    914n 1.05
-+ 915n 0.75    964n 0.75
++ 565n 0.5     614n 0.5
++ 615n 1.3     664n 1.3
++ 665n 0.5     714n 0.5
++ 715n 1.3     764n 1.3
++ 765n 1.15    814n 1.15
++ 815n 0.85    864n 0.85
++ 865n 1.0005  914n 1.0005
++ 915n 0.7995  964n 0.7995
 + 965n 0.9)
 VIN sin 0 PWL(0 0.9 564n 0.9
-+ 565n 1.2     614n 1.2
-+ 615n 0.6     664n 0.6
-+ 665n 1.075   714n 1.075
-+ 715n 0.725   764n 0.725
-+ 765n 0.95    814n 0.95
-+ 815n 0.85    864n 0.85
-+ 865n 0.75    914n 0.75
-+ 915n 1.05    964n 1.05
++ 565n 1.3     614n 1.3
++ 615n 0.5     664n 0.5
++ 665n 1.3     714n 1.3
++ 715n 0.5     764n 0.5
++ 765n 0.65    814n 0.65
++ 815n 0.95    864n 0.95
++ 865n 0.7995  914n 0.7995
++ 915n 1.0005  964n 1.0005
 + 965n 0.9)
 RIP sip vinp 50
 RIN sin vinn 50
 
-* blocks, connected as S2 and S3 in the macro
+* ---- blocks, connected as S2 and S3 in the macro (spice/armet.sp) ----
 XCLK vdd 0 clk pd pdb p1 p1b p1e p2 p2b p2e stb1 stb2 stb3 stb4 stbf clkgen
 XBIAS vdd 0 ibias pdb ib1 ib2 ib3 ib4 vcmi bias
 XLAD vrefp vrefn pdb 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vcm ladder
@@ -79,7 +80,7 @@ XS3 vdd 0 s2p s2n s3p s3n t3_0 t3_1 r3_0 r3_1 vrefp vrefn vcmi vcm ib3 p1 p1b p1
 XC3_0 vdd 0 s2p s2n tap6 tap10 stb3 t3_0 t3b_0 r3_0 cmp
 XC3_1 vdd 0 s2p s2n tap10 tap6 stb3 t3_1 t3b_1 r3_1 cmp
 
-* unused bias outputs: the OTA IB pins of S1/S4 (a PMOS diode from VDD), stood in by 50 kohm
+* unused bias outputs: the OTA IB pins of S1 and S4 (a PMOS diode from VDD), stood in by 50 kohm
 RIB1 vdd ib1 50k
 RIB4 vdd ib4 50k
 
@@ -100,9 +101,11 @@ CWT10 tap10 0 40f
 * decision outputs load the logic's input flop (about 3 fF)
 CT2_0 t2_0 0 3f
 CT2_1 t2_1 0 3f
+CT3_0 t3_0 0 3f
+CT3_1 t3_1 0 3f
 
-* copy of S3's top-plate reset switch: source at VCMI (buffered), 10 mV across, gate ramped slowly from
-* VDD to 0 between 200 and 500 ns, for the gate voltage at which it is off
+* copy of S3's top-plate reset switch (W = 0.5): source at VCMI (buffered), 10 mV across, gate ramped
+* slowly from VDD to 0 between 200 and 500 ns, for the gate voltage at which it is off
 ERS  rsrc 0 vcmi 0 1
 ERD  rdrs 0 vcmi 0 1
 VRDO rdrn rdrs 10m
@@ -110,14 +113,15 @@ VRG  rgate 0 pwl(0 {vdd} 200n {vdd} 500n 0)
 VR3  rdrn rd3 0
 XMR3 rd3 rgate rsrc 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* KLU and a 0.25 ns step cap: 1/4 of the time, residues within 0.05 mV of a 0.1 ns run (doc/design-notes.md)
 .options klu
-.save v(vinp) v(vinn) v(s2p) v(s2n) v(p1e) v(p2e) v(rgate) i(vr3) v(t2_0) v(t2_1)
+.save v(vdd) v(vinp) v(vinn) v(s2p) v(s2n) v(p1e) v(p1) v(p2e) v(rgate) i(vr3) v(t2_0) v(t2_1)
 .control
 set num_threads=1
 tran 0.25n 1030n 0 0.25n
 let vod = v(s2p) - v(s2n)
 let vid = v(vinp) - v(vinn)
+let vv = v(vdd)
+let v90 = 0.9 * vv[0]
 
 * S3's top plate is off once its switch carries 1/100 of its on current
 let ion = -1
@@ -125,12 +129,19 @@ let voff = -1
 meas tran ion find i(vr3) at=199n
 let ioff = ion / 100
 meas tran voff find v(rgate) when i(vr3)=$&ioff fall=1
+echo "info: S3's top-plate switch is off below $&voff V on P1E"
 
-* sample n: S2 samples at P2E's fall 12 + n (P2E also falls at the first rising edge of CLK), S3 takes
-* S2's residue when its switch opens on P1E's fall 12 + n
+* sample n: S2 samples at P2E's fall 12 + n (P2E also falls at CLK's first rise), S3 takes S2's residue
+* when its switch opens on P1E's fall 12 + n. The kick is S2's largest move from then until P1 starts to
+* fall (0.9 VDD), while only S3's comparators switch.
+let nsmp = 10
+let vin = vector(10)
+let res = vector(10)
+let dsum = vector(10)
+let kick = vector(10)
 let ok = 1
 let n = 0
-while n < 10
+while n < nsmp
   let ks = 12 + n
   let tse = -1
   let tak = -1
@@ -145,16 +156,51 @@ while n < 10
   end
   meas tran vi find vid at=$&tsv
   meas tran ro find vod at=$&toff
+  let tkick = -1
+  meas tran tkick when v(p1)=$&v90 fall=1 td=$&toff
+  if tkick < 0
+    let ok = 0
+  end
+  meas tran kmax max vod from=$&toff to=$&tkick
+  meas tran kmin min vod from=$&toff to=$&tkick
   let d = 0
   foreach node t2_0 t2_1
     meas tran dk find v($node) at=$&toff
     let d = d + 2 * (dk gt 0.9) - 1
   end
-  echo "sample $&n: vin = $&vi D = $&d residue = $&ro"
+  let vin[n] = vi
+  let res[n] = ro
+  let dsum[n] = d
+  let kick[n] = kmax - ro
+  if ro - kmin > kick[n]
+    let kick[n] = ro - kmin
+  end
   let n = n + 1
 end
+
+* residue error against the ideal stage with the comparators' own decisions, less the zero-input offset,
+* referred to the converter input through the gain of S1 and S2 (8)
+let ideal = 2 * vin - 0.4 * dsum
+let offs = res[0] - ideal[0]
+let err = (res - ideal - offs) / 8 / 6.25e-3
+let n = 1
+while n < nsmp
+  let vn = vin[n]
+  let dn = dsum[n]
+  let rn = res[n]
+  let idn = ideal[n]
+  let en = err[n]
+  echo "sample $&n: vin = $&vn D = $&dn residue = $&rn ideal = $&idn err_lsb = $&en"
+  let n = n + 1
+end
+let errs = err[1,9]
+let residue_err_lsb = vecmax(abs(errs))
+let offset_mv = offs / 8 * 1000
+let kick_mv = vecmax(kick) * 1000
 if ok > 0
-  echo "edges_found = 1"
+  echo "residue_err_lsb = $&residue_err_lsb"
+  echo "offset_mv = $&offset_mv"
+  echo "kick_mv = $&kick_mv"
 else
   echo "error: a clock edge was not found"
 end

@@ -1,161 +1,0 @@
-res_s3: residue of S3 (mdac3, ota3) at the end of amplify against its input, S4 as load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/bootsw.sp
-.include ../../spice/ota3.sp
-.include ../../spice/cmp.sp
-.include ../../spice/ladder.sp
-.include ../../spice/clkgen.sp
-.include ../../spice/bias.sp
-.include ../../spice/mdac3.sp
-.param vdd=1.8
-VDD vdd 0 {vdd}
-
-* clock: 1.8 V square, 0.5 ns edges, 50 ohm; PD low through 1 kohm
-VCLK clks 0 PULSE(0 {vdd} 2e-09 0.5n 0.5n 24.5n 5e-08)
-RCLK clks clk 50
-VPD pds 0 0
-RPD pds pd 1k
-
-* bias current: 20 uA into IBIAS, ideal source with 10 Mohm and 2 pF
-IIB vdd ibias 20u
-RIB ibias 0 10meg
-CIB ibias 0 2p
-
-* references: 10 ohm source, 100 nF off chip (20 mohm, 0.5 nH), package 1 nH + 0.1 ohm per pin
-VREFP vrps 0 1.3
-RREFP vrps vrpb 10
-CDECP vrpb decp1 100n
-RDECP decp1 decp2 20m
-LDECP decp2 0 0.5n
-LPKP vrpb pkp 1n
-RPKP pkp vrefp 0.1
-VREFN vrns 0 0.5
-RREFN vrns vrnb 10
-CDECN vrnb decn1 100n
-RDECN decn1 decn2 20m
-LDECN decn2 0 0.5n
-LPKN vrnb pkn 1n
-RPKN pkn vrefn 0.1
-
-* input: S2's residue stood in by differential steps about 0.9 V through 50 ohm per side, changing in
-* mid-P2. Sampled values, in order: 0, -0.6, +0.6, -0.35, +0.35, -0.1, +0.1, +0.3, -0.3, 0 V.
-VIP sip 0 PWL(0 0.9 539n 0.9
-+ 540n 0.6     589n 0.6
-+ 590n 1.2     639n 1.2
-+ 640n 0.725   689n 0.725
-+ 690n 1.075   739n 1.075
-+ 740n 0.85    789n 0.85
-+ 790n 0.95    839n 0.95
-+ 840n 1.05    889n 1.05
-+ 890n 0.75    939n 0.75
-+ 940n 0.9)
-VIN sin 0 PWL(0 0.9 539n 0.9
-+ 540n 1.2     589n 1.2
-+ 590n 0.6     639n 0.6
-+ 640n 1.075   689n 1.075
-+ 690n 0.725   739n 0.725
-+ 740n 0.95    789n 0.95
-+ 790n 0.85    839n 0.85
-+ 840n 0.75    889n 0.75
-+ 890n 1.05    939n 1.05
-+ 940n 0.9)
-RIP sip vinp 50
-RIN sin vinn 50
-
-* blocks, connected as S3 and S4 in the macro
-XCLK vdd 0 clk pd pdb p1 p1b p1e p2 p2b p2e stb1 stb2 stb3 stb4 stbf clkgen
-XBIAS vdd 0 ibias pdb ib1 ib2 ib3 ib4 vcmi bias
-XLAD vrefp vrefn pdb 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vcm ladder
-XS3 vdd 0 vinp vinn s3p s3n t3_0 t3_1 r3_0 r3_1 vrefp vrefn vcmi vcm ib3 p1 p1b p1e p2 p2b pdb
-+ s3_tpp s3_tpn s3_gsp s3_gsn s3_gfp s3_gfn s3_vc s3_gop s3_gon s3_gcm s3_pre mdac3
-XC3_0 vdd 0 vinp vinn tap6 tap10 stb3 t3_0 t3b_0 r3_0 cmp
-XC3_1 vdd 0 vinp vinn tap10 tap6 stb3 t3_1 t3b_1 r3_1 cmp
-
-* S4: the real next stage as S3's load
-XS4 vdd 0 s3p s3n s4p s4n t4_0 t4_1 r4_0 r4_1 vrefp vrefn vcmi vcm ib4 p2 p2b p2e p1 p1b pdb
-+ s4_tpp s4_tpn s4_gsp s4_gsn s4_gfp s4_gfn s4_vc s4_gop s4_gon s4_gcm s4_pre mdac3
-XC4_0 vdd 0 s3p s3n tap6 tap10 stb4 t4_0 t4b_0 r4_0 cmp
-XC4_1 vdd 0 s3p s3n tap10 tap6 stb4 t4_1 t4b_1 r4_1 cmp
-
-* unused bias outputs: the OTA IB pins of S1/S2 (a PMOS diode from VDD), stood in by 50 kohm
-RIB1 vdd ib1 50k
-RIB2 vdd ib2 50k
-
-* wire loads as in spice/armet.sp (estimates)
-CWINP vinp 0 15f
-CWINN vinn 0 15f
-CWS3P s3p 0 15f
-CWS3N s3n 0 15f
-CWS4P s4p 0 20f
-CWS4N s4n 0 20f
-CWSTB3 stb3 0 10f
-CWSTB4 stb4 0 10f
-CWVCM vcm 0 80f
-CWVCMI vcmi 0 80f
-CWT6 tap6 0 40f
-CWT10 tap10 0 40f
-
-* decision outputs load the logic's input flop (about 3 fF)
-CT3_0 t3_0 0 3f
-CT3_1 t3_1 0 3f
-
-* copy of S4's top-plate reset switch: source at VCMI (buffered), 10 mV across, gate ramped slowly from
-* VDD to 0 between 200 and 500 ns, for the gate voltage at which it is off
-ERS  rsrc 0 vcmi 0 1
-ERD  rdrs 0 vcmi 0 1
-VRDO rdrn rdrs 10m
-VRG  rgate 0 pwl(0 {vdd} 200n {vdd} 500n 0)
-VR4  rdrn rd4 0
-XMR4 rd4 rgate rsrc 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* KLU and a 0.25 ns step cap: 1/4 of the time, residues within 0.05 mV of a 0.1 ns run (doc/design-notes.md)
-.options klu
-.save v(vinp) v(vinn) v(s3p) v(s3n) v(p1e) v(p2e) v(rgate) i(vr4) v(t3_0) v(t3_1)
-.control
-set num_threads=1
-tran 0.25n 1005n 0 0.25n
-let vod = v(s3p) - v(s3n)
-let vid = v(vinp) - v(vinn)
-
-* S4's top plate is off once its switch carries 1/100 of its on current
-let ion = -1
-let voff = -1
-meas tran ion find i(vr4) at=199n
-let ioff = ion / 100
-meas tran voff find v(rgate) when i(vr4)=$&ioff fall=1
-
-* sample n: S3 samples at P1E's fall 11 + n, S4 takes S3's residue when its switch opens on P2E's
-* fall 12 + n
-let ok = 1
-let n = 0
-while n < 10
-  let ks = 11 + n
-  let tse = -1
-  let tak = -1
-  let toff = -1
-  meas tran tse when v(p1e)=0.9 fall=$&ks
-  let ks = ks + 1
-  meas tran tak when v(p2e)=0.9 fall=$&ks
-  let tsv = tse - 0.5e-9
-  let tfrom = tak - 2e-9
-  meas tran toff when v(p2e)=$&voff fall=1 td=$&tfrom
-  if tse < 0 or tak < 0 or toff < 0
-    let ok = 0
-  end
-  meas tran vi find vid at=$&tsv
-  meas tran ro find vod at=$&toff
-  let d = 0
-  foreach node t3_0 t3_1
-    meas tran dk find v($node) at=$&toff
-    let d = d + 2 * (dk gt 0.9) - 1
-  end
-  echo "sample $&n: vin = $&vi D = $&d residue = $&ro"
-  let n = n + 1
-end
-if ok > 0
-  echo "edges_found = 1"
-else
-  echo "error: a clock edge was not found"
-end
-.endc
-.end

@@ -45,6 +45,12 @@ bench current. The outputs are servoed to +0.8 V differential (full swing).
   feedback factor at 10 MHz; vop_v, von_v the outputs, ota_power_mw the OTA's supply power with its
   reference diode.
 
+ota3 serves S3 and S4, whose loads differ: S3 drives stage 4's sampling input and two comparators, S4 drives
+the seven flash comparators (in reset, as through S4's amplify phase until STBF) and 20 fF of wire a side.
+ota3_loop holds both cases, each with its own OTA, bias output (IB3, IB4) and feedback network, and runs the
+four analyses on each in turn. Figures of the S4 case carry the suffix _s4; pm_deg_s3, pm_deg_s4 and their
+CM pair are printed, and pm_deg and cm_pm_deg, which the rows judge, are the worse of the two cases.
+
 ## noise
 
 The converter's input-referred thermal noise at 85 C, an estimate from .noise and kT/C (ngspice has no
@@ -177,6 +183,22 @@ given in LSB (residue_err_lsb, the worst sample). kick_mv is S1's largest move f
 starts to fall. The deck also writes S1's outputs, the input and the phases to mdac1_step.dat, from which
 armet/plot_residue.py draws the datasheet's settling plot.
 
+## mdac2_step, mdac3_step
+
+The method of mdac1_step for S2 (mdac2, loaded by S3 with its comparators) and S3 (mdac3, loaded by S4
+with its comparators). The stage input is driven directly, standing in for the previous stage's residue,
+with the same ten samples: zero, the full-scale steps of +-0.8 V, and a sample 1 mV outside the +0.2 V
+threshold. The residue is read when the next stage's top-plate switch turns off, and the error of each
+sample is the residue minus 2 VIN - 0.4 D, less the zero-input offset, referred to the converter input
+through the gain in front of the stage's output (8 for S2, 16 for S3) and given in LSB (residue_err_lsb).
+
+mdac3_step also loads S4 with the flash (its seven comparators on their taps, strobed by STBF) and follows
+each sample into S4's amplify phase. S4's output is read as STBF starts to rise (0.1 VDD), before the
+flash's tails conduct, and compared with 2 times S3's measured residue less S4's own DAC step, referred
+through 32 (s4_err_lsb): what is left there of the flash's reset kick, which lands at the start of S4's
+amplify phase, and of S4's settling. flash_dip_mv is S4's largest differential move from that instant
+until P1 starts to fall, while the flash decides, and flash_dip_side_mv the largest move of one side.
+
 ## clkgen_phases
 
 clkgen with estimated phase loads; each strobe carries its comparators' CK gates (a copy of each cmp's tail
@@ -201,13 +223,12 @@ find the differential input at which the decision flips, at THP - THN = 0 (offse
 ## model
 
 A command bench (armet/model_bench.py) at each corner. It runs, with the corner's header and cells:
-ota1_loop, ota2_loop and ota3_loop (gain_db, gbw_mhz and beta of each OTA with its real load); mdac1_step
-and model/blocks/res_s2.sp and res_s3.sp, the same method for S2 (loaded by S3) and S3 (loaded by S4),
-whose residues are fitted to G vin - G (1 + dac_error) step D + offset; cmp_offset at the nominal corner
+ota1_loop, ota2_loop and ota3_loop (gain_db, gbw_mhz and beta of each OTA with its real load); mdac1_step,
+mdac2_step and mdac3_step, whose residues are fitted to G vin - G (1 + dac_error) step D + offset; cmp_offset at the nominal corner
 and with 16 fixed-seed mismatch headers (the kit's own draws, MC_MM_SWITCH on) for the comparators'
 systematic offset and sigma at the centre and outer settings; noise (vn_in_uv at 85 C, an estimate);
 and the MIM half unit's sigma from the kit's matching coefficient (sw_mm_cmim) and the drawn size. The
-residue runs use KLU with a 0.25 ns step cap. gain_other is the measured gain over what finite gain and
+residue runs are the benches' decks as they stand. gain_other is the measured gain over what finite gain and
 18 ns of linear settling explain. The model (model/armet_model.sv into rtl/armet_dec.sv, built by
 Verilator) then converts a 4096-sample sine of 2039 cycles at -0.5 dBFS on 32 seeds.
 

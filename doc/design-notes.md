@@ -337,3 +337,70 @@ also holds the comparators' offsets (the flash's, with no redundancy behind it, 
 the worst seeds) and the DAC's gain. noise runs at 85 C, the noise row's condition, at every corner, so
 the model's noise is pessimistic at tt and ss_cold. The model has no input-frequency term (the sampler's
 HD3 is 100 dB under the carrier in sampler_hd3), so its figures are flat with frequency.
+
+## Stages 2 to 4 and the flash as a load
+
+Runs in this section are `signoff sim signoff/armet.toml BENCH --corner C -j 1` on this commit's netlists
+(ota2, ota3, mdac2, mdac3 and the comparators as schematics), or the deck that such a run composed,
+changed as named and run as plain ngspice.
+
+- **ota3_loop judged ota3 on stage 3's load only (F2).** ota3 also serves S4, which drives the seven flash
+  comparators and 20 fF of wire a side. The bench now holds both cases, each with its own OTA, bias output
+  and feedback network, and the rows take the worse. With 2/0.3 flash input devices S4's load is the
+  lighter one, so S3's case still sets both rows:
+
+  | corner | pm_deg S3 / S4 | cm_pm_deg S3 / S4 | loop_ugf_mhz S3 / S4 | gbw_mhz S3 / S4 |
+  |---|---|---|---|---|
+  | tt | 78.9 / 82.3 | 69.1 / 72.1 | 76.2 / 77.7 | 213.2 / 213.4 |
+  | ss_cold | 83.1 / 86.7 | 73.3 / 76.6 | 78.5 / 80.1 | 212.6 / 212.8 |
+  | ff_hot | 76.1 / 79.2 | 65.9 / 68.7 | 76.6 / 78.2 | 222.4 / 222.6 |
+
+  Runs: ota3_loop at tt, ss_cold and ff_hot (schematic).
+- **Residue of S2 and S3.** mdac2_step and mdac3_step take over the model's two residue decks with
+  mdac1_step's stimulus (full-scale steps and a sample 1 mV outside a threshold) and print their own rows.
+  At tt: residue_err_lsb 0.041 LSB for S2 (kick 15.1 mV at S2's output) and 0.021 LSB for S3 (kick 14.4 mV).
+  The planted fault mdac2_flip_wrong_output, applied to a copy of the project, gives 15.3 LSB on
+  mdac2_step at tt, so the row catches it in one short bench instead of the model's record at three
+  corners. Runs: mdac2_step tt, mdac3_step tt, and mdac2_step tt in the patched copy.
+- **The flash kicks S4's output by 64 mV as it strobes, and S4 leaves amplify before the flash has
+  decided.** mdac3_step now loads S4 with the flash and follows each sample into S4's amplify phase. The
+  flash's reset kick at the start of that phase is gone by the strobe: S4's output as STBF starts to rise
+  lies within 0.007 LSB (input-referred) of twice S3's residue less S4's DAC step, the same as with the
+  flash's CK held low (0.007 LSB), so the flash starts from a settled S4. Its own strobe is another
+  matter. Within 0.1 ns of STBF's rise S4's differential output moves by 65 mV at -0.8 V (S4N falls 84 mV,
+  S4P 20 mV; the taps move 3 mV), and the move grows with the output: 63-64 mV at +-0.8 V, 38 mV at
+  +-0.4 V, 0.5 mV at 7 mV, about 8 % of the signal. It does not recover before P1 falls 0.3 ns later,
+  and from then S4's outputs leave their held values, while the flash's comparators with small overdrive
+  are still deciding: at -0.8 V the ones at -0.6 V and 0 V assert RDY 0.65 ns after the strobe, when the
+  output has moved 150 mV; at +6.8 mV the one at 0 V takes 0.9 ns, during which the output crosses
+  zero (-9.4 mV) and its common mode falls from 0.92 to 0.55 V. With the strobe held low the window up
+  to P1's fall moves by 3.0 mV (20.7 mV a side, from S3's strobe and the phases). The flash thus decides
+  partly on a node that is no longer S4's residue, by an amount that grows with the threshold and is
+  largest at the outer taps, which is where the unmet offset row sits (F4); the fix belongs to the flash
+  (a sampled input, or S4 held until the flash has decided) and is not made here. mdac3_step prints
+  flash_dip_mv (64.4 mV at tt, up to P1's fall), flash_dip_side_mv (91.8 mV) and s4_err_lsb (0.0070 LSB).
+  Runs: mdac3_step tt; its composed deck with the flash's CK on 0 V; and with the sparse solver and a
+  0.1 ns cap, writing S4's outputs, STBF, P1 and the flash's RDY (flash.dat, plain ngspice).
+
+## CI time
+
+A clean-clone CI of the previous commit took 72 min wall and 307 processor minutes (user 304.9, system 2.7)
+on 8 cores. A two-core machine stops CI at 120 min, so the aim is 200 processor minutes and 60 min wall
+on 8 cores. .ci/run now prints its processor time (user plus system of the whole run, children included)
+beside its wall time, also when it fails.
+
+Every block transient takes the fastest solver and step cap that a tight reference shows equal to the
+bench's figure. The references below are at tt, each a plain ngspice run of the deck that `signoff sim`
+composed, beside the fast run on the same machine (loaded by other runs, so the times are processor
+seconds of ngspice alone and compare only with each other):
+
+| deck (cells) | reference | fast | figure: reference / fast | largest residue difference | time: reference / fast |
+|---|---|---|---|---|---|
+| mdac1_step (mdac1, ota1, bootsw extracted) | sparse, 0.1 ns cap | KLU, 0.25 ns cap | 0.22143 / 0.22139 LSB | 17 uV at S1's output | 505 / 169 s |
+| mdac2_step (schematic) | sparse, 0.1 ns cap | KLU, 0.25 ns cap | 0.04170 / 0.04138 LSB | 53 uV at S2's output | 265 / about 100 s |
+| mdac3_step with the flash (schematic) | sparse, 0.1 ns cap | KLU, 0.25 ns cap | 0.02259 / 0.02146 LSB | 0.30 mV at S3's output | 397 / about 145 s |
+
+kick_mv, which no row judges, moves more with the step (8.0 / 8.6 mV for S1, 15.4 / 14.4 mV for S3), as
+does flash_dip_mv (64.7 / 64.4 mV): they are maxima over a window of 0.3 to 0.5 ns. mdac1_step now runs
+on KLU with a 0.25 ns cap (mdac2_step and mdac3_step already did), and the model's block runs take the
+benches' decks unchanged, so they run what the rows run.
