@@ -304,14 +304,14 @@ set ctot1 = "$&ctot1"
 set ctot2 = "$&ctot2"
 set ctot3 = "$&ctot3"
 
-* amplify phases
-noise v(s1p,s1n) vcms dec 20 1e3 1e10
+* amplify phases; 10 points a decade give vn_in_uv within 0.1 % of 20 at 0.6 of the time
+noise v(s1p,s1n) vcms dec 10 1e3 1e10
 set n_o1 = "$&onoise_total"
-noise v(s2p,s2n) vcms dec 20 1e3 1e10
+noise v(s2p,s2n) vcms dec 10 1e3 1e10
 set n_o2 = "$&onoise_total"
-noise v(s3p,s3n) vcms dec 20 1e3 1e10
+noise v(s3p,s3n) vcms dec 10 1e3 1e10
 set n_o3 = "$&onoise_total"
-noise v(s4p,s4n) vcms dec 20 1e3 1e10
+noise v(s4p,s4n) vcms dec 10 1e3 1e10
 set n_o4 = "$&onoise_total"
 
 * top-plate capacitance just after the top plates open: PSE low, differential 1 A probe at 100 MHz

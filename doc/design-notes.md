@@ -384,7 +384,7 @@ changed as named and run as plain ngspice.
 
 ## CI time
 
-A clean-clone CI of the previous commit took 72 min wall and 307 processor minutes (user 304.9, system 2.7)
+The last clean-clone CI before these changes took 72 min wall and 307 processor minutes (user 304.9, system 2.7)
 on 8 cores. A two-core machine stops CI at 120 min, so the aim is 200 processor minutes and 60 min wall
 on 8 cores. .ci/run now prints its processor time (user plus system of the whole run, children included)
 beside its wall time, also when it fails.
@@ -399,8 +399,45 @@ seconds of ngspice alone and compare only with each other):
 | mdac1_step (mdac1, ota1, bootsw extracted) | sparse, 0.1 ns cap | KLU, 0.25 ns cap | 0.22143 / 0.22139 LSB | 17 uV at S1's output | 505 / 169 s |
 | mdac2_step (schematic) | sparse, 0.1 ns cap | KLU, 0.25 ns cap | 0.04170 / 0.04138 LSB | 53 uV at S2's output | 265 / about 100 s |
 | mdac3_step with the flash (schematic) | sparse, 0.1 ns cap | KLU, 0.25 ns cap | 0.02259 / 0.02146 LSB | 0.30 mV at S3's output | 397 / about 145 s |
+| noise at 85 C (mdac1, ota1, bootsw extracted) | .noise at 20 points a decade, 1 kHz-10 GHz | 10 points a decade | 334.84 / 334.58 uVrms | s2a_uv 411.8 / 410.7 | 945 / 553 s |
+| clkgen_phases (schematic) | sparse, 5 ps cap | KLU, 10 ps cap | 332.30 / 332.29 ps after off, 121.45 / 121.44 ps before Px | nonoverlap 0.8399 / 0.8401 ns | 398 / 107 s |
 
 kick_mv, which no row judges, moves more with the step (8.0 / 8.6 mV for S1, 15.4 / 14.4 mV for S3), as
 does flash_dip_mv (64.7 / 64.4 mV): they are maxima over a window of 0.3 to 0.5 ns. mdac1_step now runs
 on KLU with a 0.25 ns cap (mdac2_step and mdac3_step already did), and the model's block runs take the
 benches' decks unchanged, so they run what the rows run.
+
+noise now takes 10 points a decade over the same band. At 5 points a decade it read 333.69 uVrms (0.34 %
+low) and took no less time on the loaded machine (664 s): every .noise and the probe's AC analysis
+start with an operating point that needs true gmin stepping, whose time varies from run to run.
+
+clkgen_phases now runs on KLU with a 10 ps cap. KLU alone with 5 ps gave every printed figure to its last
+digit (223 s); a 20 ps cap was no faster (118 s) and moved strobe_before_px by 0.08 ps. The other block
+transients are short at tt and were left as they are: sampler_hd3 75 s, a cmp_offset sample about 10 s,
+bias_start (Gear, 1 ns cap) seconds, the OTA loops seconds.
+
+Where the processor minutes are expected to go after these changes, from the last CI's figures and the
+ratios above (the integrator's CI run gives the measured ones):
+
+| item | runs | before | expected |
+|---|---|---|---|
+| mdac1_step | 8 mismatch samples at tt (armet.toml), 3 corners (mdac1.toml) | 130 | 44 |
+| top_sine | 3 corners | 46 | 46 |
+| top_tt, with the model's block runs at tt | 1 | 37 | 38 |
+| top_wake | 3 corners | 23 | 23 |
+| model, block runs and 32 seeds | 3 corners (tt's share before) | 23 | 19 |
+| noise at 85 C | 3 corners | 21 | 12 |
+| planted fault mdac2_flip_wrong_output | mdac2_step at 3 corners (was the model at 3 corners) | 22 | 5 |
+| mdac2_step, mdac3_step (new rows) | 3 corners each | 0 | 13 |
+| clkgen_phases | 3 corners | not listed (6.6 min a run at tt here) | 0.27 of it |
+| the rest (OTA loops, cmp_offset, sampler_hd3, bias_start, logic, layout checks) | | 5 | 5 |
+| total | | 307 | about 205, less clkgen_phases' saving |
+
+The model's part falls with its noise run (about 4 of its 23 min) and rises by about a minute with the
+flash in mdac3_step. On two cores the Makefile gives armet.toml one core and the drawn cells'
+configurations the other. The drawn cells' queue (mdac1.toml's three mdac1_step runs, its layout checks
+and its fault, ota1.toml) is about 20 processor minutes, so that core is idle for most of the run, and
+armet.toml's rows, about 180 processor minutes, set the wall time: near 180 min less what top_tt's and
+the model's second threads take on the idle core, past the 120 min at which CI stops on two cores. On
+eight cores armet.toml has six and the queue two, and signoff starts armet.toml's rows in the locked order,
+whole-converter runs first.
