@@ -412,7 +412,10 @@ low) and took no less time on the loaded machine (664 s): every .noise and the p
 start with an operating point that needs true gmin stepping, whose time varies from run to run.
 
 clkgen_phases now runs on KLU with a 10 ps cap. KLU alone with 5 ps gave every printed figure to its last
-digit (223 s); a 20 ps cap was no faster (118 s) and moved strobe_before_px by 0.08 ps. The other block
+digit (223 s); a 20 ps cap was no faster (118 s) and moved strobe_before_px by 0.08 ps. At ss_cold, where
+the margins are tightest, the same pair read 390.35 / 390.24 ps after off and 120.10 / 120.12 ps before Px
+(302 / 190 s). The committed mdac1_step, run by `signoff sim signoff/mdac1.toml mdac1_step --corner tt`,
+reads 0.22139 LSB, as its fast run above. The other block
 transients are short at tt and were left as they are: sampler_hd3 75 s, a cmp_offset sample about 10 s,
 bias_start (Gear, 1 ns cap) seconds, the OTA loops seconds.
 
