@@ -197,7 +197,7 @@ each sample into S4's amplify phase. S4's output is read as STBF starts to rise 
 flash's tails conduct, and compared with 2 times S3's measured residue less S4's own DAC step, referred
 through 32 (s4_err_lsb): what is left there of the flash's reset kick, which lands at the start of S4's
 amplify phase, and of S4's settling. flash_dip_mv is S4's largest differential move from that instant
-until P1 starts to fall, while the flash decides, and flash_dip_side_mv the largest move of one side.
+until P1 starts to fall, while the flash decides, and flash_dip_side_mv the largest fall of either side.
 
 ## clkgen_phases
 
