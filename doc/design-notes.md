@@ -296,8 +296,8 @@ steady state shows no such drift. The slow node is not found yet.
 
 ## Model
 
-The model bench (armet/model_bench.py) runs ota1-3_loop, mdac1_step and the two residue decks of
-model/blocks, cmp_offset with 16 fixed-seed mismatch headers, and noise at the corner, then the Verilator
+The model bench (armet/model_bench.py) runs ota1-3_loop, mdac1_step, mdac2_step and mdac3_step
+(before them, the two residue decks of model/blocks), cmp_offset with 16 fixed-seed mismatch headers, and noise at the corner, then the Verilator
 model on 32 seeds. Figures below are from `signoff sim -j 3 --out build/signoff/model3 signoff/armet.toml
 model --corner tt,ss_cold,ff_hot` (extracted core, other blocks schematic).
 
@@ -361,7 +361,10 @@ changed as named and run as plain ngspice.
   At tt: residue_err_lsb 0.041 LSB for S2 (kick 15.1 mV at S2's output) and 0.021 LSB for S3 (kick 14.4 mV).
   The planted fault mdac2_flip_wrong_output, applied to a copy of the project, gives 15.3 LSB on
   mdac2_step at tt, so the row catches it in one short bench instead of the model's record at three
-  corners. Runs: mdac2_step tt, mdac3_step tt, and mdac2_step tt in the patched copy.
+  corners. The model fits its stages on these benches' decks now: at tt S2's gain error is -0.21 %, its DAC
+  error -0.155 % and its misfit 0.37 mV, S3's -0.24 %, -0.151 % and 0.49 mV (S1's -0.42 %, -0.156 %,
+  0.59 mV, as before). Runs: mdac2_step tt, mdac3_step tt, mdac2_step tt in the patched copy, and the
+  model's block runs at tt (`signoff sim signoff/armet.toml model --corner tt`).
 - **The flash kicks S4's output by 64 mV as it strobes, and S4 leaves amplify before the flash has
   decided.** mdac3_step now loads S4 with the flash and follows each sample into S4's amplify phase. The
   flash's reset kick at the start of that phase is gone by the strobe: S4's output as STBF starts to rise
