@@ -363,7 +363,8 @@ changed as named and run as plain ngspice.
   mdac2_step at tt, so the row catches it in one short bench instead of the model's record at three
   corners. The model fits its stages on these benches' decks now: at tt S2's gain error is -0.21 %, its DAC
   error -0.155 % and its misfit 0.37 mV, S3's -0.24 %, -0.151 % and 0.49 mV (S1's -0.42 %, -0.156 %,
-  0.59 mV, as before). Runs: mdac2_step tt, mdac3_step tt, mdac2_step tt in the patched copy, and the
+  0.59 mV, as before), and the model's worst SNDR and SFDR of 32 seeds at tt are 47.48 and 62.48 dB
+  (47.48 and 62.44 dB with the old decks). Runs: mdac2_step tt, mdac3_step tt, mdac2_step tt in the patched copy, and the
   model's block runs at tt (`signoff sim signoff/armet.toml model --corner tt`).
 - **The flash kicks S4's output by 64 mV as it strobes, and S4 leaves amplify before the flash has
   decided.** mdac3_step now loads S4 with the flash and follows each sample into S4's amplify phase. The
