@@ -325,8 +325,8 @@ board's time constant and not the macro's. The own rows wake_pu_valid (valid_bad
 
 ## Model
 
-The model bench (armet/model_bench.py) runs ota1-3_loop, mdac1_step and the two residue decks of
-model/blocks, cmp_offset with 16 fixed-seed mismatch headers, and noise at the corner, then the Verilator
+The model bench (armet/model_bench.py) runs ota1-3_loop, mdac1_step, mdac2_step and mdac3_step
+(before them, the two residue decks of model/blocks), cmp_offset with 16 fixed-seed mismatch headers, and noise at the corner, then the Verilator
 model on 32 seeds. Figures below are from `signoff sim -j 3 --out build/signoff/model3 signoff/armet.toml
 model --corner tt,ss_cold,ff_hot` (extracted core, other blocks schematic).
 
@@ -437,3 +437,114 @@ longer moves the decision, although RDY rises 0.53 ns later. With the decision t
   printed digits, its delays within 0.08 ps of M2's. Under that load its new runs took 97 s (clkgen_phases),
   45 s (cmp_aperture) and 8 s (sampler_hd3), and the whole bench 17.5 min wall and 31.9 CPU-min, 15 min of
   it noise.
+
+## Stages 2 to 4 and the flash as a load
+
+Runs in this section are `signoff sim signoff/armet.toml BENCH --corner C -j 1` on this commit's netlists
+(ota2, ota3, mdac2, mdac3 and the comparators as schematics), or the deck that such a run composed,
+changed as named and run as plain ngspice.
+
+- **ota3_loop judged ota3 on stage 3's load only (F2).** ota3 also serves S4, which drives the seven flash
+  comparators and 20 fF of wire a side. The bench now holds both cases, each with its own OTA, bias output
+  and feedback network, and the rows take the worse. With 2/0.3 flash input devices S4's load is the
+  lighter one, so S3's case still sets both rows:
+
+  | corner | pm_deg S3 / S4 | cm_pm_deg S3 / S4 | loop_ugf_mhz S3 / S4 | gbw_mhz S3 / S4 |
+  |---|---|---|---|---|
+  | tt | 78.9 / 82.3 | 69.1 / 72.1 | 76.2 / 77.7 | 213.2 / 213.4 |
+  | ss_cold | 83.1 / 86.7 | 73.3 / 76.6 | 78.5 / 80.1 | 212.6 / 212.8 |
+  | ff_hot | 76.1 / 79.2 | 65.9 / 68.7 | 76.6 / 78.2 | 222.4 / 222.6 |
+
+  Runs: ota3_loop at tt, ss_cold and ff_hot (schematic).
+- **Residue of S2 and S3.** mdac2_step and mdac3_step take over the model's two residue decks with
+  mdac1_step's stimulus (full-scale steps and a sample 1 mV outside a threshold) and print their own rows.
+  At tt: residue_err_lsb 0.041 LSB for S2 (kick 15.1 mV at S2's output) and 0.021 LSB for S3 (kick 14.4 mV).
+  The planted fault mdac2_flip_wrong_output, applied to a copy of the project, gives 15.3 LSB on
+  mdac2_step at tt, so the row catches it in one short bench instead of the model's record at three
+  corners. The model fits its stages on these benches' decks now: at tt S2's gain error is -0.21 %, its DAC
+  error -0.155 % and its misfit 0.37 mV, S3's -0.24 %, -0.151 % and 0.49 mV (S1's -0.42 %, -0.156 %,
+  0.59 mV, as before), and the model's worst SNDR and SFDR of 32 seeds at tt are 47.48 and 62.48 dB
+  (47.48 and 62.44 dB with the old decks). Runs: mdac2_step tt, mdac3_step tt, mdac2_step tt in the patched copy, and the
+  model's block runs at tt (`signoff sim signoff/armet.toml model --corner tt`).
+- **The flash kicks S4's output by 64 mV as it strobes, and S4 leaves amplify before the flash has
+  decided.** mdac3_step now loads S4 with the flash and follows each sample into S4's amplify phase. The
+  flash's reset kick at the start of that phase is gone by the strobe: S4's output as STBF starts to rise
+  lies within 0.007 LSB (input-referred) of twice S3's residue less S4's DAC step, the same as with the
+  flash's CK held low (0.007 LSB), so the flash starts from a settled S4. Its own strobe is another
+  matter. Within 0.1 ns of STBF's rise S4's differential output moves by 65 mV at -0.8 V (S4N falls 84 mV,
+  S4P 20 mV; the taps move 3 mV), and the move grows with the output: 63-64 mV at +-0.8 V, 38 mV at
+  +-0.4 V, 0.5 mV at 7 mV, about 8 % of the signal. It does not recover before P1 falls 0.3 ns later,
+  and from then S4's outputs leave their held values, while the flash's comparators with small overdrive
+  are still deciding: at -0.8 V the ones at -0.6 V and 0 V assert RDY 0.65 ns after the strobe, when the
+  output has moved 150 mV; at +6.8 mV the one at 0 V takes 0.9 ns, during which the output crosses
+  zero (-9.4 mV) and its common mode falls from 0.92 to 0.55 V. With the strobe held low the window up
+  to P1's fall moves by 3.0 mV (20.7 mV a side, from S3's strobe and the phases). The flash thus decides
+  partly on a node that is no longer S4's residue, by an amount that grows with the threshold and is
+  largest at the outer taps, which is where the unmet offset row sits (F4); the fix belongs to the flash
+  (a sampled input, or S4 held until the flash has decided) and is not made here. mdac3_step prints
+  flash_dip_mv (64.4 mV at tt, up to P1's fall), flash_dip_side_mv (91.8 mV) and s4_err_lsb (0.0070 LSB).
+  Runs: mdac3_step tt; its composed deck with the flash's CK on 0 V; and with the sparse solver and a
+  0.1 ns cap, writing S4's outputs, STBF, P1 and the flash's RDY (flash.dat, plain ngspice).
+
+## CI time
+
+The last clean-clone CI before these changes took 72 min wall and 307 processor minutes (user 304.9, system 2.7)
+on 8 cores. A two-core machine stops CI at 120 min, so the aim is 200 processor minutes and 60 min wall
+on 8 cores. .ci/run now prints its processor time (user plus system of the whole run, children included)
+beside its wall time, also when it fails.
+
+Every block transient takes the fastest solver and step cap that a tight reference shows equal to the
+bench's figure. The references below are at tt, each a plain ngspice run of the deck that `signoff sim`
+composed, beside the fast run on the same machine (loaded by other runs, so the times are processor
+seconds of ngspice alone and compare only with each other):
+
+| deck (cells) | reference | fast | figure: reference / fast | largest residue difference | time: reference / fast |
+|---|---|---|---|---|---|
+| mdac1_step (mdac1, ota1, bootsw extracted) | sparse, 0.1 ns cap | KLU, 0.25 ns cap | 0.22143 / 0.22139 LSB | 17 uV at S1's output | 505 / 169 s |
+| mdac2_step (schematic) | sparse, 0.1 ns cap | KLU, 0.25 ns cap | 0.04170 / 0.04138 LSB | 53 uV at S2's output | 265 / about 100 s |
+| mdac3_step with the flash (schematic) | sparse, 0.1 ns cap | KLU, 0.25 ns cap | 0.02259 / 0.02146 LSB | 0.30 mV at S3's output | 397 / about 145 s |
+| noise at 85 C (mdac1, ota1, bootsw extracted) | .noise at 20 points a decade, 1 kHz-10 GHz | 10 points a decade | 334.84 / 334.58 uVrms | s2a_uv 411.8 / 410.7 | 945 / 553 s |
+| clkgen_phases (schematic) | sparse, 5 ps cap | KLU, 10 ps cap | 332.30 / 332.29 ps after off, 121.45 / 121.44 ps before Px | nonoverlap 0.8399 / 0.8401 ns | 398 / 107 s |
+
+kick_mv, which no row judges, moves more with the step (8.0 / 8.6 mV for S1, 15.4 / 14.4 mV for S3), as
+does flash_dip_mv (64.7 / 64.4 mV): they are maxima over a window of 0.3 to 0.5 ns. mdac1_step now runs
+on KLU with a 0.25 ns cap (mdac2_step and mdac3_step already did), and the model's block runs take the
+benches' decks unchanged, so they run what the rows run.
+
+noise now takes 10 points a decade over the same band. At 5 points a decade it read 333.69 uVrms (0.34 %
+low) and took no less time on the loaded machine (664 s): every .noise and the probe's AC analysis
+start with an operating point that needs true gmin stepping, whose time varies from run to run.
+
+clkgen_phases now runs on KLU with a 10 ps cap. KLU alone with 5 ps gave every printed figure to its last
+digit (223 s); a 20 ps cap was no faster (118 s) and moved strobe_before_px by 0.08 ps. At ss_cold, where
+the margins are tightest, the same pair read 390.35 / 390.24 ps after off and 120.10 / 120.12 ps before Px
+(302 / 190 s). The committed mdac1_step, run by `signoff sim signoff/mdac1.toml mdac1_step --corner tt`,
+reads 0.22139 LSB, as its fast run above. The other block
+transients are short at tt and were left as they are: sampler_hd3 75 s, a cmp_offset sample about 10 s,
+bias_start (Gear, 1 ns cap) seconds, the OTA loops seconds.
+
+Where the processor minutes are expected to go after these changes, from the last CI's figures and the
+ratios above (the integrator's CI run gives the measured ones):
+
+| item | runs | before | expected |
+|---|---|---|---|
+| mdac1_step | 8 mismatch samples at tt (armet.toml), 3 corners (mdac1.toml) | 130 | 44 |
+| top_sine | 3 corners | 46 | 46 |
+| top_tt, with the model's block runs at tt | 1 | 37 | 38 |
+| top_wake | 3 corners | 23 | 23 |
+| model, block runs and 32 seeds | 3 corners (tt's share before) | 23 | 19 |
+| noise at 85 C | 3 corners | 21 | 12 |
+| planted fault mdac2_flip_wrong_output | mdac2_step at 3 corners (was the model at 3 corners) | 22 | 5 |
+| mdac2_step, mdac3_step (new rows) | 3 corners each | 0 | 13 |
+| clkgen_phases | 3 corners | not listed (6.6 min a run at tt here) | 0.27 of it |
+| the rest (OTA loops, cmp_offset, sampler_hd3, bias_start, logic, layout checks) | | 5 | 5 |
+| total | | 307 | about 205, less clkgen_phases' saving |
+
+The model's part falls with its noise run (about 4 of its 23 min) and rises by about a minute with the
+flash in mdac3_step. On two cores the Makefile gives armet.toml one core and the drawn cells'
+configurations the other. The drawn cells' queue (mdac1.toml's three mdac1_step runs, its layout checks
+and its fault, ota1.toml) is about 20 processor minutes, so that core is idle for most of the run, and
+armet.toml's rows, about 180 processor minutes, set the wall time: near 180 min less what top_tt's and
+the model's second threads take on the idle core, past the 120 min at which CI stops on two cores. On
+eight cores armet.toml has six and the queue two, and signoff starts armet.toml's rows in the locked order,
+whole-converter runs first.
