@@ -87,15 +87,20 @@ top: build
 pytest:
 	$(PY) -m pytest -q tests
 
-# armet.toml holds the whole-converter runs; the drawn cells' configurations run one after another beside
-# it, longest work first (doc/design-notes.md, CI time), and a configuration not listed in ORDER goes last.
-# The side queue gets one core of two, and two cores from six up.
+# armet.toml holds the whole-converter runs, the longest work; the drawn cells' configurations follow in
+# ORDER, longest first (doc/design-notes.md, CI time), and one not listed goes last. From six cores up the
+# others run one after another beside armet.toml on two cores of their own. Below that they would leave
+# their cores idle once done, so every configuration takes all the cores in turn, armet.toml first.
 NPROC := $(shell nproc)
 ORDER := signoff/macro.toml signoff/mdac1.toml signoff/ota1.toml
 SIDE := $(filter-out signoff/armet.toml,$(foreach c,$(ORDER),$(filter $(c),$(CONFIGS))) $(filter-out $(ORDER),$(CONFIGS)))
 signoff: build
 	@mkdir -p build/ci
-	@side=$$(( $(NPROC) >= 6 ? 2 : 1 )); main=$$(( $(NPROC) - side > 0 ? $(NPROC) - side : 1 )); \
+	@if [ $(NPROC) -lt 6 ]; then \
+	  rc=0; for c in $(filter signoff/armet.toml,$(CONFIGS)) $(SIDE); do \
+	    echo "== signoff run -j $(NPROC) $$c"; signoff run -j $(NPROC) $$c || rc=1; done; exit $$rc; \
+	fi; \
+	side=2; main=$$(( $(NPROC) - side )); \
 	( rc=0; for c in $(SIDE); do echo "== signoff run -j $$side $$c"; signoff run -j $$side $$c || rc=1; done; \
 	  exit $$rc ) > build/ci/side.log 2>&1 & side_pid=$$!; \
 	echo "== signoff run -j $$main signoff/armet.toml"; signoff run -j $$main signoff/armet.toml; main_rc=$$?; \

@@ -22,6 +22,7 @@ exit 0
 
 
 def split(tmp_path: Path, nproc: int, fail: str = "") -> tuple[int, list]:
+    assert MAKE is not None, "make is not on PATH"
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir(exist_ok=True)
     fake = bin_dir / "signoff"
@@ -41,9 +42,6 @@ def configs() -> list:
                   if not p.name.endswith(".limits.toml"))
 
 
-pytestmark = pytest.mark.skipif(MAKE is None, reason="needs make")
-
-
 def side_order() -> list:
     """The drawn cells' configurations in the Makefile's order: those in ORDER first, in its order."""
     order = re.search(r"^ORDER := (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
@@ -51,23 +49,29 @@ def side_order() -> list:
     return [c for c in order if c in others] + [c for c in others if c not in order]
 
 
-@pytest.mark.parametrize("nproc, main, side", [(2, "1", "1"), (8, "6", "2")])
-def test_armet_runs_beside_one_queue_of_the_others(tmp_path, nproc, main, side):
-    rc, log = split(tmp_path, nproc)
+def test_eight_cores_run_armet_beside_one_queue_of_the_others(tmp_path):
+    rc, log = split(tmp_path, 8)
     assert rc == 0
     starts = [l.split()[1:] for l in log if l.startswith("start")]
     runs = {r[-1]: r[:3] for r in starts}
     assert sorted(runs) == configs()
-    assert runs["signoff/armet.toml"] == ["run", "-j", main]
+    assert runs["signoff/armet.toml"] == ["run", "-j", "6"]
     others = [r[-1] for r in starts if r[-1] != "signoff/armet.toml"]
     assert others == side_order()
-    assert all(runs[c] == ["run", "-j", side] for c in others)
+    assert all(runs[c] == ["run", "-j", "2"] for c in others)
     # the queue starts beside armet.toml, and its configurations run one at a time
     first_other = next(i for i, l in enumerate(log) if l.startswith("start") and "armet.toml" not in l)
-    assert log.index(f"end run -j {main} signoff/armet.toml") > first_other
+    assert log.index("end run -j 6 signoff/armet.toml") > first_other
     queue = [l for l in log if "armet.toml" not in l]
     assert all(queue[2 * k].startswith("start") and queue[2 * k + 1].startswith("end")
                for k in range(len(others)))
+
+
+def test_two_cores_run_one_queue_armet_first(tmp_path):
+    rc, log = split(tmp_path, 2)
+    assert rc == 0
+    expected = [[edge, "run", "-j", "2", c] for c in ["signoff/armet.toml"] + side_order() for edge in ("start", "end")]
+    assert [l.split() for l in log] == expected
 
 
 def test_the_queue_takes_listed_configurations_first(tmp_path):
@@ -76,8 +80,9 @@ def test_the_queue_takes_listed_configurations_first(tmp_path):
     proc = subprocess.run([MAKE, "-n", "-o", "build", "signoff", "NPROC=2", f"CONFIGS={' '.join(listed)}"],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert proc.returncode == 0, proc.stderr
-    queue = re.search(r"for c in ([^;]*); do", proc.stdout).group(1).split()
-    assert queue == order + ["signoff/bias.toml"]
+    queues = [q.split() for q in re.findall(r"for c in ([^;]*); do", proc.stdout)]
+    assert queues[0] == ["signoff/armet.toml"] + order + ["signoff/bias.toml"]
+    assert queues[1] == order + ["signoff/bias.toml"]
 
 
 @pytest.mark.parametrize("nproc", [2, 8])

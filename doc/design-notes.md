@@ -541,10 +541,10 @@ ratios above (the integrator's CI run gives the measured ones):
 | total | | 307 | about 205, less clkgen_phases' saving |
 
 The model's part falls with its noise run (about 4 of its 23 min) and rises by about a minute with the
-flash in mdac3_step. On two cores the Makefile gives armet.toml one core and the drawn cells'
-configurations the other. The drawn cells' queue (mdac1.toml's three mdac1_step runs, its layout checks
-and its fault, ota1.toml) is about 20 processor minutes, so that core is idle for most of the run, and
-armet.toml's rows, about 180 processor minutes, set the wall time: near 180 min less what top_tt's and
-the model's second threads take on the idle core, past the 120 min at which CI stops on two cores. On
-eight cores armet.toml has six and the queue two, and signoff starts armet.toml's rows in the locked order,
-whole-converter runs first.
+flash in mdac3_step. A split that gave armet.toml one core of two and the drawn cells'
+configurations the other would leave that second core idle for most of the run: the drawn cells' queue
+(mdac1.toml's three mdac1_step runs, its layout checks and its fault, ota1.toml) is about 20 processor
+minutes, and armet.toml's rows about 180, which one core would take near 180 min, past the 120 min at which
+CI stops on two cores. Below six cores the Makefile therefore runs one queue, every configuration with all
+the cores in turn, armet.toml first. On eight cores armet.toml has six and the queue two, and signoff
+starts armet.toml's rows in the locked order, whole-converter runs first.
