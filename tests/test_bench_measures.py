@@ -10,7 +10,6 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 LSB_V = 0.8 / 128
 NGSPICE = shutil.which("ngspice")
-pytestmark = pytest.mark.skipif(NGSPICE is None, reason="needs ngspice")
 
 # gain from the converter input to each stage's output, and the stage's own DAC step a decision
 STAGES = {1: (4, 0.4, "benches/mdac1_step.sp"), 2: (8, 0.4, "benches/mdac2_step.sp"),
@@ -25,6 +24,7 @@ def fragment(deck: str, start: str) -> str:
 
 
 def run(tmp_path: Path, control: str) -> tuple[dict, list]:
+    assert NGSPICE is not None, "ngspice is not on PATH"
     deck = tmp_path / "t.sp"
     deck.write_text("measure test\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n" + control + ".endc\n.end\n")
     proc = subprocess.run([NGSPICE, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
