@@ -1,12 +1,21 @@
 # ARMET: build, main job and tests.
 #   make top    the main job: the whole converter on transistors at typical (top_tt), prints SNDR and
-#               writes build/top_tt_spectrum.png
+#               writes build/top_tt_spectrum.png; the simulated time is printed once a minute
 #   make test   what CI runs: build, pytest, `signoff run` on every configuration in signoff/, pending list
 SHELL := /bin/bash
 PY ?= python3
-PDK_ROOT ?= /opt/pdk
+PDK_ROOT := $(or $(PDK_ROOT),/opt/pdk)
 export PDK_ROOT
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+# every target but clean and pending reads the kit; a missing kit fails here rather than deep in a tool
+# (iverilog crashes on a missing library file)
+ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(HD)/primitives.v),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no SKY130 kit ($(HD)/primitives.v is missing): set PDK_ROOT to the folder that holds sky130A)
+endif
+endif
+
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
@@ -80,9 +89,11 @@ build/layout/.done: $(wildcard layout/*.py)
 layout-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/mdac1.gds -rd out=doc/mdac1_layout.png -rd width=900
 
+# signoff prints nothing until the run ends, so the simulated time is read from ngspice's log once a minute
+TOP_RUN := build/signoff/armet.sim.top_tt/spec/top_tt/tt
 top: build
-	signoff sim signoff/armet.toml top_tt --corner tt
-	$(PY) -m armet.plot_spectrum build/signoff/armet.sim.top_tt/spec/top_tt/tt/codes.txt build/top_tt_spectrum.png
+	$(PY) -m armet.progress $(TOP_RUN)/top_tt.log -- signoff sim signoff/armet.toml top_tt --corner tt
+	$(PY) -m armet.plot_spectrum $(TOP_RUN)/codes.txt build/top_tt_spectrum.png
 
 pytest:
 	$(PY) -m pytest -q tests

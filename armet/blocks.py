@@ -50,7 +50,8 @@ def compose(deck: Path, header: Path, netlist: Path, subst: dict | None = None) 
         if low.startswith(".lib") or re.match(r"^\.param\s+vdd\s*=", low):
             continue
         m = INCLUDE.match(line.strip())
-        if m:
+        # a path that starts with an environment variable ($PDK_ROOT) is left to ngspice, which expands it
+        if m and not m.group(1).startswith("$"):
             path = (deck.parent / m.group(1)).resolve()
             if path.parent == ROOT / "spice" and path.stem.lower() in cells:
                 continue

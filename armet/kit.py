@@ -7,7 +7,6 @@ import os
 import subprocess
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = "sky130A"
 
 # name: (process, vdd, temp, res/cap) -- the locked corners
@@ -22,8 +21,16 @@ class KitError(RuntimeError):
     pass
 
 
+def pdk_root() -> Path:
+    """The kit's install folder, which the Makefile exports as PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT", "").strip()
+    if not root:
+        raise KitError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    return Path(root)
+
+
 def combined_dir() -> Path:
-    d = PDK_ROOT / KIT / "libs.tech" / "combined"
+    d = pdk_root() / KIT / "libs.tech" / "combined"
     if not (d / "continuous" / "models_fet.spice").is_file():
         raise KitError(f"kit models not found under {d}")
     return d

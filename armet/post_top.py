@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from armet import sinefit, spectrum
+from armet import kit, sinefit, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = {"top_tt": (100, 49), "top_sine": (32, 15)}
@@ -98,7 +98,7 @@ def words(rec: dict, vdd: float):
 
 def replay(lines: list, work: Path) -> tuple[np.ndarray, np.ndarray]:
     """Run rtl/armet_dec.sv on the captured words; return DOUT and VALID after each rising edge."""
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    pdk = kit.pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
     src = [pdk / "primitives.v", pdk / "sky130_fd_sc_hd.v", ROOT / "rtl" / "armet_dec.sv",
            ROOT / "rtl" / "tb" / "armet_dec_replay.sv"]
     for s in src:

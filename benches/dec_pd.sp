@@ -1,6 +1,6 @@
 dec_pd: armet_dec (the routed netlist as kit cells) in power-down with CLK running, VDD current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/armet_dec.sp
 .param vdd=1.8
 VDD vdd 0 {vdd}

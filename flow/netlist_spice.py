@@ -95,10 +95,13 @@ def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("verilog", type=Path)
     parser.add_argument("spice", type=Path)
-    parser.add_argument("--library", type=Path,
-                        default=Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-                        / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    parser.add_argument("--library", type=Path, help="default: the kit's cells under $PDK_ROOT")
     args = parser.parse_args()
+    if args.library is None:
+        if not os.environ.get("PDK_ROOT"):
+            print("netlist_spice: PDK_ROOT is not set: point it at the folder that holds sky130A", file=sys.stderr)
+            return 1
+        args.library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     try:
         text = convert(args.verilog.read_text(), cell_pins(args.library))
     except (NetlistError, OSError) as e:

@@ -17,7 +17,9 @@ class ResetError(RuntimeError):
 
 
 def kit_models() -> list[str]:
-    verilog = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    if not os.environ.get("PDK_ROOT"):
+        raise ResetError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    verilog = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     files = [verilog / "primitives.v", verilog / "sky130_fd_sc_hd.v"]
     for f in files:
         if not f.is_file():

@@ -8,8 +8,12 @@ from pathlib import Path
 
 import gdstk
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+
+def magicrc() -> Path:
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+
 
 # GDS layer, datatype
 NWELL = (64, 20)
@@ -192,7 +196,7 @@ def generate(specs: dict, work: Path) -> dict:
     gds = work / "devices.gds"
     if gds.exists():
         gds.unlink()
-    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "devices.tcl"], cwd=work,
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "devices.tcl"], cwd=work,
                        capture_output=True, text=True, timeout=600)
     (work / "devices.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0 or not gds.exists():

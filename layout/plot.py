@@ -3,7 +3,7 @@ import os
 
 import pya
 
-lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 view = pya.LayoutView()
 view.load_layout(gds, 0)
 view.load_layer_props(lyp)

@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -6,7 +7,7 @@ import pytest
 
 from armet import blocks, model_params
 
-PDK = Path("/opt/pdk/sky130A/libs.tech/combined/continuous")
+PDK = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous"
 
 
 def residues(g, dac_error, offset, step, points):

@@ -222,7 +222,7 @@ def test_capacitor_mismatch_is_drawn_per_seed(record):
 def test_icarus_and_verilator_agree_on_a_seed(tmp_path):
     iverilog = shutil.which("iverilog")
     assert iverilog, "iverilog is needed to compare the two simulators"
-    hd = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    hd = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     vvp = tmp_path / "top.vvp"
     subprocess.run([iverilog, "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-s", "armet_model_top", "-o", str(vvp),
                     str(hd / "primitives.v"), str(hd / "sky130_fd_sc_hd.v"), str(ROOT / "rtl/armet_dec.sv"),
