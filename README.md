@@ -98,7 +98,10 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
     bash .ci/run  # the tests: installs what is missing (apt: ngspice, iverilog, make, netgen-lvs, klayout; pip: requirements.txt), then `make test`
     make top      # the main job: the whole converter on transistors at typical, prints SNDR, writes build/top_tt_spectrum.png
 
-Run the first one first on a fresh machine: it installs what the second needs. `make test` (build,
+Run the first one first on a fresh machine: it installs what the second needs. While `make top` runs, it
+prints the simulated time of its 6 us transient from ngspice's log once a minute (`top_tt: 2.143 us
+simulated (12 min)`). The Makefile holds the kit's default install folder and refuses a
+PDK_ROOT that holds no sky130A before anything runs; the scripts read PDK_ROOT, which the Makefile exports. `make test` (build,
 pytest, `signoff run` on every configuration in signoff/, then the pending list) is the test command that
 CI runs through .ci/run; armet.toml runs on all cores but two, and the drawn cells' configurations beside
 it on those two. Other targets: `make gmid` (gm/ID tables in build/gmid), `make budget`, `make rtl`,
