@@ -1,10 +1,16 @@
-"""Spectrum measurement: known answers, a factor of 2, a swapped sign, worst-of ordering, bad records."""
+"""Spectrum measurement and its plot: known answers, a factor of 2, a swapped sign, worst-of ordering, bad
+records."""
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from armet import spectrum
+from armet import plot_spectrum, spectrum
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_ideal_8bit_sine_known_answer():
@@ -72,3 +78,84 @@ def test_missing_or_garbled_record_fails(bad):
 def test_incoherent_setup_fails():
     with pytest.raises(spectrum.RecordError):
         spectrum.measure(spectrum.ideal_codes(100, 50), 100, 50)
+
+
+# ---- the spectrum plot
+
+
+def _png_size(path):
+    head = path.read_bytes()[:24]
+    assert head[:8] == b"\x89PNG\r\n\x1a\n"
+    return int.from_bytes(head[16:20], "big"), int.from_bytes(head[20:24], "big")
+
+
+def test_plotted_bins_are_the_known_spectrum():
+    # carrier in bin 49, a spur 40 dB under it in bin 7 and one 60 dB under it in bin 23
+    x = 128 + _tone_record(100, 49, [(7, 1.0), (23, 0.1)])
+    freq, dbc = plot_spectrum.bins(x, 100, 49)
+    assert len(freq) == 50
+    assert freq[0] == pytest.approx(0.2) and freq[-1] == pytest.approx(10.0)
+    assert dbc[48] == pytest.approx(0.0, abs=1e-9)
+    assert dbc[6] == pytest.approx(-40.0, abs=0.01)
+    assert dbc[22] == pytest.approx(-60.0, abs=0.01)
+    assert np.all(dbc[[k for k in range(50) if k not in (6, 22, 48)]] < -200)
+
+
+def test_plot_of_a_record_is_readable(tmp_path):
+    run = tmp_path / "spec" / "top_tt" / "tt"
+    run.mkdir(parents=True)
+    codes = spectrum.ideal_codes(100, 49)
+    np.savetxt(run / "codes.txt", codes, fmt="%d")
+    out = tmp_path / "spectrum.png"
+    r = subprocess.run([sys.executable, "-m", "armet.plot_spectrum", str(run / "codes.txt"), str(out)], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert f"sndr_db = {spectrum.measure(codes, 100, 49).sndr_db:.2f}" in r.stdout
+    width, height = _png_size(out)
+    assert width >= 1000 and height >= 500
+    assert out.stat().st_size < 150_000
+
+
+@pytest.mark.parametrize("text, words", [
+    ("256", "code 256 is outside 0..255"),
+    ("-1", "code -1 is outside 0..255"),
+    ("abc", "'abc' is not a code"),
+    ("12.5", "'12.5' is not a code"),
+])
+def test_plot_refuses_a_bad_code_in_one_line(tmp_path, text, words):
+    lines = [str(int(c)) for c in spectrum.ideal_codes(100, 49)]
+    lines[37] = text
+    src = tmp_path / "codes.txt"
+    src.write_text("\n".join(lines) + "\n")
+    out = tmp_path / "spectrum.png"
+    r = subprocess.run([sys.executable, "-m", "armet.plot_spectrum", str(src), str(out)], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 1
+    assert r.stderr.count("\n") == 1 and "Traceback" not in r.stderr
+    assert "line 38" in r.stderr and words in r.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case", ["missing", "short", "empty"])
+def test_plot_refuses_a_missing_or_short_record(tmp_path, case):
+    src = tmp_path / "codes.txt"
+    if case == "short":
+        np.savetxt(src, spectrum.ideal_codes(100, 49)[:99], fmt="%d")
+    elif case == "empty":
+        src.write_text("")
+    out = tmp_path / "spectrum.png"
+    assert plot_spectrum.main([str(src), str(out)]) == 1
+    assert not out.exists()
+
+
+def test_plot_is_titled_by_bench_and_corner(tmp_path, monkeypatch):
+    run = tmp_path / "spec" / "top_tt" / "ff_hot"
+    run.mkdir(parents=True)
+    np.savetxt(run / "codes.txt", spectrum.ideal_codes(100, 49), fmt="%d")
+    titles = []
+    monkeypatch.setattr(plot_spectrum, "plot", lambda codes, n, m, out, title: titles.append(title) or
+                        spectrum.measure(codes, n, m))
+    assert plot_spectrum.main([str(run / "codes.txt"), str(tmp_path / "a.png")]) == 0
+    assert plot_spectrum.main([str(run / "codes.txt"), str(tmp_path / "b.png"), "--bench", "top_sine",
+                               "--corner", "tt"]) == 0
+    assert titles == ["top_tt at ff_hot", "top_sine at tt"]
