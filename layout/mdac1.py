@@ -247,14 +247,18 @@ def row_end(cell, info, x_edge, nets, side=-1):
 # two rows, which every one of its units borders alike: a crossing of the two sides' top plates (as a
 # cross-coupled quad needs) gave the Cf halves 0.6 fF more top-to-bottom plate coupling than the Cs halves
 # had, a 1 % Cs/Cf error. Names are the bottom-plate nets of spice/mdac1.sp.
-UNITS = [["BP0", "BP6", "BP3", "BP4"],
-         ["BP1", "BP2", "BP7", "BP5"],
-         ["BN1", "BN2", "BN7", "BN5"],
-         ["BN0", "BN6", "BN3", "BN4"]]
+# The thermometer units 0 to 5 sit in columns 1, 3, 0, 3, 0, 2, each pair k, 5 - k point-symmetric about the
+# side's centre, so that the columns of the units switched at any code stay within one column of centred:
+# under a horizontal gradient the worst DAC level is off by one column's step of one unit, against 3.5 in
+# columns 0, 0, 1, 2, 3, 3. One is the least that single units in these columns allow.
+UNITS = [["BP2", "BP6", "BP5", "BP1"],
+         ["BP4", "BP0", "BP7", "BP3"],
+         ["BN4", "BN0", "BN7", "BN3"],
+         ["BN2", "BN6", "BN5", "BN1"]]
 # channel tracks left to right, in the slices' order
-CHANNELS = [["BP0", "BN0", "BP1", "BN1"], [],
-            ["BP2", "BN2", "BP6", "BN6", "BP7", "BN7", "BP3", "BN3"], [],
-            ["BP4", "BN4", "BP5", "BN5"]]
+CHANNELS = [["BP2", "BN2", "BP4", "BN4"], [],
+            ["BP0", "BN0", "BP6", "BN6", "BP7", "BN7", "BP5", "BN5"], [],
+            ["BP1", "BN1", "BP3", "BN3"]]
 CELL_GAP = 1.14      # capm 1.34 from the next plate (Magic capm.11)
 CH_MARGIN = 0.4      # channel track to a plate wider than 3 um (met3.3d)
 CH_PITCH = 0.75      # the spine pitch, so that the centre channel drops straight on to the flip slice
@@ -413,9 +417,9 @@ def draw_fanout(cell, nets, level, y_top, y_from, y_to):
 # ---------------------------------------------------------------- the stage-1 core
 
 # slices left to right: spec, comparator, bottom plates
-SLICES = [(CS, 0, ("BP0", "BN0")), (CS, 1, ("BP1", "BN1")), (CS, 2, ("BP2", "BN2")),
+SLICES = [(CS, 2, ("BP2", "BN2")), (CS, 4, ("BP4", "BN4")), (CS, 0, ("BP0", "BN0")),
           (CF, None, ("BP6", "BN6", "BP7", "BN7")),
-          (CS, 3, ("BP3", "BN3")), (CS, 4, ("BP4", "BN4")), (CS, 5, ("BP5", "BN5"))]
+          (CS, 5, ("BP5", "BN5")), (CS, 1, ("BP1", "BN1")), (CS, 3, ("BP3", "BN3"))]
 LEFT_NETS = ["VSS", "VDD", "VREFN", "VREFP", "PA", "PAB"]
 RIGHT_NETS = ["VSS", "VDD", "PA", "PAB", "VINP", "VINN", "GSP", "GSN"]
 

@@ -35,10 +35,11 @@ CORE = {
     "MPTA": ("pfet_01v8", dict(w=14, l=0.5, nf=3), fingers("[VDD]", "T", 3), "IB", "left"),
     # X's source beside the pair, so that X stays short (its pole is in the CM loop), and the bias diode
     "MPI": ("pfet_01v8", dict(w=6, l=0.5, nf=2), fingers("[VDD]", "X", 2), "VC", "right"),
-    # MP1A (fingers 1, 2, 7, 8) and MP1B (3 to 6) in one diffusion, common centroid, n-well on T
-    "MP1": ("pfet_01v8", dict(w=6, l=0.3, nf=8),
-            ["[T]", "V1P", "[T]+", "V1N", "[T]", "V1N", "[T]+", "V1P", "[T]"],
-            ["INP", "INP", "INN", "INN", "INN", "INN", "INP", "INP"], None),
+    # MP1A (fingers 2, 3, 8, 9) and MP1B (4 to 7) in one diffusion, common centroid, n-well on T. A dummy
+    # finger at each end, gate on T, keeps both halves off the diffusion's ends; netgen drops it as shorted.
+    "MP1": ("pfet_01v8", dict(w=6, l=0.3, nf=10),
+            ["[T]", "[T]", "V1P", "[T]+", "V1N", "[T]", "V1N", "[T]+", "V1P", "[T]", "[T]"],
+            ["[T]", "INP", "INP", "INN", "INN", "INN", "INN", "INP", "INP", "[T]"], None),
     "MPD": ("pfet_01v8", dict(w=6, l=0.5, nf=1), ["IB", "[VDD]"], "IB", "left"),
     "MPTB": ("pfet_01v8", dict(w=14, l=0.5, nf=3), fingers("[VDD]", "T", 3)[::-1], "IB", "right"),
     "MP6B": ("pfet_01v8", dict(w=15, l=0.5, nf=8), fingers("[VDD]", "OUTN", 8), "IB", "right"),
@@ -212,7 +213,28 @@ def _device(cell, bank, d, name, spec, cx, cy, up):
         gx0, gy0 = d.gates[k0][0], d.gates[k0][1]
         gx1, gy1 = d.gates[k1][2], d.gates[k1][3]
         gyc = cy + (gy0 + gy1) / 2
-        near = [x for x in free if cx + gx0 - 0.5 <= x <= cx + gx1 + 0.5] if nf > 1 else []
+        if net.startswith("["):
+            # a dummy finger at the device's end: its gate pad on to the outer strip, which is on the ring
+            sx0, sy0, sx1, sy1 = d.strips[0] if k0 == 0 else d.strips[-1]
+            grid.rect(cell, M1, cx + sx0, cy + min(gy0, sy0), cx + sx1, cy + max(gy1, sy1))
+            grid.rect(cell, M1, cx + min(sx0, gx0), cy + gy0, cx + max(sx1, gx1), cy + gy1)
+            continue
+        # a via at pad level sits inside the run or past the device's end, clear of other nets' pads
+        inside = [cx + (d.strips[j][0] + d.strips[j][2]) / 2 for j in range(nf + 1)
+                  if k0 < j <= k1 or (j == 0 and k0 == 0) or (j == nf and k1 == nf - 1)]
+        near = [x for x in free if any(abs(x - xi) < 1e-6 for xi in inside)] if nf > 1 else []
+        beside = [x for x in free if cx + gx0 - 0.5 <= x <= cx + gx1 + 0.5] if nf > 1 else []
+        if not near and beside:
+            # a run between other nets' pads: its via goes below the pads, on the ring-only strip beside it
+            xv = beside[0]
+            pad = d.gates[k0] if abs(xv - cx - gx0) <= abs(xv - cx - gx1) else d.gates[k1]
+            yv = cy + (gy1 + 0.29 if up else gy0 - 0.29)
+            grid.rect(cell, M1, cx + gx0, cy + gy0, cx + gx1, cy + gy1)
+            grid.rect(cell, M1, cx + pad[0], yv, cx + pad[2], gyc)
+            grid.rect(cell, M1, min(xv - 0.16, cx + pad[0]), yv - 0.13, max(xv + 0.16, cx + pad[2]), yv + 0.13)
+            grid.via(cell, M1, M2, xv, yv, horizontal=True)
+            bank.drops.setdefault(net, []).append((xv, yv, True))
+            continue
         if near:
             xv = near[0] if side != "right" else near[-1]
         elif side == "left":

@@ -337,3 +337,38 @@ also holds the comparators' offsets (the flash's, with no redundancy behind it, 
 the worst seeds) and the DAC's gain. noise runs at 85 C, the noise row's condition, at every corner, so
 the model's noise is pessimistic at tt and ss_cold. The model has no input-frequency term (the sampler's
 HD3 is 100 dB under the carrier in sampler_hd3), so its figures are flat with frequency.
+
+## Drawn core: pair dummies, DAC unit order, and the main job's output
+
+Runs are `signoff run signoff/ota1.toml --only drc,lvs` (and mdac1.toml) on the drawn cells, and
+`signoff sim signoff/ota1.toml ota1_loop` and `signoff sim signoff/mdac1.toml mdac1_step` at each corner
+into build/run_c/ (ota1_tt, mdac1_tt and so on), every figure on the extracted cells.
+
+- **ota1's input pair had no dummy fingers.** Drawn as AABBBBAA in one diffusion, the A half held both
+  diffusion ends and sat nearest the n-well's edges, so length-of-diffusion stress and well proximity
+  shifted A against B. Fix: a dummy finger at each end (DAABBBBAAD), gate, source and drain on T, so it is
+  off; netgen drops it as shorted, and the schematic stays without it. The gate pads of the runs between
+  other nets' pads now drop below the pads. DRC and LVS clean on ota1 and mdac1, areas unchanged (7,126.7
+  and 24,279 um2). ota1_loop, differential and CM phase margin: 83.8 / 61.2 deg at tt, 87.9 / 64.8 deg at
+  ss_cold, 81.2 / 58.2 deg at ff_hot, within 0.1 deg of CI's run before them (README).
+- **The thermometer units bowed the DAC under a horizontal gradient.** Units 0 to 5 sat in columns 0, 0,
+  1, 2, 3, 3, so the levels were off by -1.5, -3, -3.5, -3, -1.5 column steps of one unit. Fix: columns 1,
+  3, 0, 3, 0, 2, units k and 5 - k point-symmetric about the side's centre: -0.5, 1, -0.5, 1, -0.5, the least
+  that single units in these columns allow (doc/layout.md). The slices were reordered to follow the
+  columns, so the drawing is the same and only the plates' and slices' names move: both orders extract to
+  the same devices and the same 1,689 wiring capacitances. mdac1_step: 0.237 LSB at tt, 0.208 at ss_cold,
+  0.287 at ff_hot (CI's run before: 0.221, 0.196, 0.270); two mismatch samples at tt, 0.129 and 0.296 LSB.
+  The old order in the same checkout gave 0.221 LSB at tt (run mdac1_tt_oldorder). The residues at D = +-6,
+  where every unit switches alike in both orders, moved by under 0.01 mV; what moved is the zero-input
+  residue (D = 0, three units at each reference), which the bench subtracts as the offset: -0.14 mV at
+  S1's output now against +0.24 mV before (offset_mv -0.036 and +0.060), because the units at VREFP at
+  D = 0 now sit in other places, with other couplings to VOUTP and VOUTN. The worst sample is still the
+  DAC's step 0.24 % short at vin = 0.5 V, D = 6, and that offset now adds to it instead of taking from it.
+  Kept: 0.016 LSB of a 0.5 LSB row, against a bow under a gradient that is 3.5 times smaller.
+- **`make top` printed nothing for half an hour.** signoff sim prints its figures when the run ends, and
+  top_tt's transient is 6 us. Fix: armet/progress.py runs the command and prints, once a minute, the
+  newest simulated time that ngspice -b writes into top_tt.log ("Reference value", a few times a second,
+  also into a file). Checked on a 2 ms RC transient and in tests/test_top_progress.py.
+- **iverilog crashed when PDK_ROOT held no kit.** The Makefile now stops before any target with a message
+  that names PDK_ROOT, and holds the kit's default folder once; the scripts read PDK_ROOT, and the logic's
+  power-down deck includes the cell library through $PDK_ROOT, which ngspice expands.
