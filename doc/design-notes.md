@@ -342,7 +342,9 @@ HD3 is 100 dB under the carrier in sampler_hd3), so its figures are flat with fr
 
 Runs are `signoff run signoff/ota1.toml --only drc,lvs` (and mdac1.toml) on the drawn cells, and
 `signoff sim signoff/ota1.toml ota1_loop` and `signoff sim signoff/mdac1.toml mdac1_step` at each corner
-into build/run_c/ (ota1_tt, mdac1_tt and so on), every figure on the extracted cells.
+into build/run_c/ (ota1_tt, mdac1_tt and so on), every figure on the extracted cells. After both changes,
+`signoff run -j 2 signoff/ota1.toml` and `signoff/mdac1.toml` end SIGNOFF PASS (DRC, LVS, extraction, the
+locked rows at the three corners, and mdac1's planted layout fault caught by LVS).
 
 - **ota1's input pair had no dummy fingers.** Drawn as AABBBBAA in one diffusion, the A half held both
   diffusion ends and sat nearest the n-well's edges, so length-of-diffusion stress and well proximity
