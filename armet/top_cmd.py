@@ -14,13 +14,29 @@ from armet import blocks, model, model_params, post_top, sinefit, spectrum
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def progress_env(work: Path) -> dict:
+    """signoff's ngspice init less its `set norefvalue`, which has no numerical effect, so that ngspice writes
+    its simulated time into the log for make top (armet/progress.py)."""
+    env = dict(os.environ)
+    folder = env.get("SPICE_USERINIT_DIR")
+    if not folder or not (Path(folder) / ".spiceinit").is_file():
+        return env
+    lines = (Path(folder) / ".spiceinit").read_text().splitlines()
+    own = work / "spiceinit"
+    own.mkdir(parents=True, exist_ok=True)
+    (own / ".spiceinit").write_text("".join(line + "\n" for line in lines
+                                            if line.split() != ["set", "norefvalue"]))
+    env["SPICE_USERINIT_DIR"] = str(own)
+    return env
+
+
 def transistor_run(bench: str, work: Path) -> None:
     header, netlist = blocks.signoff_env()
     text = blocks.compose(ROOT / "benches" / f"{bench}.sp", header, netlist)
     (work / f"{bench}.sp").write_text(text)
     with open(work / f"{bench}.log", "w") as log:
         proc = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
-                              timeout=150 * 60)
+                              env=progress_env(work), timeout=150 * 60)
     if proc.returncode != 0:
         raise blocks.BlockError(f"{bench}: ngspice exited {proc.returncode} (log {work / f'{bench}.log'})")
 

@@ -1,9 +1,11 @@
 """make top's progress lines: the simulated time read from ngspice's log while the run goes on."""
 import os
+import subprocess
 import sys
 import time
+from pathlib import Path
 
-from armet import progress
+from armet import progress, top_cmd
 
 # stands in for the run: ngspice's batch progress into a log, in pieces, then an exit code
 FAKE = """
@@ -78,3 +80,55 @@ def test_last_run_s_log_is_not_reported(tmp_path):
 def test_usage_without_a_command(capsys):
     assert progress.main(["top_tt.log"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+# a short transient, and signoff's ngspice init as it sets the progress line off
+DECK = """progress check
+v1 a 0 sin(0 1 1meg)
+r1 a b 1k
+c1 b 0 1n
+.tran 1n 200u
+.control
+run
+.endc
+.end
+"""
+INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+def test_transistor_run_keeps_signoff_s_init_but_the_progress_switch(tmp_path, monkeypatch):
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    (signoff / ".spiceinit").write_text(INIT)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(signoff))
+    env = top_cmd.progress_env(tmp_path / "work")
+    own = Path(env["SPICE_USERINIT_DIR"])
+    assert own != signoff
+    assert (own / ".spiceinit").read_text() == INIT.replace("set norefvalue\n", "")
+    assert (signoff / ".spiceinit").read_text() == INIT
+
+
+def test_progress_env_without_signoff_s_init(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    assert "SPICE_USERINIT_DIR" not in top_cmd.progress_env(tmp_path)
+
+
+def test_ngspice_writes_its_time_under_the_transistor_run_s_init(tmp_path, monkeypatch):
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    (signoff / ".spiceinit").write_text(INIT)
+    (tmp_path / "check.sp").write_text(DECK)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(signoff))
+
+    def reached(env):
+        log = tmp_path / "check.log"
+        with open(log, "w") as out:
+            subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, stdout=out, stderr=subprocess.STDOUT,
+                           env=env, timeout=120, check=True)
+        reader = progress.Log(log)
+        reader.since = 0
+        return reader.read()
+
+    assert reached(dict(os.environ)) is None
+    value = reached(top_cmd.progress_env(tmp_path / "work"))
+    assert value is not None and 0 < value <= 200e-6

@@ -370,7 +370,10 @@ locked rows at the three corners, and mdac1's planted layout fault caught by LVS
 - **`make top` printed nothing for half an hour.** signoff sim prints its figures when the run ends, and
   top_tt's transient is 6 us. Fix: armet/progress.py runs the command and prints, once a minute, the
   newest simulated time that ngspice -b writes into top_tt.log ("Reference value", a few times a second,
-  also into a file). Checked on a 2 ms RC transient and in tests/test_top_progress.py.
+  also into a file). The first `make top` with it printed "no simulated time yet" for 13 minutes: signoff
+  starts ngspice with an init file (SPICE_USERINIT_DIR) that sets norefvalue, which no later `unset`
+  clears. top_cmd's transistor run now gets a copy of that init without that one line, which only
+  switches the progress print. The second `make top` printed 0.167 us after 1 min and 0.328 us after 2.
 - **iverilog crashed when PDK_ROOT held no kit.** The Makefile now stops before any target with a message
   that names PDK_ROOT, and holds the kit's default folder once; the scripts read PDK_ROOT, and the logic's
   power-down deck includes the cell library through $PDK_ROOT, which ngspice expands.
