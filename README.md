@@ -74,7 +74,8 @@ on signoff/pending.
 
 ![top_tt spectrum](doc/top_tt_spectrum.png)
 
-doc/top_tt_spectrum.png is drawn by armet/plot_spectrum.py from the codes of CI's top_tt run,
+doc/top_tt_spectrum.png is drawn by armet/plot_spectrum.py from the codes of `make top` at 4fec205
+(extracted core, SNDR 49.36 dB),
 doc/mdac1_layout.png by `make layout-png`, doc/gmid.png by `python3 -m armet.gmid --plot doc/gmid.png`,
 and the datasheet's doc/top_wake_tt.png and doc/mdac1_step_tt.png by armet/plot_wake.py and
 armet/plot_residue.py from the runs that doc/datasheet.md names.

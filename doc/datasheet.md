@@ -179,7 +179,8 @@ brackets), and the transistors lie just above that floor. Every sample of both r
 
 ![top_tt spectrum](top_tt_spectrum.png)
 
-top_tt's record from CI's run at tt (extracted), drawn by armet/plot_spectrum.py from that run's codes.txt.
+top_tt's record from `make top` at 4fec205 (tt, extracted core; SNDR 49.36 dB, SFDR 56.6 dB), drawn by
+armet/plot_spectrum.py from that run's codes.txt.
 
 ### Power
 

@@ -373,7 +373,9 @@ locked rows at the three corners, and mdac1's planted layout fault caught by LVS
   also into a file). The first `make top` with it printed "no simulated time yet" for 13 minutes: signoff
   starts ngspice with an init file (SPICE_USERINIT_DIR) that sets norefvalue, which no later `unset`
   clears. top_cmd's transistor run now gets a copy of that init without that one line, which only
-  switches the progress print. The second `make top` printed 0.167 us after 1 min and 0.328 us after 2.
+  switches the progress print. The second `make top` (4fec205) printed 0.167 us after 1 min and 0.328 us
+  after 2, ended its transient after 37 min and gave SNDR 49.36 dB, SFDR 56.6 dB, model gap 0.56 dB and
+  0.374 LSB RMS code difference (CI's run before the DAC unit order: 49.43, 57.4, 0.49 and 0.36).
 - **iverilog crashed when PDK_ROOT held no kit.** The Makefile now stops before any target with a message
   that names PDK_ROOT, and holds the kit's default folder once; the scripts read PDK_ROOT, and the logic's
   power-down deck includes the cell library through $PDK_ROOT, which ngspice expands.
