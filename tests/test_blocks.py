@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,7 @@ from armet import blocks, kit, model_params
 
 ROOT = Path(__file__).resolve().parent.parent
 
-PDK = kit.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "continuous"
+PDK = kit.pdk_root() / "sky130A" / "libs.tech" / "combined" / "continuous"
 
 
 def residues(g, dac_error, offset, step, points):
