@@ -2,7 +2,8 @@ ARMET design review
 ===================
 
 Each finding of the reviews of the plan (R1-R9, the second review's cases C1-C5) and of the first cut's
-netlists and benches (D1-D5, E1-E5) is listed with the case that fails without its fix, how serious it
+netlists and benches (D1-D5, E1-E5), of the built converter (F1-F6 and its lesser points) and of the
+plan beyond the specification (G1-G5) is listed with the case that fails without its fix, how serious it
 is, the fix or the reason there is none, and the test or run that covers it. The findings themselves are
 in ../shared/design-review.md. "Schematic" figures come from the transistor netlists; "extracted" ones from
 the drawn stage-1 core (mdac1) and OTA (ota1), C-only. A run named ``BENCH CORNER`` is
@@ -186,3 +187,157 @@ Severity: *serious* breaks a row of the specification or the function at some co
      - serious
      - one inverter per stage on PxE, sized for its own comparators
      - clkgen_phases at every corner and crossing (own rows)
+
+
+.. list-table:: Review of the built converter
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - cmp_offset drives one comparator from made-up sources (400 ohm and 0.5 pF taps, ideal 50 ohm
+       inputs), where the ladder presents 1.4-3.2 kohm and 0.38 pF shared by two to eight comparators and
+       the flash reads ota3's output
+     - serious
+     - open: offsets measured in place (S1's on the ladder and pins, the flash's on stage 4's output), a row
+       for each outer setting, a search edge reported as a failure; comes with the drawn comparator
+     - signoff/pending (F1, armet:spec:cmp_offset_outer)
+   * - F2
+     - ota3 was judged on stage 3's load only, while stage 4 drives the seven flash comparators and their
+       wire at the node the flash reads while it kicks
+     - serious
+     - ota3_loop holds both loads, each with its own OTA and network, prints _s4 figures, and its rows take
+       the worse case; mdac3_step loads S4 with the flash and prints S4's error at the strobe and the dip
+     - ota3_loop tt / ss_cold / ff_hot (schematic): phase margin with S3's load 78.9 / 83.1 / 76.1 deg,
+       with the flash 82.3 / 86.7 / 79.2 deg, CM 65.9-76.6 deg, S3's load the heavier; mdac3_step tt: S4
+       within 0.007 LSB of its ideal at STBF (the reset kick recovered), but the strobe moves S4's output
+       by 64 mV at 0.8 V and S4 leaves amplify 0.3 ns later while the slower flash decisions take 0.65-0.9
+       ns, which F4 takes up
+   * - F3
+     - the model's comparators decided at the sampling instant, and the budget's comparator allowance left
+       out the time between a stage's sample and its comparators' reading
+     - serious
+     - the model takes S1's sample through a one-pole track of the sampler's tracking delay, and every
+       sub-ADC's comparators read their input at their strobe plus the comparator's reading instant
+       (clkgen_phases one cycle, cmp_aperture and sampler_hd3's ramps at the bench's corner); the budget
+       carries each sub-ADC's skew times the input's slope at its thresholds and prints the shortfall
+     - model tt: S1 skew 810.7 ps, SNDR 47.55 dB worst (48.73 mean), SFDR 62.54 dB, within 0.1 dB from
+       1 to 9.956 MHz (doc/model_sndr_frequency_tt.png); top_tt tt: model gap 0.27 dB, 0.265 LSB RMS against
+       the ideal quantiser; budget: S1 short by 37.96 mV, a listed expected failure in tests/test_budget.py
+       and in signoff/pending (budget_s1_allowance)
+   * - F4
+     - the flash decides on stage 4's live output, seven comparators at once with nothing behind them;
+       larger input devices everywhere cost SNDR
+     - serious
+     - open: confirm the kick in place, then keep it off S4's output before the decision (sampled input or
+       pre-amplifier); F2's mdac3_step run shows the strobe's 64 mV step on S4's output
+     - signoff/pending (F4)
+   * - F5
+     - the design notes judged the 6/0.3 and 4/0.3 input devices on top_sine's 32 samples, a record that
+       measures where its samples fall
+     - serious
+     - every comparison in doc/design-notes.md names its record; those on top_sine's 32 samples say that
+       they do not judge a design choice; choices are judged on top_tt's 100 samples against the fitted
+       ideal quantiser or on the model's long record
+     - doc/design-notes.md (its opening, Comparator, ladder and clocks, Whole converter, Model)
+   * - F6
+     - a full-scale 9.4 MHz sine 50 mV above VCM converted at 36.5 dB SINAD at typical (50 mV below VCM
+       gave the centred codes), mechanism unknown
+     - serious
+     - open: mechanism first, then SNDR within 1 dB for +-50 mV at every corner
+     - signoff/pending (F6)
+   * - F-a
+     - ota1's input pair is one diffusion AABBBBAA without dummies, so the A half holds both ends (LOD,
+       well proximity)
+     - minor
+     - a dummy finger at each end (DAABBBBAAD), gate, source and drain on T; LVS drops them as shorted
+     - DRC and LVS of ota1 and mdac1 (ota1.toml and mdac1.toml SIGNOFF PASS); ota1_loop extracted, DM / CM
+       phase margin 83.8 / 61.2 deg at tt, 87.9 / 64.8 at ss_cold, 81.2 / 58.2 at ff_hot
+   * - F-b
+     - the thermometer units sat in columns 0, 0, 1, 2, 3, 3, which bows the DAC under a horizontal gradient
+     - minor
+     - units in columns 1, 3, 0, 3, 0, 2, units k and 5 - k point-symmetric: every DAC level at most one
+       column step off under a horizontal gradient (3.5 before), the least single units allow; the slices
+       follow the columns (doc/layout.md)
+     - DRC and LVS of mdac1; mdac1_step extracted 0.237 / 0.208 / 0.287 LSB (tt / ss_cold / ff_hot), two
+       mismatch samples at tt 0.129 and 0.296 LSB
+   * - F-c
+     - post_top knows bench names and record lengths by a table
+     - minor
+     - kept, as the one place that pairs each sine deck with its N and M: a record shorter than its N
+       fails, and so does an unknown bench name
+     - tests/test_post_top.py
+   * - F-u1
+     - make top ran 29 min with no sign of progress
+     - minor
+     - armet/progress.py prints ngspice's simulated time from top_tt.log once a minute; top_tt's transistor
+       run gets signoff's ngspice init less its set norefvalue, which only switches that print
+     - tests/test_top_progress.py; make top printed 0.167 us after its first minute
+   * - F-u2
+     - the spectrum PNG was 490 x 245 px with stems down from 0 dB and bins off the axis; bad codes gave a
+       traceback, as did bad budget inputs
+     - minor
+     - 1200 x 600 px, bins from the floor, titled by bench and corner; codes outside 0..255 or not whole
+       refused in one line; armet.budget refuses zero or negative fs_hz, gm_id, mim_density_ff_um2, vdd
+       and m, a non-integer bits and a temperature under absolute zero in one line
+     - tests/test_spectrum.py, tests/test_budget.py
+   * - F-u3
+     - iverilog crashed without the kit, and five files named the kit's install path
+     - minor
+     - the Makefile holds the one default and stops up front with a message naming PDK_ROOT; scripts and
+       dec_pd.sp read PDK_ROOT
+     - tests/test_makefile.py
+   * - F-d
+     - after a supply ramp the code drifted by 3-5 LSB for about 1 us and top_wake_pu judged VALID against
+       a code that was still moving
+     - serious
+     - the slow node is the board's reference decoupling, clamped to 1.07 V by the unpowered macro's DAC
+       switches while the reference was live at VDD = 0 and recharging through 10 ohm (1 us); the datasheet
+       gives the power-up sequence (references with or after VDD, RST_N once they have settled), the deck
+       follows it, and post_top judges VALID against the code that DOUT settles to (20 cycles within 0.5
+       LSB) and fails without one
+     - top_wake_pu tt / ss_cold / ff_hot (extracted core, outside CI): valid_bad 0, code_err_lsb 0.2,
+       VALID 799.75 ns after RST_N; own rows wake_pu_valid and wake_pu_code; tests/test_post_top.py
+
+.. list-table:: Review of the plan beyond the specification
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - 200 processor minutes out of reach with the first levers (307 at the last CI)
+     - serious
+     - every block transient on the fastest solver and step cap that a recorded tight reference accepts
+       (mdac1_step, mdac2_step, mdac3_step on KLU with 0.25 ns, clkgen_phases on KLU with 10 ps, noise at
+       10 points a decade); the planted mdac2 fault caught by mdac2_step; the model's block runs short
+     - doc/design-notes.md, CI time: the references and CI's processor minutes bench by bench
+   * - G2
+     - in-place offsets as whole runs would cost 240-400 processor minutes
+     - serious
+     - open: one phase a bisection step, a stage's searches in one transient; comes with F1
+     - signoff/pending (G2)
+   * - G3
+     - the drawn cells' configurations queued on a two-core side lane
+     - serious
+     - the Makefile runs one queue below six cores, armet.toml first, and on eight runs the others beside
+       armet.toml, longest first
+     - tests/test_ci.py (the split at 2 and 8 cores with a stand-in signoff)
+   * - G4
+     - clkgen_phases and ladder_wake judge drawn cells' rows on lumped loads
+     - serious
+     - open: comes with the drawn ladder and macro
+     - signoff/pending (G4)
+   * - G5
+     - the planned work items were overfull
+     - serious
+     - the work is split into six items: repairs and CI; the comparator and the flash; stages 2-4; the last
+       cells and the macro; the views; modes
+     - signoff/pending lists what is not built yet
