@@ -549,6 +549,38 @@ CI stops on two cores. Below six cores the Makefile therefore runs one queue, ev
 the cores in turn, armet.toml first. On eight cores armet.toml has six and the queue two, and signoff
 starts armet.toml's rows in the locked order, whole-converter runs first.
 
+Measured on a clean clone at 98db907 (`bash .ci/run` with ../shared beside it and an empty HOME, 8 cores,
+nothing else running): 54.9 min wall and 358 processor minutes (user 354.9, system 3.1), against 72 and 307
+before. Each run folder's span from its first file to its last, summed by bench (minutes; top_tt and the
+model run two threads for part of their span):
+
+| bench | runs | minutes |
+|---|---|---|
+| top_sine | 3 corners | 69.2 |
+| top_tt, with the model's block runs at tt | 1 | 48.0 |
+| top_wake, with dec_pd | 3 corners | 42.1 |
+| model, block runs and 32 seeds | 3 corners | 36.3 |
+| mdac1_step (armet.toml) | 8 mismatch samples at tt | 35.1 |
+| mdac1_step (mdac1.toml) | 3 corners | 19.1 |
+| noise at 85 C | 3 corners | 13.7 |
+| mdac3_step | 3 corners | 10.7 |
+| clkgen_phases | 3 corners | 10.4 |
+| mdac2_step | 3 corners | 7.6 |
+| planted fault mdac2_flip_wrong_output (mdac2_step) | 3 corners | 6.9 |
+| sampler_hd3, dec_flow, cmp_offset, the OTA loops, the rest | | 10.1 |
+| total | | 314 |
+
+The residue benches fell as planned (mdac1_step 54 against 130, the mdac2 fault 7 against 22, noise 14
+against 21), but the whole-converter transients rose: top_sine 69 against 46, top_wake 42 against 23,
+top_tt 48 against 37. Their decks did not change in a way that costs time: top_wake's composed deck at tt,
+run alone on the idle machine after CI, took 533 s of processor time with the new bench sources and 551 s
+with the old ones, where inside CI its run folder spanned about 14 min. With the residue benches shorter,
+more of CI's runs overlap, 8 to 11 at once on 8 cores, and each of them runs about 1.5 times slower than
+alone. Processor time measured this way therefore grows with the overlap, and 358 is above the 200 aimed
+at and the 240 that two cores can give in 120 minutes. By the uncontended figure above, a two-core machine
+running one queue would need roughly 240 processor minutes, at the limit; this stands in signoff/pending
+(ci_time) until a two-core run is measured and the whole-converter transients are cut.
+
 ## Drawn core: pair dummies, DAC unit order, and the main job's output
 
 Runs are `signoff run signoff/ota1.toml --only drc,lvs` (and mdac1.toml) on the drawn cells, and
