@@ -130,21 +130,21 @@ These figures come from the real-number model (model/armet_model.sv driving rtl/
 Verilator), given each corner's figures from block runs at that corner on the extracted core and the
 schematic blocks: the OTAs' gain, GBW and feedback factor, each stage's residue gain, DAC gain and offset,
 the comparators' offset and its spread over the kit's mismatch, the MIM mismatch from the kit's matching
-coefficient, and the input noise from .noise at 85 C (an estimate). Each corner's converter is drawn 32
-times with fixed seeds (capacitor and comparator mismatch, noise). Run M1: `signoff sim -j 3 --out
-build/signoff/model3 signoff/armet.toml model --corner tt,ss_cold,ff_hot`; CI's model bench and its top_tt
-gave every figure of M1 and T1 below again to its printed digits.
+coefficient, the input noise from .noise at 85 C (an estimate), and the sub-ADCs' timing (the strobes from
+clkgen_phases, the comparator's reading instant, the sampler's tracking). Each corner's converter is drawn
+32 times with fixed seeds (capacitor and comparator mismatch, noise). The table is CI's model bench at each
+corner and its top_tt.
 
 | figure | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| SNDR | 4096 samples, M = 2039 (9.956 MHz), -0.5 dBFS, worst of 32 seeds | 47.33 (ff_hot) | 47.48 | 47.59 (ss_cold) | dB | model | M1 |
-| SNDR | same, mean of 32 seeds | 48.57 (ff_hot) | 48.71 | 48.78 (ss_cold) | dB | model | M1 |
-| SNDR spread | same, one sigma over 32 seeds | 0.33 (ss_cold) | 0.35 | 0.37 (ff_hot) | dB | model | M1 |
-| SFDR | same, worst of 32 seeds | 60.39 (ff_hot) | 62.44 | 63.45 (ss_cold) | dB | model | M1 |
-| SFDR | same, mean of 32 seeds | 62.66 (ff_hot) | 65.50 | 66.55 (ss_cold) | dB | model | M1 |
-| ENOB | worst seed, (SNDR - 1.76) / 6.02 | 7.57 (ff_hot) | 7.59 | 7.61 (ss_cold) | bit | model | M1 |
-| model against transistors | SNDR gap on top_tt's 100-sample sine at tt | | 0.49 | | dB | model | top_tt, T1 |
-| model against transistors | RMS code difference, sample by sample, same record | | 0.36 | | LSB | model | top_tt, T1 |
+| SNDR | 4096 samples, M = 2039 (9.956 MHz), -0.5 dBFS, worst of 32 seeds | 47.42 (ff_hot) | 47.56 | 47.71 (ss_cold) | dB | model | model, CI |
+| SNDR | same, mean of 32 seeds | 48.58 (ff_hot) | 48.74 | 48.83 (ss_cold) | dB | model | model, CI |
+| SNDR spread | same, one sigma over 32 seeds | 0.33 (ss_cold) | 0.36 | 0.36 (ff_hot) | dB | model | model, CI |
+| SFDR | same, worst of 32 seeds | 60.41 (ff_hot) | 62.64 | 63.99 (ss_cold) | dB | model | model, CI |
+| SFDR | same, mean of 32 seeds | 62.88 (ff_hot) | 65.72 | 66.71 (ss_cold) | dB | model | model, CI |
+| ENOB | worst seed, (SNDR - 1.76) / 6.02 | 7.58 (ff_hot) | 7.61 | 7.63 (ss_cold) | bit | model | model, CI |
+| model against transistors | SNDR gap on top_tt's 100-sample sine at tt | | 0.34 | | dB | model | top_tt, CI |
+| model against transistors | RMS code difference, sample by sample, same record | | 0.28 | | LSB | model | top_tt, CI |
 
 The budget's one-sigma figures (armet/budget.py) are SNDR 49.3 dB and SFDR 67.9 dB. The model's SFDR lies
 lower because it also holds the comparators' offsets and the DAC's gain error, which the budget's
@@ -153,7 +153,10 @@ transistors and, beside them, the model's block runs at tt; the model converts t
 with one aperture delay aligned (0.45 ns before P1E's fall), 13 of the 100 codes differ by 1 LSB, and the
 model's SNDR on that record moves between 49.0 and 49.9 dB as the input moves over +-0.5 LSB.
 
-M1 and T1 were run before the model had its sub-ADC timing. It now takes S1's sample through a one-pole
+The table's figures come from CI's run, with the model's sub-ADC timing (in top_tt, 8 of the 100 codes
+differ by 1 LSB). The earlier runs M1 (`signoff sim -j 3 --out build/signoff/model3 signoff/armet.toml model --corner
+tt,ss_cold,ff_hot`) and T1 (top_tt at tt) were made before the model had that timing, and gave SNDR 47.33 dB
+at ff_hot, SFDR 60.39 dB at ff_hot and a gap of 0.49 dB. It now takes S1's sample through a one-pole
 track of the sampler's tracking delay (369.3 ps at tt, sampler_hd3's ramps), lets S1's comparators read the
 input at their strobe plus their own reading instant after the top plates open (333.0 ps and 108.4 ps at
 tt, clkgen_phases and cmp_aperture), and lets the later stages' comparators read the stage before them that
@@ -185,13 +188,13 @@ quantisation and noise floor, 6 dB per 6 dB.
 
 | figure | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| SNDR | 100 samples, M = 49 (9.8 MHz), -0.5 dBFS | | 49.43 | | dB | extracted | top_tt, CI (tt only) |
-| SFDR | same | | 57.4 | | dB | extracted | top_tt, CI |
-| ENOB | same, (SNDR - 1.76) / 6.02 | | 7.92 | | bit | extracted | top_tt, CI |
+| SNDR | 100 samples, M = 49 (9.8 MHz), -0.5 dBFS | | 49.36 | | dB | extracted | top_tt, CI (tt only) |
+| SFDR | same | | 56.6 | | dB | extracted | top_tt, CI |
+| ENOB | same, (SNDR - 1.76) / 6.02 | | 7.91 | | bit | extracted | top_tt, CI |
 | SNDR | 32 samples, M = 15 (9.375 MHz), -0.5 dBFS | 49.91 (ss_cold) | 49.98 | 49.99 (ff_hot) | dB | extracted | top_sine, CI and DS7 to DS9 |
 | SFDR | same | 56.0 (ff_hot) | 56.4 | 56.7 (ss_cold) | dB | extracted | top_sine, CI and DS7 to DS9 |
 | ENOB | same | 8.00 (ss_cold) | 8.01 | 8.01 (ff_hot) | bit | extracted | top_sine, CI and DS7 to DS9 |
-| codes off the fitted sine's ideal quantiser | 100 samples, as above (an ideal quantiser: 5, 0.224 LSB RMS) | | 7, 0.265 | | codes, LSB RMS | extracted | top_tt, CI |
+| codes off the fitted sine's ideal quantiser | 100 samples, as above (an ideal quantiser: 5, 0.224 LSB RMS) | | 6, 0.245 | | codes, LSB RMS | extracted | top_tt, CI |
 | codes off the fitted sine's ideal quantiser | 32 samples, as above (an ideal quantiser: 2 to 3, 0.25 to 0.31 LSB RMS) | 3, 0.306 (tt, ss_cold) | 3, 0.306 | 4, 0.354 (ff_hot) | codes, LSB RMS | extracted | top_sine, CI |
 
 These records are short. They show that the whole converter works on transistors at every corner, but
@@ -214,7 +217,7 @@ armet/plot_spectrum.py from that run's codes.txt.
 | active power, VDD and references | 20 MS/s, 100-sample sine | | 2.40 | | mW | extracted | top_tt, CI (tt only) |
 | active power, VDD and references | 20 MS/s, 32-sample sine | 2.22 (ss_cold) | 2.40 | 2.60 (ff_hot) | mW | extracted | top_sine, DS7 to DS9 |
 | VDD current in power-down | clock running, bench bias current excluded, analog macro and logic | 0.66 (tt) | 0.66 | 2.61 (ss_cold) | uA | extracted core, routed logic as kit cells | top_wake, CI |
-| of which the analog macro | same | 0.0141 (ss_cold) | 0.0204 | 0.338 (ff_hot) | uA | extracted | top_wake, CI and DS1 to DS3 |
+| of which the analog macro | same | 0.0141 (ss_cold) | 0.0196 | 0.337 (ff_hot) | uA | extracted | top_wake, CI |
 | of which the logic | same, benches/dec_pd.sp on spice/armet_dec.sp | 0.64 (tt) | 0.64 | 2.60 (ss_cold) | uA | routed logic as kit cells | top_wake, CI |
 
 Active power is the mean over the record from VDD and both reference pins. The power-down current is the
@@ -248,9 +251,9 @@ fourth edge on.
 
 | figure | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| input-referred thermal noise | 85 C at each corner's process and supply, an estimate from .noise and kT/C | 314.1 (ss_cold) | 334.8 | 360.1 (ff_hot) | uVrms | extracted | noise, CI |
-| stage-1 residue error at the end of amplify, input-referred | steps between -0.8 and +0.8 V, offset removed, nominal devices, worst sample | 0.196 (ss_cold) | 0.221 | 0.270 (ff_hot) | LSB | extracted | mdac1_step (mdac1.toml), CI and DS4 to DS6 |
-| stage-1 residue error, same | worst of 8 mismatch samples at tt | | 0.267 | | LSB | extracted | mdac1_step (armet.toml), CI |
+| input-referred thermal noise | 85 C at each corner's process and supply, an estimate from .noise and kT/C | 313.9 (ss_cold) | 334.6 | 359.8 (ff_hot) | uVrms | extracted | noise, CI |
+| stage-1 residue error at the end of amplify, input-referred | steps between -0.8 and +0.8 V, offset removed, nominal devices, worst sample | 0.208 (ss_cold) | 0.237 | 0.287 (ff_hot) | LSB | extracted | mdac1_step (mdac1.toml), CI |
+| stage-1 residue error, same | worst of 8 mismatch samples at tt | | 0.296 | | LSB | extracted | mdac1_step (armet.toml), CI |
 | stage-1 offset, input-referred | zero input, nominal devices | 0.051 (ss_cold) | 0.062 | 0.062 (tt) | mV | extracted | mdac1_step (mdac1.toml), DS4 to DS6 |
 | converter code error at +0.27 V | settled code 171 against the ideal 171.2, nominal devices | 0.2 | 0.2 | 0.2 | LSB | extracted | top_wake, CI and DS1 to DS3 |
 | comparator offset, centre tap setting | mean - 3 sigma to mean + 3 sigma, 16 mismatch samples at tt | -41.5 | | +44.1 | mV | schematic | cmp_offset, CI |
