@@ -318,9 +318,9 @@ Severity: *serious* breaks a row of the specification or the function at some co
      - every block transient on the fastest solver and step cap that a recorded tight reference accepts
        (mdac1_step, mdac2_step, mdac3_step on KLU with 0.25 ns, clkgen_phases on KLU with 10 ps, noise at
        10 points a decade); the planted mdac2 fault caught by mdac2_step; the model's block runs short
-     - doc/design-notes.md, CI time: the references, and CI at 98db907 bench by bench (54.9 min wall, 358
-       processor minutes on 8 cores, where 8 to 11 runs overlap); the 200-minute aim is not met and stands
-       in signoff/pending (ci_time)
+     - doc/design-notes.md, CI time: the references, and CI bench by bench (38.4 min wall and 257 processor
+       minutes at 9ace560, 54.9 and 358 at 98db907 for the same work); the 200-minute aim is not met and
+       stands in signoff/pending (ci_time)
    * - G2
      - in-place offsets as whole runs would cost 240-400 processor minutes
      - serious

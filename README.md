@@ -111,8 +111,9 @@ configuration takes all the cores in turn, armet.toml first. Other targets: `mak
 `make layout` (the drawn cells in build/layout), `make model` (the real-number model, verilated into
 build/model), `make pytest`, and for the logic `make dec-bench` (the bench around the model;
 ARMET_MODEL=FILE names another model file), `make dec-reset` and `make dec-flow` (about 4 minutes on 2
-cores; `python3 flow/run.py --update` also rewrites spice/armet_dec.sp from the routed netlist). The whole CI run took 54.9 minutes and 358 processor
-minutes on this machine's 8 cores, top_tt's 6 us transient being the longest path (doc/design-notes.md,
+cores; `python3 flow/run.py --update` also rewrites spice/armet_dec.sp from the routed netlist). The whole CI run took 38.4 minutes and 257 processor
+minutes on this machine's 8 cores at 9ace560 (54.9 and 358 for the same work at 98db907, with its host
+busier), top_tt's 6 us transient being the longest path (doc/design-notes.md,
 CI time). `signoff sim signoff/crossings/armet.toml BENCH --corner X` runs a bench at the crossings.
 
 ## Layout of the project

@@ -575,11 +575,17 @@ against 21), but the whole-converter transients rose: top_sine 69 against 46, to
 top_tt 48 against 37. Their decks did not change in a way that costs time: top_wake's composed deck at tt,
 run alone on the idle machine after CI, took 533 s of processor time with the new bench sources and 551 s
 with the old ones, where inside CI its run folder spanned about 14 min. With the residue benches shorter,
-more of CI's runs overlap, 8 to 11 at once on 8 cores, and each of them runs about 1.5 times slower than
-alone. Processor time measured this way therefore grows with the overlap, and 358 is above the 200 aimed
-at and the 240 that two cores can give in 120 minutes. By the uncontended figure above, a two-core machine
-running one queue would need roughly 240 processor minutes, at the limit; this stands in signoff/pending
-(ci_time) until a two-core run is measured and the whole-converter transients are cut.
+more of CI's runs overlap, 8 to 11 at once on 8 cores, and each of them runs slower than alone.
+
+A second clean-clone CI at 9ace560, whose changes since 98db907 are documents only, gave every figure to
+its printed digits in 38.4 min wall and 256.7 processor minutes (user 254.5, system 2.2). The same spans
+summed: top_sine 57.2, top_wake 35.5, top_tt 34.6, the model 23.1, mdac1_step 21.2 (armet.toml) and 18.4
+(mdac1.toml), noise 9.6, mdac3_step 6.3, mdac2_step 4.5, clkgen_phases 4.4, the mdac2 fault 3.6, the rest
+8.4: 227 in all. The same work thus measured 257 to 358 processor minutes on this machine, so the figure
+depends on what else its host runs as much as on the benches. Both runs are above the 200 aimed at, and
+the better one is just above the 240 that two cores can give in 120 minutes; this stands in
+signoff/pending (ci_time) until a two-core run is measured and the whole-converter transients are cut,
+which is where the minutes now are (top_sine, top_wake and top_tt, 127 of the 227).
 
 ## Drawn core: pair dummies, DAC unit order, and the main job's output
 
