@@ -17,7 +17,7 @@ the logic's clk, pd, rst_n, dout and valid; CLK and PD also reach the analog mac
 |---|---|---|---|
 | VDD | supply | 1.71 to 1.89 V | supply of the analog macro and the logic |
 | VSS | ground | 0 V | |
-| VINP, VINN | analog input | 0.5 to 1.3 V each, common mode 0.9 V; full scale 1.6 Vpp differential | converter input. Each side tracks into 0.4 pF of sampling capacitance while CLK is high, beside six comparator inputs and about 30 fF of wiring |
+| VINP, VINN | analog input | 0.5 to 1.3 V each, common mode 0.9 V (50 mV higher fails the SNDR row near Nyquist, an unmet row in signoff/pending); full scale 1.6 Vpp differential | converter input. Each side tracks into 0.4 pF of sampling capacitance while CLK is high, beside six comparator inputs and about 30 fF of wiring |
 | VREFP | analog input | 1.3 V | top reference. It needs board decoupling (100 nF in every bench) and carries the ladder's 62.5 uA and the DACs' switched charge |
 | VREFN | analog input | 0.5 V | bottom reference, decoupled likewise |
 | IBIAS | current input | 20 uA into the pin, which sits at 0.75 to 0.83 V (DS10 to DS12) | master bias current of the OTAs and VCMI |
